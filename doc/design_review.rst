@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and received only the specification and the plan. They worked concrete cases through it at the worst corners and reported the faults they could show. The plan was then fixed. Later changes to the architecture got one reviewer each, who received the specification, the plan and the proposed change.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A plain subthreshold pseudo-resistor conducts 50 to 100 times more at ff_hot than at ss_cold. Sized for ss_cold headroom it puts the high-pass corner near 2 kHz at ff_hot (gain_1k 7 dB low). Sized for ff_hot it drops 0.2 V at ss_cold and the input pair's tail leaves saturation.
+     - serious
+     - The pseudo-resistor is gate-biased from a replica fed by ipr and held near 8 GOhm at every corner. Cf is 400 fF, for a 40 to 60 Hz corner.
+     - op bench (input node voltages, drops, gate currents) at every corner. Rows gain_1k and function at ff_hot, and ac.hpf_hz at every corner.
+   * - R2
+     - Gate tunnelling shot noise of 20 pA per input through 20 pF gives 9 uVrms, and the total exceeds 10 uVrms at ff_hot.
+     - serious
+     - Cin is 40 pF and Cf 400 fF. The plan's 5 pA bound on the gate current could not be kept (see the design notes), so the shot noise is measured rather than budgeted.
+     - Row noise at every corner, with the tunnelling part printed as noise.gate_uvrms.
+   * - R3
+     - The settle switches force zero drop while the operating point holds each input's own drop. Leakage mismatch times a 120 GOhm pseudo-resistor gives 69 mV at out on a one-sigma sample.
+     - serious
+     - The pseudo-resistance stays at or below 10 GOhm and the gate current is not nulled. The sub-hertz stretch row is expected to stay unmet.
+     - Row wake_baseline over 40 samples at every corner. Row hpf_70c printed with its corner.
+   * - R4
+     - At ss_cold a 0.4 mV input gives 0.4 V peak at out, and a swing of vref plus or minus 0.4 V with 30 mV of offset clips about 2 % THD.
+     - moderate
+     - The out offset is budgeted at 100 mV (3 sigma) and the output stage must swing vref plus or minus 0.46 V at 1.08 V.
+     - Row thd at every corner, and op.out_offset_mv.
+   * - R5
+     - The thermal noise line of the first budget was 3.5 uVrms. With a folded-branch excess of 1.5 it is 3.9 uVrms at tt and 4.5 uVrms at 70 C.
+     - moderate
+     - The budget uses 4.5 uVrms at ff_hot.
+     - Row noise at ff_hot.
+   * - R6
+     - The wake rows take 120 transients. A wake run over about 35 s, or a planted fault aimed at a wake row, pushes CI past 30 minutes.
+     - moderate
+     - One wake run is held under about 30 s and faults aim at short benches.
+     - The README records the wall time and the number of simulations of the last full sign-off run.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - With settle closed the OTA is a follower on Cin. Its noise over the follower's 156 kHz noise bandwidth leaves about 18 uVrms on Cin, which the release freezes and the channel multiplies by 1000. The baseline moves by about 18 mVrms, and the non-inverting side's kT/C adds to it. A transient cannot see this, because ngspice's devices are silent in transient.
+     - serious
+     - The wake bench now adds three sigma of the release noise to baseline_err_mv. It is found by a .noise run with settle held closed, taking the voltage between the OTA's two inputs from 50 Hz upwards, referred to out by the channel's 1 kHz gain. A staggered release (C2 below) was reviewed and rejected. A soft release of the inverting side is the next candidate.
+     - Row wake_baseline (wake.release_sigma_mv and wake.baseline_det_mv are printed apart).
+   * - S2
+     - A single gate-biased pseudo-resistor conducts I0 (1 - exp(-v/UT)). A 0.4 mV input at ss_cold gives 40 mV at pre, the even-order term rectifies, and pre shifts by about 15 mV (146 mV at out) over about 3 ms. The second harmonic alone is about 1.2 % at tt.
+     - moderate
+     - Each pseudo-resistor is an NMOS and a PMOS in parallel, each with its own replica, so that the pair conducts 2 I0 sinh(v/UT) (C1 below). The thd bench measures after five high-pass time constants.
+     - Row thd at every corner.
+
+Review of the plan changes
+--------------------------
+
+Two changes followed from the second review. C1 makes each pseudo-resistor an NMOS and a PMOS in parallel with one replica for each kind. C2 opened the non-inverting side's settle switches a few microseconds before the inverting side's, so that the inverting side's reset would take up the non-inverting side's sampled noise and injection. The reviewer made six single-device and device-pair simulations and worked the rest by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1-1
+     - Two 0.15u/10u devices gated for 8 GOhm with 5 pA of gate current give a drop difference of 22 mV at out at one sigma (67 mV at three sigma) at ff_hot, against 25 mV. The single device of the plan gives about the same.
+     - serious
+     - Each pseudo-resistor device is made about ten times larger in area, and larger still for the gate current that the noise limit forces (see the design notes).
+     - op bench over mismatch samples, and row wake_baseline.
+   * - C1-2
+     - At ff_hot with 6.6 GOhm and Cf at cap_bcs the high-pass corner is 67 to 70 Hz, and the step droops 0.38 dB in 100 us.
+     - minor
+     - The replica targets 7.4 to 9.0 GOhm.
+     - ac.hpf_hz at every corner, and row wake_step.
+   * - C1-3
+     - The pair's shot noise with 5 pA through it is 1.38 times 4kT/R, which gives 3.1 uVrms instead of 2.5 uVrms.
+     - minor
+     - None needed. The total stays under the limit.
+     - Row noise.
+   * - C1-4
+     - With the NMOS and PMOS currents mismatched by 1.3 and a 5 mV offset at pre, the rectified shift is 37 mV at out and THD near -46 dB.
+     - minor
+     - None needed.
+     - Row thd.
+   * - C1-5
+     - Five high-pass time constants at ss_cold take a 22 ms transient, 73 times a wake run.
+     - moderate
+     - The thd run is timed. If it takes more than a few minutes it moves to a make target on the preamplifier alone, with a recorded result.
+     - Wall time of the thd bench in the sign-off log.
+   * - C2-1
+     - Once the non-inverting side has opened, the inverting side's frozen follower noise alone is 16 mVrms at out at tt and 17 mVrms at ff_hot (49 and 52 mV at three sigma). With the drop and injection allowances the wake baseline reaches 84 to 87 mV.
+     - serious
+     - C2 is rejected. A soft release is proposed instead: after the switch opens, hold the inverting side's pseudo-resistor pair near 50 MOhm for about 60 us, then return its gates to the replica. It needs an earlier settle fall and a review of its own.
+     - Row wake_baseline.
+   * - C2-2
+     - A delayed edge that arrives 10 us late leaves 15 % of the release step settling after 150 us, which with the droop uses up the 1 dB step allowance.
+     - moderate
+     - Moot, C2 is rejected.
+     - Row wake_step.
+   * - C2-3
+     - A delay cell built from an rhigh and a cap_cmim moves from 4.3 us to 10.2 us over the corners, against a 5 to 10 us window.
+     - minor
+     - Moot, C2 is rejected.
+     - None.
+   * - C2-4
+     - A .noise run with both switches closed includes the non-inverting side's own kT/C, which the stagger would have removed.
+     - minor
+     - With C2 rejected both sides open together, so the wake bench takes the noise between the OTA's inputs with both switches closed.
+     - wake.release_sigma_mv.
+   * - C2-5
+     - A minimum-width complementary switch is about 0.7 MOhm at ss_cold and settles the input node with a 27 us time constant, leaving 2.5 % of its power-down offset at 100 us.
+     - minor
+     - The settle switches are at least 0.5 um wide.
+     - Row wake_baseline at ss_cold.
