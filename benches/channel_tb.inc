@@ -5,26 +5,28 @@
 *   en_timed  0: en high throughout. 1: en low until t_en, then rising in t_edge
 *   ramp      1: the supply rises from 0 at t_en in 10 us
 *   code      trim code, 0 to 31
-* Sources named *_hold are zero here. A deck that runs .op, .ac or .noise
-* before a timed transient sets them with alter to hold en, settle or the
-* supply at their enabled levels, and clears them again.
+* The DC part of each timed source is its own element (Vdd, Ven_hold,
+* Iref_hold, Vsettle_hold). A deck that runs .op, .ac or .noise before a
+* timed transient sets it with alter to the enabled level and clears it
+* again. Source stepping leaves PWL sources alone, so the supply of an
+* operating point must come from a DC element.
 
 * SUPPLY
 Vnominal vdd_nominal 0 {vdd}
 Rnominal vdd_nominal 0 1meg
-Vdd vdd vdd_ramp dc 0
-Vdd_ramp vdd_ramp 0 PWL(0 {vdd*(1-ramp)} {t_en} {vdd*(1-ramp)} {t_en+10u} {vdd})
+Vdd vdd vdd_ramp dc {vdd*(1-ramp)}
+Vdd_ramp vdd_ramp 0 PWL(0 0 {t_en} 0 {t_en+10u} {vdd*ramp})
 
 * REFERENCE VOLTAGE
 Bref vref_src 0 V=v(vdd)/2
 Rref vref_src vref 1k
 
 * ENABLE AND REFERENCE CURRENT
-Ven_pwl en_pwl 0 PWL(0 {vdd*(1-en_timed)} {t_en} {vdd*(1-en_timed)} {t_en+t_edge} {vdd})
-Ven_hold en_src en_pwl dc 0
+Ven_pwl en_pwl 0 PWL(0 0 {t_en} 0 {t_en+t_edge} {vdd*en_timed})
+Ven_hold en_src en_pwl dc {vdd*(1-en_timed)}
 Ren en_src en 1k
-Iref_pwl vdd iref PWL(0 {iref*(1-en_timed)} {t_en} {iref*(1-en_timed)} {t_en+1u} {iref})
-Iref_hold vdd iref dc 0
+Iref_pwl vdd iref PWL(0 0 {t_en} 0 {t_en+1u} {iref*en_timed})
+Iref_hold vdd iref dc {iref*(1-en_timed)}
 
 * SETTLE PULSE
 Vsettle_pwl settle_pwl 0 PWL(0 0 {t_en} 0 {t_en+20n} {vdd*en_timed} {t_en+t_settle} {vdd*en_timed} {t_en+t_settle+20n} 0)

@@ -2,12 +2,19 @@ ARELA loop gain of the preamplifier and of the gain stage
 .include benches/channel_tb.inc
 .param en_timed=0 ramp=0 code=16 t_en=1u t_edge=20n t_settle=100u iref=1u
 
-* The blocks are placed as in arela_channel, with each amplifier's output
-* and feedback ports kept apart so that a probe can break one loop at a time.
+* The blocks and wire loads are placed as in arela_channel, with each
+* amplifier's output and feedback ports kept apart so that a probe can
+* break one loop at a time.
 Xbias iref en enb t0 t1 t2 t3 t4 ipre ipr igain vdd 0 arela_bias
 Xpre inp inr pre pre_fb vref ipre ipr settle en enb vdd 0 arela_preamp
 Xgain pre out out_fb vref igain en enb vdd 0 arela_gain
 XCw_pre pre 0 cparasitic c=40f
+XCw_ipre ipre 0 cparasitic c=30f
+XCw_ipr ipr 0 cparasitic c=30f
+XCw_igain igain 0 cparasitic c=40f
+XCw_en en 0 cparasitic c=60f
+XCw_enb enb 0 cparasitic c=60f
+XCw_vref vref 0 cparasitic c=50f
 XCw_out out 0 cparasitic c=30f
 Cload out 0 1p
 

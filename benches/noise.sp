@@ -23,9 +23,8 @@ print gain_1k hpf_hz lpf_hz supply_a > noise_values.txt
 * Per-generator totals (last argument 1) let the post script take out the
 * electrode and sum the gate tunnelling shot noise.
 noise v(out) vsig dec 50 10 10e3 1
-setplot noise2
 print all > noise_totals.txt
-setplot noise1
+setplot previous
 wrdata noise_spectrum.txt onoise_spectrum
 .endc
 .end

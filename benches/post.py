@@ -44,7 +44,7 @@ def read_values(path):
     for line in path.read_text().splitlines():
         if not line.strip():
             continue
-        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        match = re.fullmatch(r"\s*(\S.*?)\s*=\s*(\S+)\s*", line)
         if not match:
             raise MeasureError(f"unparsed line in {path}: {line!r}")
         try:
@@ -139,9 +139,34 @@ def settle_time(time, signal, target, band, start=0.0):
     return time[index + 1] - start
 
 
+# OPERATING POINT
+
+FALLBACK = "Transient op started"
+
+
+def check_operating_point(folder):
+    """Fail a run whose operating point ngspice replaced by a transient one.
+
+    When Newton, gmin and source stepping all fail, ngspice runs a short
+    transient from zero and carries on with its end state as if it were the
+    operating point, so the figures that follow would look valid.
+    """
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"missing simulator log {log}")
+    if FALLBACK in log.read_text():
+        raise MeasureError("the operating point did not converge; ngspice fell back to a transient operating point")
+
+
+def figures_check(folder):
+    check_operating_point(folder)
+    return {}
+
+
 # FIGURES OF EACH BENCH
 
 def figures_noise(folder):
+    check_operating_point(folder)
     totals = read_values(folder / "noise_totals.txt")
     values = read_values(folder / "noise_values.txt")
     spectrum = read_columns(folder / "noise_spectrum.txt", 2)
@@ -174,6 +199,7 @@ def figures_noise(folder):
 
 
 def figures_loop(folder):
+    check_operating_point(folder)
     figures = {}
     margins = {}
     for path in sorted(folder.glob("loop_*_v.txt")):
@@ -193,6 +219,7 @@ def figures_loop(folder):
 
 
 def figures_func(folder):
+    check_operating_point(folder)
     values = read_values(folder / "func_values.txt")
     data = read_columns(folder / "func_wave.txt", 4)
     start, stop, frequency = need(values, "window_start"), need(values, "window_stop"), need(values, "tone_hz")
@@ -204,6 +231,7 @@ def figures_func(folder):
 
 
 def figures_thd(folder):
+    check_operating_point(folder)
     values = read_values(folder / "thd_values.txt")
     data = read_columns(folder / "thd_wave.txt", 2)
     start, stop, frequency = need(values, "window_start"), need(values, "window_stop"), need(values, "tone_hz")
@@ -213,6 +241,7 @@ def figures_thd(folder):
 
 
 def figures_start(folder):
+    check_operating_point(folder)
     values = read_values(folder / "start_values.txt")
     data = read_columns(folder / "start_wave.txt", 2)
     settle = settle_time(data[:, 0], data[:, 1], need(values, "out_op"), 0.05,
@@ -221,6 +250,7 @@ def figures_start(folder):
 
 
 def figures_wake(folder):
+    check_operating_point(folder)
     values = read_values(folder / "wake_values.txt")
     spectrum = read_columns(folder / "wake_release_noise.txt", 2)
     gain = need(values, "gain_1k")
@@ -245,7 +275,7 @@ def figures_wake(folder):
     }
 
 
-BENCHES = {"noise": figures_noise, "loop": figures_loop, "func": figures_func,
+BENCHES = {"check": figures_check, "noise": figures_noise, "loop": figures_loop, "func": figures_func,
            "thd": figures_thd, "start": figures_start, "wake": figures_wake}
 
 

@@ -14,8 +14,9 @@ Vsig sig 0 0
 * operating point with the supply, en and iref at their final levels
 op
 let supply = v(vdd_nominal)
-alter vdd dc = $&supply
-alter ven_hold dc = $&supply
+set supply = "$&supply"
+alter vdd dc = $supply
+alter ven_hold dc = $supply
 alter iref_hold dc = 1u
 op
 let out_op = v(out)

@@ -6,28 +6,39 @@ ARELA channel wake-up from power-down
 Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd 0 arela_channel
 Cload out 0 1p
 
+* Charge left on the two Cin at release, as a voltage: the inverting side's
+* minus the non-inverting side's. A probe only, it loads nothing.
+Brelease release 0 V=v(xdut.xpre.gn)-v(inp)-v(xdut.xpre.gp)+v(inr)
+
 * 100 uV step, 150 us after the enable edge
 Vsig sig 0 dc 0 ac 1 PWL(0 0 160u 0 161u 100u)
 
 .control
+* Vectors live in the plot of the analysis that made them, so the figures
+* are carried across analyses as variables.
+
 * enabled operating point and gain
 op
 let supply = v(vdd_nominal)
-alter ven_hold dc = $&supply
+set supply = "$&supply"
+alter ven_hold dc = $supply
 alter iref_hold dc = 1u
 op
 let out_op = v(out)
+set out_op = "$&out_op"
 ac lin 1 1e3 1e3
-let gain_1k = vm(out)[0]
-let phase_1k_deg = 180 / pi * vp(out)[0]
+let gain_1k = vm(out)
+let phase_1k_deg = 180 / pi * vp(out)
+set gain_1k = "$&gain_1k"
+set phase_1k_deg = "$&phase_1k_deg"
 
 * Release noise: with settle held high the OTA follows through the closed
-* switches, and the voltage between its inputs at the instant of release
-* stays on Cin. The band starts at the high-pass corner, below which the
-* operating point itself moves.
-alter vsettle_hold dc = $&supply
-noise v(xdut.xpre.gn, xdut.xpre.gp) vsig dec 20 50 100meg
-setplot noise1
+* switches, and the charge on each Cin at the instant of release stays
+* there. The band starts at the high-pass corner, below which the operating
+* point itself moves.
+alter vsettle_hold dc = $supply
+noise v(release) vsig dec 20 50 100meg
+setplot previous
 wrdata wake_release_noise.txt onoise_spectrum
 alter vsettle_hold dc = 0
 alter ven_hold dc = 0
@@ -38,9 +49,9 @@ save out
 tran 0.2u 270u
 meas tran out_150u find v(out) at=160u
 meas tran out_250u find v(out) at=260u
-let out_op = op2.out_op
-let gain_1k = ac1.gain_1k
-let phase_1k_deg = ac1.phase_1k_deg
+let out_op = $out_op
+let gain_1k = $gain_1k
+let phase_1k_deg = $phase_1k_deg
 let step_v = 100e-6
 let release_band_low = 50
 print out_op out_150u out_250u gain_1k phase_1k_deg step_v release_band_low > wake_values.txt

@@ -1,16 +1,12 @@
 .subckt arela_fb a b vgn vgp s sb vdd vss
 
 * PSEUDO-RESISTOR
-* Four 1u/4u units in series per device, the same unit as the replicas. 16 um2 keeps the
-* drop mismatch small, and more area would add gate current at the input node.
-XMN1 a vgn n1 vss sg13_lv_nmos w=1u l=4u ng=1
-XMN2 n1 vgn n2 vss sg13_lv_nmos w=1u l=4u ng=1
-XMN3 n2 vgn n3 vss sg13_lv_nmos w=1u l=4u ng=1
-XMN4 n3 vgn b vss sg13_lv_nmos w=1u l=4u ng=1
-XMP1 a vgp p1 vdd sg13_lv_pmos w=1u l=4u ng=1
-XMP2 p1 vgp p2 vdd sg13_lv_pmos w=1u l=4u ng=1
-XMP3 p2 vgp p3 vdd sg13_lv_pmos w=1u l=4u ng=1
-XMP4 p3 vgp b vdd sg13_lv_pmos w=1u l=4u ng=1
+* One long device of each kind. A series stack of 1u/4u units, the replica's unit,
+* would track the replica better, but its inner nodes at pA and GOhm stop the channel's
+* operating point from converging. A single 1u/16u device conducted 2.9 times more than
+* the stack (139 Hz high-pass corner at tt), so the length was raised to 46 um.
+XMN a vgn b vss sg13_lv_nmos w=1u l=46u ng=1
+XMP a vgp b vdd sg13_lv_pmos w=1u l=46u ng=1
 
 * SETTLE SWITCH
 XMSN a s b vss sg13_lv_nmos w=0.5u l=0.13u ng=1

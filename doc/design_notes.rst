@@ -21,3 +21,50 @@ Bench values lost between analyses
 ----------------------------------
 
 In the bias DC bench every ``op`` opened a new plot, and the vectors made in the control block were lost between runs. The results now stay in one plot of their own, so that a failed run cannot leave a plausible current behind.
+
+Gain stage
+----------
+
+- The input pair was first wired with the signal on the mirror side, which made it the inverting input, and out sat at the rail. The pair's drains were swapped.
+- One off clamp on the mirror node leaked about 1.5 nA at ff_hot and put 12 mV of offset at out. A matching clamp on stage1, which sits at the same voltage, cancels it (0.6 mV left).
+- With out parked in power-down the output NMOS leaked 14 nA from vref with its gate at vss. A 1u/2u footer on en cut it to 1.7 nA.
+- With a 1u/10u mirror load the NMOS VGS at ff_hot was only 0.1 V and the loop gain at code 0 fell to 29 dB. A 0.5u/20u load raises VGS to 0.22 V and the loop gain to 38 dB.
+
+Preamplifier
+------------
+
+- The folding sinks and the PMOS mirror added about 24 % of the flicker power. They were lengthened (sinks 9u/30u, mirror 12u/20u).
+- An L = 1 um NMOS cascode has a gm/gds of about 23 in this kit, and the OTA's DC gain was 67 dB. L = 5 um cascodes bring it to 72 dB.
+- The two fold nodes differed by 5 mV and the input gate current moves 120 to 190 pA/V with drain voltage at ff_hot, which put 6 mV of offset at pre (60 mV at out). PMOS cascodes between the input pair and the fold nodes fixed it.
+- A diode-connected replica cannot set the NMOS pseudo-resistor gate, which must sit about 0.1 V below vref at ff_hot. Each replica is a source follower whose source a 5 nA servo holds at vref.
+- At ff_hot nA NMOS diodes sat below 2 UT and off NMOS clamps leaked 0.5 to 2.6 nA into the servo nodes. The NMOS units became 0.15u/10u and the clamps on vgn and div were removed.
+- The PMOS servo output started at vss after power-down and held the PMOS pseudo-resistors fully on for about 250 us. It is now parked at vref in power-down.
+- The replica drew 100 nA in power-down at ff_hot. A PMOS switch on the replica drain cuts it.
+- The replica's R times I depends on its VDS, and the PMOS replica read about 40 % high at ff_hot. The finger counts (41 NMOS, 67 PMOS) were set against the simulated high-pass corners instead.
+
+Operating point of the channel
+------------------------------
+
+The channel's DC operating point first did not converge in ngspice. ngspice does not report that as an error: after Newton iteration, gmin stepping and source stepping fail it runs a 10 us transient from zero and carries on with its end state as the operating point, so the figures that follow look valid. The benches' post scripts (and the trim bench) now fail any run whose log shows that fallback. These runs were made at tt on the whole channel, each with one change:
+
+- The inner nodes of the pseudo-resistor stacks (four 1u/4u units in series) and of the replica current dividers (twelve units in series) carry pA at GOhm. With them the preamplifier alone converged only with abstol 1e-13, which leaves pre about 5 mV off (50 mV at out). Single long devices let the preamplifier with the bias block converge at abstol 1e-15.
+- A PWL source in series with the supply is not scaled by source stepping, which then failed. The testbench now gives every timed source a DC element of its own.
+- With the gain stage added the operating point still failed at abstol 1e-12 to 1e-15, with gmin of 1e-13 to 1e-15, gshunt of 1e-15 to 1e-13 S, rshunt of 1e12 to 1e14 Ohm, more gmin or source steps, KLU, other pivot tolerances, two other instance orders, ideal resistors in place of the rhigh network and with the replica servos replaced by fixed gate voltages. It failed even with a gain stage that shared nothing with the rest of the netlist, so the coupling between the blocks was not the cause.
+- The cause was the iteration limit of the DC solution. With itl1 = 3000 and gminfactor = 3 (the [spice] options of signoff/arela.toml) dynamic gmin stepping completes at tt, ss_cold and ff_hot, and pre lands within 1 mV of vref (op bench).
+
+The fix is a numerical one and it is fragile. Pseudo-resistors of 1u/120u, or the four-unit stacks with the new options, failed again at tt. The next step is a replica bias whose operating point is well conditioned, checked first on the whole channel.
+
+Pseudo-resistor length
+----------------------
+
+A single 1u/16u device conducted 2.9 times more than the four-unit stack of the same W/L, and the high-pass corner rose from 49 Hz (preamp_ac, stack) to 139 Hz (ac bench at tt). At 1u/46u it is 83 Hz at tt and 57 Hz at tt and 70 C (ac bench). The replica is still made of 1u/4u fingers, so the corner no longer tracks the replica exactly. The plan's 40 to 60 Hz window is missed at tt, and the step droop takes about 0.45 dB of the 1 dB wake step allowance.
+
+Release noise
+-------------
+
+The wake bench first took the noise between the OTA's two inputs with settle held high. That includes the electrode resistors' noise, which reaches both inputs through Cin up to tens of MHz and is not stored on Cin, and it gave 125 mVrms at out. The bench now takes the voltage across each Cin, the inverting side's minus the non-inverting side's, which is the charge that the release leaves behind. That gives 22 mVrms at out at tt (wake bench, one run).
+
+Slow recovery of the non-inverting input
+----------------------------------------
+
+After the settle switches open, the inverting side's drop recovers with R Cf (about 3 ms) and the non-inverting side's with R (Cin + Cf) (about 0.3 s). Between the two, pre moves by up to the inverting side's drop, which shows as a drift of out in the func and thd runs (about 60 mV over the func window at tt). The wake rows only look at 150 us and 250 us, so they do not see it. It has to be measured in a longer run once the operating point converges.

@@ -69,6 +69,8 @@ Second review of the plan
      - Each pseudo-resistor is an NMOS and a PMOS in parallel, each with its own replica, so that the pair conducts 2 I0 sinh(v/UT) (C1 below). The thd bench measures after five high-pass time constants.
      - Row thd at every corner.
 
+S1 is still open. The wake bench carries the release-noise estimate, but the wake rows cannot be measured until the channel's operating point converges (see the design notes). S2 is built: the pseudo-resistors are complementary pairs, and the thd bench measures after five high-pass time constants. The first THD figure at tt is 1.3 % (thd run at tt, schematic), so the stretch row is still unmet.
+
 Review of the plan changes
 --------------------------
 
@@ -126,7 +128,7 @@ Two changes followed from the second review. C1 makes each pseudo-resistor an NM
    * - C2-4
      - A .noise run with both switches closed includes the non-inverting side's own kT/C, which the stagger would have removed.
      - minor
-     - With C2 rejected both sides open together, so the wake bench takes the noise between the OTA's inputs with both switches closed.
+     - With C2 rejected both sides open together, so the wake bench takes the noise on the two input capacitors with both switches closed.
      - wake.release_sigma_mv.
    * - C2-5
      - A minimum-width complementary switch is about 0.7 MOhm at ss_cold and settles the input node with a 27 us time constant, leaving 2.5 % of its power-down offset at 100 us.

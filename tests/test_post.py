@@ -18,6 +18,10 @@ def write_columns(path, *columns):
     numpy.savetxt(path, numpy.column_stack(columns))
 
 
+def write_log(folder, text="Note: Dynamic gmin stepping completed\n"):
+    (folder / "run.log").write_text(text)
+
+
 # TONES
 
 def test_tone_amplitude_known():
@@ -91,6 +95,7 @@ def test_phase_margin_needs_crossing():
 
 
 def write_loop(folder, name, poles):
+    write_log(folder)
     frequency = numpy.logspace(0, 8, 800)
     v_load, current, _ = loop_runs(frequency, 1000, poles, 10, 1e4)
     write_columns(folder / f"loop_{name}_v.txt", frequency, v_load.real, v_load.imag)
@@ -152,6 +157,7 @@ def test_missing_file_fails_with_exit_code(tmp_path):
 
 
 def test_func_gain_known(tmp_path):
+    write_log(tmp_path)
     time, out = sine(0.1, 1e3, stop=6.2e-3, points=20000)
     _, source = sine(100e-6, 1e3, stop=6.2e-3, points=20000)
     write_columns(tmp_path / "func_wave.txt", time, -out, time, source)
@@ -160,6 +166,7 @@ def test_func_gain_known(tmp_path):
 
 
 def wake_files(folder, step_mv, baseline_mv=10.0, phase=180.0, noise=1e-9):
+    write_log(folder)
     frequency = numpy.logspace(1, 8, 200)
     write_columns(folder / "wake_release_noise.txt", frequency, numpy.full(200, noise))
     out_op, out_150 = 0.6, 0.6 + baseline_mv * 1e-3
@@ -189,6 +196,7 @@ def test_wake_baseline_is_a_magnitude(tmp_path):
 
 def test_noise_figures_known(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    write_log(tmp_path)
     (tmp_path / "noise_values.txt").write_text(
         "gain_1k = 1000\nhpf_hz = 50\nlpf_hz = 7550\nsupply_a = 7e-6\n")
     (tmp_path / "noise_totals.txt").write_text(
@@ -207,3 +215,20 @@ def test_noise_figures_known(tmp_path, monkeypatch):
     thermal = post.BOLTZMANN * 300.15 / post.CHARGE
     nef = 4e-6 * math.sqrt(2 * 7e-6 / (math.pi * thermal * 4 * post.BOLTZMANN * 300.15 * 7500))
     assert figures["nef"] == pytest.approx(nef, rel=1e-6)
+
+
+def test_transient_operating_point_fails(tmp_path):
+    write_log(tmp_path, "Warning: source stepping failed\nNote: Transient op started\n"
+                        "Note: Transient op finished successfully\n")
+    with pytest.raises(post.MeasureError):
+        post.figures_check(tmp_path)
+    assert post.main(["check", "--folder", str(tmp_path)]) == 1
+
+
+def test_converged_operating_point_passes(tmp_path):
+    write_log(tmp_path)
+    assert post.main(["check", "--folder", str(tmp_path)]) == 0
+
+
+def test_missing_log_fails(tmp_path):
+    assert post.main(["check", "--folder", str(tmp_path)]) == 1

@@ -33,7 +33,7 @@ echo "trim_run_done = 1"
 .end
 """
 
-RATIO_SWEEP = "lin 2 1e3 7.5e3"
+RATIO_SWEEP = "lin 14 1e3 7.5e3"
 CORNER_SWEEP = "dec 100 1e3 100e3"
 
 
@@ -60,6 +60,8 @@ class Channel:
         (self.folder / f"{name}.log").write_text(log)
         if result.returncode != 0 or "trim_run_done = 1" not in log or re.search(r"(?im)^\s*error", log):
             raise search.TrimError(f"ngspice failed in {name} (code {code})")
+        if "Transient op started" in log:
+            raise search.TrimError(f"the operating point did not converge in {name} (code {code})")
         rows = []
         for line in data.read_text().split("\n"):
             fields = line.split()
@@ -69,9 +71,9 @@ class Channel:
 
     def ratio(self, code):
         frequencies, magnitudes = self.response(code, RATIO_SWEEP)
-        if len(magnitudes) != 2:
-            raise search.TrimError(f"expected two frequencies, got {len(magnitudes)}")
-        return magnitudes[1] / magnitudes[0]
+        if len(magnitudes) != 14 or abs(frequencies[0] - 1e3) > 1 or abs(frequencies[-1] - 7.5e3) > 1:
+            raise search.TrimError(f"unexpected sweep {frequencies}")
+        return magnitudes[-1] / magnitudes[0]
 
     def corner(self, code):
         return search.corner(*self.response(code, CORNER_SWEEP))
