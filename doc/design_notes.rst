@@ -67,4 +67,16 @@ The wake bench first took the noise between the OTA's two inputs with settle hel
 Slow recovery of the non-inverting input
 ----------------------------------------
 
-After the settle switches open, the inverting side's drop recovers with R Cf (about 3 ms) and the non-inverting side's with R (Cin + Cf) (about 0.3 s). Between the two, pre moves by up to the inverting side's drop, which shows as a drift of out in the func and thd runs (about 60 mV over the func window at tt). The wake rows only look at 150 us and 250 us, so they do not see it. It has to be measured in a longer run once the operating point converges.
+After the settle switches open, the inverting side's drop recovers with R Cf (about 3 ms) and the non-inverting side's with R (Cin + Cf) (about 0.3 s). Between the two, pre moves by up to the inverting side's drop, and out moves ten times as far. In the func run at tt, out falls from 0.650 V to 0.591 V over the 2.16 to 6.16 ms window. In the thd runs the window (17 to 21 ms) sits about 90 mV above vref at tt and 84 mV above it at ss_cold, where the 0.4 V peak then reaches 1.03 V of the 1.08 V supply and THD is 2.9 %. The wake rows only look at 150 us and 250 us, so they do not see it. The two sides need matched recovery, or the non-inverting side must keep its drop through the release.
+
+Budgets at tt
+-------------
+
+The plan's budgets were the targets at tt. These are missed (figures from the full sign-off run of this commit, schematic):
+
+- Noise is 7.81 uVrms against 7 uVrms. The input pair's flicker noise sets it (see the first note), and at ff_hot the gate tunnelling shot noise (5.4 uVrms) takes the total to 10.3 uVrms.
+- The high-pass corner is 83 Hz against 40 to 60 Hz, because the single-device pseudo-resistor no longer tracks the replica's fingers (see above).
+- The wake baseline error is 68 to 109 mV against 25 mV. Three sigma of release noise (22 mVrms) is most of it, as case S1 of the design review predicted.
+- The wake step error reaches 0.60 dB against 0.35 dB, mostly the droop of the 83 Hz high-pass corner.
+
+Met at tt: gain 59.81 dB (ac) and 59.83 dB (func), active power 8.74 uW, power-down current 2.7 nA.

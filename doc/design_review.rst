@@ -69,7 +69,7 @@ Second review of the plan
      - Each pseudo-resistor is an NMOS and a PMOS in parallel, each with its own replica, so that the pair conducts 2 I0 sinh(v/UT) (C1 below). The thd bench measures after five high-pass time constants.
      - Row thd at every corner.
 
-S1 is still open. The wake bench carries the release-noise estimate, but the wake rows cannot be measured until the channel's operating point converges (see the design notes). S2 is built: the pseudo-resistors are complementary pairs, and the thd bench measures after five high-pass time constants. The first THD figure at tt is 1.3 % (thd run at tt, schematic), so the stretch row is still unmet.
+S1 is still open. The wake bench adds three sigma of the release noise to the baseline error. The release noise is 19 to 26 mVrms at out over the samples whose operating point converged, so wake_baseline misses at every corner (full sign-off run, schematic). S2 is built: the pseudo-resistors are complementary pairs, and the thd bench measures after five high-pass time constants. THD is 0.87 % at tt, 2.9 % at ss_cold and 0.32 % at ff_hot (same run). At ss_cold the output is still drifting in the window and clips (see the design notes), so the stretch row is unmet.
 
 Review of the plan changes
 --------------------------
