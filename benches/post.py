@@ -165,6 +165,10 @@ def figures_check(folder):
 
 # FIGURES OF EACH BENCH
 
+def window(values):
+    return need(values, "window_start"), need(values, "window_stop"), need(values, "tone_hz")
+
+
 def figures_noise(folder):
     check_operating_point(folder)
     totals = read_values(folder / "noise_totals.txt")
@@ -222,7 +226,7 @@ def figures_func(folder):
     check_operating_point(folder)
     values = read_values(folder / "func_values.txt")
     data = read_columns(folder / "func_wave.txt", 4)
-    start, stop, frequency = need(values, "window_start"), need(values, "window_stop"), need(values, "tone_hz")
+    start, stop, frequency = window(values)
     out, _ = tone(data[:, 0], data[:, 1], frequency, start, stop)
     source, _ = tone(data[:, 2], data[:, 3], frequency, start, stop)
     if source == 0:
@@ -234,7 +238,7 @@ def figures_thd(folder):
     check_operating_point(folder)
     values = read_values(folder / "thd_values.txt")
     data = read_columns(folder / "thd_wave.txt", 2)
-    start, stop, frequency = need(values, "window_start"), need(values, "window_stop"), need(values, "tone_hz")
+    start, stop, frequency = window(values)
     amplitude, _ = tone(data[:, 0], data[:, 1], frequency, start, stop)
     return {"thd_pct": thd_percent(data[:, 0], data[:, 1], frequency, start, stop),
             "out_peak_mv": amplitude * 1e3}

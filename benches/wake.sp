@@ -34,8 +34,8 @@ set phase_1k_deg = "$&phase_1k_deg"
 
 * Release noise: with settle held high the OTA follows through the closed
 * switches, and the charge on each Cin at the instant of release stays
-* there. The band starts at the high-pass corner, below which the operating
-* point itself moves.
+* there. The band starts at 50 Hz, the planned high-pass corner, below which
+* the operating point itself moves.
 alter vsettle_hold dc = $supply
 noise v(release) vsig dec 20 50 100meg
 setplot previous
