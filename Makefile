@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables test signoff clean
+.PHONY: all tables test signoff crossings clean
 
 all: tables
 
@@ -15,6 +15,10 @@ test:
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Block benches at the corners and their crossings, kept out of CI
+crossings:
+	$(PYTHON) benches/blocks/crossings.py --out build/crossings
 
 clean:
 	rm -rf build
