@@ -49,6 +49,7 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with t
 
     make signoff      # build, then sign off every configuration in signoff/
     make test         # the project's own tests (pytest)
+    make crossings    # block benches at the corners and their crossings, outside CI (doc/crossings.rst)
 
 `make` alone builds the gm/ID tables under build/tables. While designing, one bench at one corner runs with `signoff sim signoff/arela.toml BENCH --corner tt`.
 
@@ -67,4 +68,4 @@ The last full run of signoff/arela.toml was the one that `.ci/run` makes, on a c
 | trim/ | production trim and its bench |
 | signoff/ | configuration, the copy of the locked limits, the pending list |
 | tests/ | pytest |
-| doc/ | design review, design notes, and the script that copies the results table into this file |
+| doc/ | design review, design notes, the crossings run, and the script that copies the results table into this file |
