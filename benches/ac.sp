@@ -1,14 +1,32 @@
 ARELA channel small-signal response
 .include cells/arela_channel.sp
 .include benches/channel_tb.inc
-.param en_timed=0 ramp=0 code=16 t_en=1u t_edge=20n t_settle=100u iref=1u
+.param en_timed=0 ramp=0 code=16 t_en=1u t_edge=20n t_settle=100u iref=1u shift=1
 
-Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd 0 arela_channel
-Cload out 0 1p
+Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel
+Cload out vss 1p
 
-Vsig sig 0 dc 0 ac 1
+Vsig sig vss dc 0 ac 1
 
 .control
+.include benches/released_op.inc
+op
+
+* input nodes (gp on the vref side, gn on the feedback side) and offsets
+let input_cm_v = v(xdut.xpre.gp) - v(vss)
+let drop_p_mv = 1e3 * (v(xdut.xpre.gp) - v(vref))
+let drop_n_mv = 1e3 * (v(xdut.xpre.gn) - v(xdut.pre))
+let pre_offset_mv = 1e3 * (v(xdut.pre) - v(vref))
+let out_offset_mv = 1e3 * (v(out) - v(vref))
+
+* gate current of each input device, net in the model's sign and gross
+let ig_p_net_pa = 1e12 * (@n.xdut.xpre.xota.xmp1.nsg13_lv_pmos[igs] + @n.xdut.xpre.xota.xmp1.nsg13_lv_pmos[igd])
+let ig_n_net_pa = 1e12 * (@n.xdut.xpre.xota.xmp2.nsg13_lv_pmos[igs] + @n.xdut.xpre.xota.xmp2.nsg13_lv_pmos[igd])
+let ig_p_gross_pa = 1e12 * (abs(@n.xdut.xpre.xota.xmp1.nsg13_lv_pmos[igs]) + abs(@n.xdut.xpre.xota.xmp1.nsg13_lv_pmos[igd]))
+let ig_n_gross_pa = 1e12 * (abs(@n.xdut.xpre.xota.xmp2.nsg13_lv_pmos[igs]) + abs(@n.xdut.xpre.xota.xmp2.nsg13_lv_pmos[igd]))
+print input_cm_v drop_p_mv drop_n_mv pre_offset_mv out_offset_mv
+print ig_p_net_pa ig_n_net_pa ig_p_gross_pa ig_n_gross_pa
+
 ac dec 50 0.01 1meg
 meas ac gain_1k_db find vdb(out) at=1e3
 let level = gain_1k_db - 3

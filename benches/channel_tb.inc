@@ -1,47 +1,71 @@
 * ARELA channel testbench
 
-* A deck that includes this file places the channel or its blocks, drives
-* node sig (the recording electrode's source) and sets these parameters:
+* A deck that includes this file places the channel as Xdut (or its blocks
+* under the same names) between vdd and vss, drives node sig (the recording
+* electrode's source) against vss and sets these parameters:
 *   en_timed  0: en high throughout. 1: en low until t_en, then rising in t_edge
 *   ramp      1: the supply rises from 0 at t_en in 10 us
 *   code      trim code, 0 to 31
-* The DC part of each timed source is its own element (Vdd, Ven_hold,
-* Iref_hold, Vsettle_hold). A deck that runs .op, .ac or .noise before a
-* timed transient sets it with alter to the enabled level and clears it
-* again. Source stepping leaves PWL sources alone, so the supply of an
+*   shift     1: vss sits vdd/2 below the simulator's ground (see SUPPLY)
+* The DC part of each timed source is its own element, set by supply_dc,
+* en_dc and settle_dc. A deck changes the DC state with alterparam and reset,
+* because source stepping leaves PWL sources alone, so the supply of an
 * operating point must come from a DC element.
 
+* DC STATE
+.param supply_dc={1-ramp} en_dc={1-en_timed} settle_dc=0
+
+* OPERATING POINT START
+* The released operating point does not converge from scratch at every
+* corner, while the settle-closed one does. benches/released_op.inc solves
+* the settle-closed state and starts the released one from its pseudo-resistor
+* gate lines and gain-stage nodes through these nodesets.
+.param start_gate_n={vdd/2} start_gate_p={vdd/2} start_out={vdd/2} start_inn={vdd/2}
+.param start_stage1={vdd/2} start_mirror={vdd/2} start_tail={vdd/2}
+.nodeset v(xdut.xpre.xnet.vgn)={start_gate_n} v(xdut.xpre.xnet.vgp)={start_gate_p}
+.nodeset v(out)={start_out} v(xdut.xgain.inn)={start_inn} v(xdut.xgain.xamp.stage1)={start_stage1}
+.nodeset v(xdut.xgain.xamp.mirror)={start_mirror} v(xdut.xgain.xamp.tail)={start_tail}
+
 * SUPPLY
-Vnominal vdd_nominal 0 {vdd}
-Rnominal vdd_nominal 0 1meg
-Vdd vdd vdd_ramp dc {vdd*(1-ramp)}
-Vdd_ramp vdd_ramp 0 PWL(0 0 {t_en} 0 {t_en+10u} {vdd*ramp})
+* For an operating point the circuit's ground vss is placed vdd/2 below the
+* simulator's ground, so that vref and the input nodes sit near 0 V and
+* ngspice's relative tolerance resolves the pseudo-resistor drops to
+* microvolts instead of tenths of a millivolt. A transient sets shift to 0,
+* because the same tolerance near 0 V makes its time steps very short.
+* The shift is a Norton source. A voltage source there, even at 0 V, made
+* every transient fail with 'timestep too small' on the supply branch.
+Ishift vss 0 {shift*vdd/2}
+Rshift vss 0 1
+Vnominal vdd_nominal vss {vdd}
+Rnominal vdd_nominal vss 1meg
+Vdd vdd vdd_ramp dc {vdd*supply_dc}
+Vdd_ramp vdd_ramp vss PWL(0 0 {t_en} 0 {t_en+10u} {vdd*ramp})
 
 * REFERENCE VOLTAGE
-Bref vref_src 0 V=v(vdd)/2
+Bref vref_src vss V=v(vdd,vss)/2
 Rref vref_src vref 1k
 
 * ENABLE AND REFERENCE CURRENT
-Ven_pwl en_pwl 0 PWL(0 0 {t_en} 0 {t_en+t_edge} {vdd*en_timed})
-Ven_hold en_src en_pwl dc {vdd*(1-en_timed)}
+Ven_pwl en_pwl vss PWL(0 0 {t_en} 0 {t_en+t_edge} {vdd*en_timed})
+Ven_hold en_src en_pwl dc {vdd*en_dc}
 Ren en_src en 1k
 Iref_pwl vdd iref PWL(0 0 {t_en} 0 {t_en+1u} {iref*en_timed})
-Iref_hold vdd iref dc {iref*(1-en_timed)}
+Iref_hold vdd iref dc {iref*en_dc}
 
 * SETTLE PULSE
-Vsettle_pwl settle_pwl 0 PWL(0 0 {t_en} 0 {t_en+20n} {vdd*en_timed} {t_en+t_settle} {vdd*en_timed} {t_en+t_settle+20n} 0)
-Vsettle_hold settle_src settle_pwl dc 0
+Vsettle_pwl settle_pwl vss PWL(0 0 {t_en} 0 {t_en+20n} {vdd*en_timed} {t_en+t_settle} {vdd*en_timed} {t_en+t_settle+20n} 0)
+Vsettle_hold settle_src settle_pwl dc {vdd*settle_dc}
 Rsettle settle_src settle 1k
 
 * TRIM CODE
 .param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)}
-Bt0 t0_src 0 V=bit0*v(vdd)
-Bt1 t1_src 0 V=bit1*v(vdd)
-Bt2 t2_src 0 V=bit2*v(vdd)
-Bt3 t3_src 0 V=bit3*v(vdd)
-Bt4 t4_src 0 V=bit4*v(vdd)
+Bt0 t0_src vss V=bit0*v(vdd,vss)
+Bt1 t1_src vss V=bit1*v(vdd,vss)
+Bt2 t2_src vss V=bit2*v(vdd,vss)
+Bt3 t3_src vss V=bit3*v(vdd,vss)
+Bt4 t4_src vss V=bit4*v(vdd,vss)
 Rt0 t0_src t0 1k
 Rt1 t1_src t1 1k
 Rt2 t2_src t2 1k
@@ -54,6 +78,6 @@ Rt4 t4_src t4 1k
 Re_rec sig rec 10k
 Ce_rec rec inp 1n
 Rct_rec rec inp 10G
-Re_ref 0 ref 10k
+Re_ref vss ref 10k
 Ce_ref ref inr 1n
 Rct_ref ref inr 10G

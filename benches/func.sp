@@ -1,13 +1,13 @@
 ARELA channel transient gain after wake-up
 .include cells/arela_channel.sp
 .include benches/channel_tb.inc
-.param en_timed=1 ramp=0 code=16 t_en=10u t_edge=20n t_settle=100u iref=1u
+.param en_timed=1 ramp=0 code=16 t_en=10u t_edge=20n t_settle=100u iref=1u shift=0
 
-Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd 0 arela_channel
-Cload out 0 1p
+Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel
+Cload out vss 1p
 
 * 100 uV at 1 kHz from 150 us after enable
-Vsig sig 0 dc 0 sin(0 100u 1e3 160u)
+Vsig sig vss dc 0 sin(0 100u 1e3 160u)
 
 .control
 save out sig

@@ -1,35 +1,39 @@
 ARELA loop gain of the preamplifier and of the gain stage
 .include benches/channel_tb.inc
-.param en_timed=0 ramp=0 code=16 t_en=1u t_edge=20n t_settle=100u iref=1u
+.param en_timed=0 ramp=0 code=16 t_en=1u t_edge=20n t_settle=100u iref=1u shift=1
 
 * The blocks and wire loads are placed as in arela_channel, with each
 * amplifier's output and feedback ports kept apart so that a probe can
 * break one loop at a time.
-Xbias iref en enb t0 t1 t2 t3 t4 ipre ipr igain vdd 0 arela_bias
-Xpre inp inr pre pre_fb vref ipre ipr settle en enb vdd 0 arela_preamp
-Xgain pre out out_fb vref igain en enb vdd 0 arela_gain
-XCw_pre pre 0 cparasitic c=40f
-XCw_ipre ipre 0 cparasitic c=30f
-XCw_ipr ipr 0 cparasitic c=30f
-XCw_igain igain 0 cparasitic c=40f
-XCw_en en 0 cparasitic c=60f
-XCw_enb enb 0 cparasitic c=60f
-XCw_vref vref 0 cparasitic c=50f
-XCw_out out 0 cparasitic c=30f
-Cload out 0 1p
+.subckt arela_channel_loop inp inr pre pre_fb out out_fb vref iref en settle t0 t1 t2 t3 t4 vdd vss
+Xbias iref en enb t0 t1 t2 t3 t4 ipre ipr igain vdd vss arela_bias
+Xpre inp inr pre pre_fb vref ipre ipr settle en enb vdd vss arela_preamp
+Xgain pre out out_fb vref igain en enb vdd vss arela_gain
+XCw_pre pre vss cparasitic c=40f
+XCw_ipre ipre vss cparasitic c=30f
+XCw_ipr ipr vss cparasitic c=30f
+XCw_igain igain vss cparasitic c=40f
+XCw_en en vss cparasitic c=60f
+XCw_enb enb vss cparasitic c=60f
+XCw_vref vref vss cparasitic c=50f
+XCw_out out vss cparasitic c=30f
+.ends arela_channel_loop
+
+Xdut inp inr pre pre_fb out out_fb vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel_loop
+Cload out vss 1p
 
 * PROBES
 * Vprobe drives the fed node from the driving one, Iprobe injects into the
 * driving node.
 Vprobe_pre pre_fb pre dc 0 ac 0
-Iprobe_pre 0 pre dc 0 ac 0
+Iprobe_pre vss pre dc 0 ac 0
 Vprobe_gain out_fb out dc 0 ac 0
-Iprobe_gain 0 out dc 0 ac 0
+Iprobe_gain vss out dc 0 ac 0
 
-Vsig sig 0 dc 0
+Vsig sig vss dc 0
 
 .control
-let sweep = 0
+.include benches/released_op.inc
 
 * preamplifier
 alter vprobe_pre acmag = 1

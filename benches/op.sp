@@ -1,17 +1,18 @@
 ARELA channel operating point
 .include cells/arela_channel.sp
 .include benches/channel_tb.inc
-.param en_timed=0 ramp=0 code=16 t_en=1u t_edge=20n t_settle=100u iref=1u
+.param en_timed=0 ramp=0 code=16 t_en=1u t_edge=20n t_settle=100u iref=1u shift=1
 
-Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd 0 arela_channel
-Cload out 0 1p
+Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel
+Cload out vss 1p
 
-Vsig sig 0 0
+Vsig sig vss 0
 
 .control
+.include benches/released_op.inc
 op
 * input nodes of the OTA (gp on the vref side, gn on the feedback side)
-let input_cm_v = v(xdut.xpre.gp)
+let input_cm_v = v(xdut.xpre.gp) - v(vss)
 let drop_p_mv = 1e3 * (v(xdut.xpre.gp) - v(vref))
 let drop_n_mv = 1e3 * (v(xdut.xpre.gn) - v(xdut.pre))
 let pre_offset_mv = 1e3 * (v(xdut.pre) - v(vref))

@@ -1,19 +1,20 @@
 ARELA channel supply current and power
 .include cells/arela_channel.sp
 .include benches/channel_tb.inc
-.param en_timed=1 ramp=0 code=16 t_en=100u t_edge=20n t_settle=100u iref=1u
+.param en_timed=1 ramp=0 code=16 t_en=100u t_edge=20n t_settle=100u iref=1u shift=0
 
-Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd 0 arela_channel
-Cload out 0 1p
+Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel
+Cload out vss 1p
 
-Vsig sig 0 0
+Vsig sig vss 0
 
 .control
-save vdd i(vdd)
+save vdd vss i(vdd)
 tran 0.5u 500u
 meas tran i_down avg i(vdd) from=60u to=95u
 meas tran i_active avg i(vdd) from=400u to=500u
-meas tran v_supply avg v(vdd) from=400u to=500u
+let supply = v(vdd) - v(vss)
+meas tran v_supply avg supply from=400u to=500u
 let i_pd_na = -i_down * 1e9
 let p_active_uw = -i_active * v_supply * 1e6
 print i_pd_na p_active_uw

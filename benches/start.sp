@@ -3,29 +3,27 @@ ARELA channel start-up from a supply ramp
 .include benches/channel_tb.inc
 * en is tied to the supply, so it follows the 10 us ramp. The settle pulse
 * is held for 100 us from the start of the ramp.
-.param en_timed=1 ramp=1 code=16 t_en=10u t_edge=10u t_settle=100u iref=1u
+.param en_timed=1 ramp=1 code=16 t_en=10u t_edge=10u t_settle=100u iref=1u shift=1
 
-Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd 0 arela_channel
-Cload out 0 1p
+Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel
+Cload out vss 1p
 
-Vsig sig 0 0
+Vsig sig vss 0
 
 .control
 * operating point with the supply, en and iref at their final levels
+alterparam supply_dc = 1
+alterparam en_dc = 1
+.include benches/released_op.inc
 op
-let supply = v(vdd_nominal)
-set supply = "$&supply"
-alter vdd dc = $supply
-alter ven_hold dc = $supply
-alter iref_hold dc = 1u
-op
-let out_op = v(out)
+let out_op = v(out) - v(vss)
 let ramp_start = 10e-6
 print out_op ramp_start > start_values.txt
 
-alter vdd dc = 0
-alter ven_hold dc = 0
-alter iref_hold dc = 0
+alterparam supply_dc = 0
+alterparam en_dc = 0
+alterparam shift = 0
+reset
 save out
 tran 0.5u 400u
 wrdata start_wave.txt v(out)

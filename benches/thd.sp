@@ -1,14 +1,14 @@
 ARELA channel distortion at 0.4 mV
 .include cells/arela_channel.sp
 .include benches/channel_tb.inc
-.param en_timed=1 ramp=0 code=16 t_en=10u t_edge=20n t_settle=100u iref=1u
+.param en_timed=1 ramp=0 code=16 t_en=10u t_edge=20n t_settle=100u iref=1u shift=0
 
-Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd 0 arela_channel
-Cload out 0 1p
+Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel
+Cload out vss 1p
 
 * 0.4 mV at 1 kHz from 150 us after enable. The window opens after five
 * high-pass time constants, so that any slow rectified shift has built up.
-Vsig sig 0 dc 0 sin(0 0.4m 1e3 160u)
+Vsig sig vss dc 0 sin(0 0.4m 1e3 160u)
 
 .control
 save out

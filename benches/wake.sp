@@ -1,30 +1,27 @@
 ARELA channel wake-up from power-down
 .include cells/arela_channel.sp
 .include benches/channel_tb.inc
-.param en_timed=1 ramp=0 code=16 t_en=10u t_edge=20n t_settle=100u iref=1u
+.param en_timed=1 ramp=0 code=16 t_en=10u t_edge=20n t_settle=100u iref=1u shift=1
 
-Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd 0 arela_channel
-Cload out 0 1p
+Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel
+Cload out vss 1p
 
 * Charge left on the two Cin at release, as a voltage: the inverting side's
 * minus the non-inverting side's. A probe only, it loads nothing.
 Brelease release 0 V=v(xdut.xpre.gn)-v(inp)-v(xdut.xpre.gp)+v(inr)
 
 * 100 uV step, 150 us after the enable edge
-Vsig sig 0 dc 0 ac 1 PWL(0 0 160u 0 161u 100u)
+Vsig sig vss dc 0 ac 1 PWL(0 0 160u 0 161u 100u)
 
 .control
 * Vectors live in the plot of the analysis that made them, so the figures
 * are carried across analyses as variables.
 
 * enabled operating point and gain
+alterparam en_dc = 1
+.include benches/released_op.inc
 op
-let supply = v(vdd_nominal)
-set supply = "$&supply"
-alter ven_hold dc = $supply
-alter iref_hold dc = 1u
-op
-let out_op = v(out)
+let out_op = v(out) - v(vss)
 set out_op = "$&out_op"
 ac lin 1 1e3 1e3
 let gain_1k = vm(out)
@@ -36,19 +33,29 @@ set phase_1k_deg = "$&phase_1k_deg"
 * switches, and the charge on each Cin at the instant of release stays
 * there. The band starts at 50 Hz, the planned high-pass corner, below which
 * the operating point itself moves.
-alter vsettle_hold dc = $supply
+alterparam settle_dc = 1
+reset
 noise v(release) vsig dec 20 50 100meg
 setplot previous
 wrdata wake_release_noise.txt onoise_spectrum
-alter vsettle_hold dc = 0
-alter ven_hold dc = 0
-alter iref_hold dc = 0
 
 * wake-up from power-down
-save out
+alterparam settle_dc = 0
+alterparam en_dc = 0
+alterparam shift = 0
+reset
+save out vref xdut.pre xdut.xpre.gp xdut.xpre.gn
 tran 0.2u 270u
 meas tran out_150u find v(out) at=160u
 meas tran out_250u find v(out) at=260u
+meas tran gp_down find v(xdut.xpre.gp) at=9u
+meas tran gn_down find v(xdut.xpre.gn) at=9u
+meas tran pre_down find v(xdut.pre) at=9u
+meas tran vref_down find v(vref) at=9u
+let gp_down_mv = 1e3 * (gp_down - vref_down)
+let gn_down_mv = 1e3 * (gn_down - vref_down)
+let pre_down_mv = 1e3 * (pre_down - vref_down)
+print gp_down_mv gn_down_mv pre_down_mv
 let out_op = $out_op
 let gain_1k = $gain_1k
 let phase_1k_deg = $phase_1k_deg

@@ -3,6 +3,12 @@
 .subckt arela_preamp inp inr out fb vref ib ipr settle en enb vdd vss
 XOTA gp gn out ib en enb vdd vss arela_ota
 XNET inp inr gp gn fb vref ipr settle en enb vdd vss arela_preamp_net
+
+* OUTPUT PARK SWITCH
+* With the settle switches held closed in power-down, pre parked at vref keeps
+* both input nodes at vref, so a wake-up does not slew the 42 pF inputs.
+XMPKN out enb vref vss sg13_lv_nmos w=1u l=0.5u ng=1
+XMPKP out en vref vdd sg13_lv_pmos w=1u l=0.5u ng=1
 .ends
 
 * Everything around the OTA.
@@ -47,9 +53,12 @@ XCFP gp vref cap_cmim w=16.3u l=16.3u
 XFBN gn fbk vgn vgp s sb vdd vss arela_fb
 XFBP gp vref vgn vgp s sb vdd vss arela_fb
 
-* SETTLE INVERTERS
+* SETTLE GATES
+* sb is NOR(settle, enb), so the switches stay closed through power-down.
 XMI1N sb settle vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
-XMI1P sb settle vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
+XMI1M sb enb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMI1P sb settle nor vdd sg13_lv_pmos w=1.2u l=0.5u ng=1      $ twice the inverter's width, two in series
+XMI1Q nor enb vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
 XMI2N s sb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 XMI2P s sb vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
 

@@ -20,11 +20,12 @@ DECK = """ARELA trim measurement
 .include {netlist}
 .include {root}/cells/arela_channel.sp
 .include {root}/benches/channel_tb.inc
-.param en_timed=0 ramp=0 code={code} t_en=1u t_edge=20n t_settle=100u iref=1u
-Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd 0 arela_channel
-Cload out 0 1p
-Vsig sig 0 dc 0 ac 1
+.param en_timed=0 ramp=0 code={code} t_en=1u t_edge=20n t_settle=100u iref=1u shift=1
+Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel
+Cload out vss 1p
+Vsig sig vss dc 0 ac 1
 .control
+.include {root}/benches/released_op.inc
 ac {sweep}
 let magnitude = abs(v(out))
 wrdata {data} magnitude
