@@ -1,10 +1,8 @@
 .subckt arela_fb a b vgn vgp s sb vdd vss
 
 * PSEUDO-RESISTOR
-* One long device of each kind. A series stack of 1u/4u units, the replica's unit,
-* would track the replica better, but its inner nodes at pA and GOhm stop the channel's
-* operating point from converging. A single 1u/16u device conducted 2.9 times more than
-* the stack (139 Hz high-pass corner at tt), so the length was raised to 46 um.
+* Single devices, because inner nodes of a stack carry pA at GOhm. The length
+* sets the conductance against the replica's 1u/4u fingers.
 XMN a vgn b vss sg13_lv_nmos w=1u l=46u ng=1
 XMP a vgp b vdd sg13_lv_pmos w=1u l=46u ng=1
 

@@ -15,8 +15,8 @@ XMinp stage1 in tail tail sg13_lv_pmos w=20u l=2u ng=4
 XMinn mirror inn tail tail sg13_lv_pmos w=20u l=2u ng=4
 
 * MIRROR LOAD
-* Narrow and long to lift VGS to 0.22 V at ff_hot. At 1u/10u it was 0.1 V there,
-* which left the load out of saturation and the loop gain at 29 dB.
+* Narrow and long to lift VGS to 0.22 V at ff_hot, which keeps the load in
+* saturation and the loop gain near 38 dB.
 XMload mirror mirror vss vss sg13_lv_nmos w=0.5u l=20u ng=1
 XMload2 stage1 mirror vss vss sg13_lv_nmos w=0.5u l=20u ng=1
 

@@ -80,9 +80,7 @@ XMRT srp ipr vdd vdd sg13_lv_pmos w=2u l=120u ng=1
 * PSEUDO-RESISTOR REPLICAS
 * Each replica is a source follower whose source is servoed to vref, because the NMOS
 * pseudo-resistor needs its gate below vref at ff_hot and a diode replica cannot go there.
-* The finger counts were set against pseudo-resistors of four 1u/4u units in series
-* (near 17 GOhm per device at tt). The 1u/46u devices now used are not an exact multiple
-* of the finger, so the corner is set by the length.
+* The finger counts set the high-pass corner.
 XMRN rd vgn srn vss sg13_lv_nmos w=41u l=4u ng=41
 XMRD rd enb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1        $ cuts the replica's leakage in power-down
 XMRP vss vgp srp vdd sg13_lv_pmos w=67u l=4u ng=67

@@ -45,19 +45,33 @@ Preamplifier
 Operating point of the channel
 ------------------------------
 
-The channel's DC operating point first did not converge in ngspice. ngspice does not report that as an error: after Newton iteration, gmin stepping and source stepping fail it runs a 10 us transient from zero and carries on with its end state as the operating point, so the figures that follow look valid. The benches' post scripts (and the trim bench) now fail any run whose log shows that fallback. These runs were made at tt on the whole channel, each with one change:
+The channel's DC operating point first did not converge in ngspice. ngspice does not report that as an error: after Newton iteration, gmin stepping and source stepping fail it runs a 10 us transient from zero and carries on with its end state as the operating point, so the figures that follow look valid. The benches' post scripts and the trim bench fail any run whose log shows that fallback.
 
-- The inner nodes of the pseudo-resistor stacks (four 1u/4u units in series) and of the replica current dividers (twelve units in series) carry pA at GOhm. With them the preamplifier alone converged only with abstol 1e-13, which leaves pre about 5 mV off (50 mV at out). Single long devices let the preamplifier with the bias block converge at abstol 1e-15.
-- A PWL source in series with the supply is not scaled by source stepping, which then failed. The testbench now gives every timed source a DC element of its own.
-- With the gain stage added the operating point still failed at abstol 1e-12 to 1e-15, with gmin of 1e-13 to 1e-15, gshunt of 1e-15 to 1e-13 S, rshunt of 1e12 to 1e14 Ohm, more gmin or source steps, KLU, other pivot tolerances, two other instance orders, ideal resistors in place of the rhigh network and with the replica servos replaced by fixed gate voltages. It failed even with a gain stage that shared nothing with the rest of the netlist, so the coupling between the blocks was not the cause.
-- The cause was the iteration limit of the DC solution. With itl1 = 3000 and gminfactor = 3 (the [spice] options of signoff/arela.toml) dynamic gmin stepping completes at tt, ss_cold and ff_hot, and pre lands within 1 mV of vref (op bench).
+At the first landing the fix was numerical (itl1 = 3000, gminfactor = 3) and it left ss_cold, the loop bench and a quarter of the wake samples without an operating point. We traced it further with single ngspice runs of the channel, each with one change:
 
-The fix is a numerical one and it is fragile. Pseudo-resistors of 1u/120u, or the four-unit stacks with the new options, failed again at tt. The next step is a replica bias whose operating point is well conditioned, checked first on the whole channel.
+- With settle held closed the channel converged at every corner. Only the released state failed, where each input node is held by a pseudo-resistor that carries 6 to 64 pA of gate current at GOhm.
+- With the pseudo-resistor gate lines fixed by ideal sources the released state converged at ss_cold and still failed at ff_hot, so the replica servos are not the only cause.
+- The preamplifier with the bias block converged without the gain stage, and the gain stage with an ideal pre converged on its own. Together they failed. In the failing runs the rhigh model warned that its internal nodes exceeded its 9.9e9 V limit, so Newton was taking unbounded steps (the kit's OSDI models carry no voltage limiting). With ideal resistors in place of the rhigh chain one failing trim run converged.
+- Runs that did converge disagreed. At ff_hot pre came out between 7 mV below and 6 mV above vref depending on the start and on the trim code, which the preamplifier cannot see. With reltol at 1e-3 Newton stops when a 0.7 V node moves by less than 0.7 mV, and a GOhm node is still several mV from its solution then. reltol of 1e-4 or less did not converge from any start.
+- A 1.5 s transient released from the settle-closed state at tt and at ff_hot ended with both drops equal (68 mV and 81 mV) and pre within 0.3 mV of vref. That is the reference we hold the operating point to.
+
+Three changes to the benches, none to a tolerance, made every run of the sign-off converge:
+
+- benches/released_op.inc solves the settle-closed state first, records the pseudo-resistor gate lines and the gain-stage nodes as nodesets for any later reset, and then opens the settle source with alter, so that Newton starts the released state from the settle-closed solution.
+- For an operating point the circuit's ground vss sits vdd/2 below the simulator's ground (benches/channel_tb.inc), so vref and the input nodes are near 0 V and the relative tolerance resolves them to microvolts. The offset is a Norton source, because a voltage source there, even at 0 V, made every transient stop with "timestep too small". Transients run with the offset at zero, because the same tolerance near 0 V makes their steps very short.
+- itl1 is 10000. Some released solutions need more than 3000 Newton iterations.
+
+With these the operating point no longer depends on the path. pre lies within 0.4 mV of vref at tt, ss_cold and ff_hot and at every trim code, and the two drops agree within 0.35 mV (ac bench, schematic). Against the long transient, out agrees within a few mV. The drops themselves read 72 mV and 83 mV against the transient's 68 mV and 81 mV, a common error that cancels at pre. We keep the recipe because it was checked on every bench and sample of the sign-off, but it rests on Newton's path. A DC solution that is well conditioned in the circuit itself needs pseudo-resistors that carry the gate current in their linear region, which the present leakage and high-pass corner rule out.
 
 Pseudo-resistor length
 ----------------------
 
 A single 1u/16u device conducted 2.9 times more than the four-unit stack of the same W/L, and the high-pass corner rose from 49 Hz (preamp_ac, stack) to 139 Hz (ac bench at tt). At 1u/46u it is 83 Hz at tt and 57 Hz at tt and 70 C (ac bench). The replica is still made of 1u/4u fingers, so the corner no longer tracks the replica exactly. The plan's 40 to 60 Hz window is missed at tt, and the step droop takes about 0.45 dB of the 1 dB wake step allowance.
+
+Input nodes in power-down
+-------------------------
+
+In power-down gn and pre sat at a few mV and gp at 0.19 V (tt), so every wake-up slewed each 42 pF input by 0.4 to 0.6 V through the electrode. The settle switches are now closed whenever en is low (the first settle gate is a NOR of settle and enb), and a complementary switch parks pre at vref. The wake bench reads gp, gn and pre within 3 uV of vref in power-down at tt (two mismatch samples), and the power-down current is unchanged at 2.6 nA.
 
 Release noise
 -------------

@@ -135,3 +135,58 @@ Two changes followed from the second review. C1 makes each pseudo-resistor an NM
      - minor
      - The settle switches are at least 0.5 um wide.
      - Row wake_baseline at ss_cold.
+
+Review of the first landing
+---------------------------
+
+The first landing was read by a reviewer who had not built it, with one full sign-off run and single runs of the channel. Its findings and what was done about them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - No operating point at ss_cold for ac, noise, trim and start, none for the loop bench at any corner, and none in 32 of 120 wake samples. Converged solutions depended on the solver's path by several mV at pre.
+     - serious
+     - The released state is continued from the settle-closed one (benches/released_op.inc), vss sits vdd/2 below the simulator's ground for every operating point, and itl1 is 10000. No tolerance was loosened. pre now agrees with a 1.5 s transient within a fraction of a mV (design notes, operating point of the channel).
+     - Every bench at every corner and sample of the sign-off run, with the post scripts refusing a transient fallback. The ac bench prints pre and out against vref.
+   * - V2
+     - The release freezes at least kT/C on each 42 pF input, 42 mV at out at three sigma, and the OTA follower adds to it. The release term alone is 19 to 26 mVrms at out.
+     - serious
+     - Open. Attempts are recorded in the design notes (release noise). The figure keeps its three-sigma term and the row stays in signoff/pending.
+     - Row wake_baseline, with wake.release_sigma_mv and wake.baseline_det_mv printed apart.
+   * - V3
+     - Noise is 10.3 uVrms at ff_hot, 5.4 uVrms of it gate tunnelling shot noise.
+     - serious
+     - Open. A larger Cin cuts the shot noise in proportion and is among the release-noise attempts.
+     - Row noise at every corner, with noise.gate_uvrms.
+   * - V4
+     - The high-pass corner is 78 Hz at tt, 184 Hz at ss_cold and 43 Hz at ff_hot, not 40 to 60 Hz, because the single 1u/46u pseudo-resistor is no multiple of the replica's 1u/4u finger.
+     - moderate
+     - Open. The corner is printed at every corner, and the wake step still meets its row.
+     - ac.hpf_hz at every corner, row wake_step.
+   * - V5
+     - The op bench never ran in CI, so the drops, gate currents and offsets were not in the sign-off log.
+     - moderate
+     - The ac bench prints them.
+     - ac bench figures at every corner in the sign-off log.
+   * - V6
+     - The input nodes fell to ground in power-down, and every wake-up slewed 42 pF through the electrode.
+     - moderate
+     - The settle switches stay closed while en is low and pre is parked at vref.
+     - wake.gp_down_mv, gn_down_mv and pre_down_mv, row power_down.
+   * - V7
+     - Input impedance is not stated. 42 pF is 3.8 MOhm at 1 kHz.
+     - minor
+     - Goes into the datasheet, which is not written yet.
+     - The datasheet's input table.
+   * - V8
+     - Device comments in the netlists told what had been tried before.
+     - minor
+     - The comments now give the reason for a size, and the history is in the design notes.
+     - Reading cells/ at the next review.
