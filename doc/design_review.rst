@@ -158,12 +158,12 @@ The first landing was read by a reviewer who had not built it, with one full sig
    * - V2
      - The release freezes at least kT/C on each 42 pF input, 42 mV at out at three sigma, and the OTA follower adds to it. The release term alone is 19 to 26 mVrms at out.
      - serious
-     - Open. Attempts are recorded in the design notes (release noise). The figure keeps its three-sigma term and the row stays in signoff/pending.
+     - Open. The release term is 19 to 26 mVrms at out after this landing too. The figure keeps its three-sigma term and the row stays in signoff/pending.
      - Row wake_baseline, with wake.release_sigma_mv and wake.baseline_det_mv printed apart.
    * - V3
      - Noise is 10.3 uVrms at ff_hot, 5.4 uVrms of it gate tunnelling shot noise.
      - serious
-     - Open. A larger Cin cuts the shot noise in proportion and is among the release-noise attempts.
+     - Open. A larger Cin would cut the shot noise in proportion, and it is a candidate for the release noise too.
      - Row noise at every corner, with noise.gate_uvrms.
    * - V4
      - The high-pass corner is 78 Hz at tt, 184 Hz at ss_cold and 43 Hz at ff_hot, not 40 to 60 Hz, because the single 1u/46u pseudo-resistor is no multiple of the replica's 1u/4u finger.
