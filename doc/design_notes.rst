@@ -63,6 +63,11 @@ Three changes to the benches, none to a tolerance, made every run of the sign-of
 
 With these the operating point no longer depends on the path. pre lies within 0.4 mV of vref at tt, ss_cold and ff_hot and at every trim code, and the two drops agree within 0.35 mV (ac bench, schematic). Against the long transient, out agrees within a few mV. The drops themselves read 72 mV and 83 mV against the transient's 68 mV and 81 mV, a common error that cancels at pre. We keep the recipe because it was checked on every bench and sample of the sign-off, but it rests on Newton's path. A DC solution that is well conditioned in the circuit itself needs pseudo-resistors that carry the gate current in their linear region, which the present leakage and high-pass corner rule out.
 
+Wake-up transients that stop
+----------------------------
+
+In the sign-off run of commit 8aa1314, two of the 120 wake samples (tt sample 5, ss_cold sample 27) stopped with 'timestep too small' at vss in the wake-up transient. A few others spent up to 24 min in that transient, where most take one or two minutes. The transients run with vss tied to the simulator's ground through the 1 Ohm of the shift's Norton source. With a 0 V source in its place every transient failed, and with vss as the simulator's ground itself the func run passed, so the bench's vss node is the first suspect. This is not mended yet, and wake_step stands in signoff/pending for these two samples.
+
 Pseudo-resistor length
 ----------------------
 
@@ -86,7 +91,7 @@ After the settle switches open, the inverting side's drop recovers with R Cf (ab
 Budgets at tt
 -------------
 
-The plan's budgets were the targets at tt. These are missed (figures from the clean-clone sign-off run of commit 8aa1314 so far, schematic):
+The plan's budgets were the targets at tt. These are missed (figures from the clean-clone sign-off run of commit 8aa1314, schematic):
 
 - Noise is 7.87 uVrms against 7 uVrms. The input pair's flicker noise sets it (see the first note), and at ff_hot the gate tunnelling shot noise (5.5 uVrms) takes the total to 10.4 uVrms.
 - The high-pass corner is 78 Hz against 40 to 60 Hz, because the single-device pseudo-resistor no longer tracks the replica's fingers (see above).
