@@ -7,7 +7,7 @@ XNET inp inr gp gn fb vref ipr settle en enb vdd vss arela_preamp_net
 * OUTPUT PARK SWITCH
 * With the settle switches held closed in power-down, pre parked at vref keeps
 * both input nodes at vref, so a wake-up does not slew the 42 pF inputs.
-XMPKN out enb vref vss sg13_lv_nmos w=1u l=0.5u ng=1
+XMPKN out enb vref vss sg13_lv_nmos w=1u l=0.5u ng=1     $ as the gain stage's park switch, off leakage onto the driven pre only
 XMPKP out en vref vdd sg13_lv_pmos w=1u l=0.5u ng=1
 .ends
 

@@ -166,7 +166,7 @@ The first landing was read by a reviewer who had not built it, with one full sig
      - Open. A larger Cin would cut the shot noise in proportion, and it is a candidate for the release noise too.
      - Row noise at every corner, with noise.gate_uvrms.
    * - V4
-     - The high-pass corner is 78 Hz at tt, 184 Hz at ss_cold and 43 Hz at ff_hot, not 40 to 60 Hz, because the single 1u/46u pseudo-resistor is no multiple of the replica's 1u/4u finger.
+     - The high-pass corner is 78 Hz at tt, 184 Hz at ss_cold and 43 Hz at ff_hot (ac bench, clean-clone sign-off run of 8aa1314, schematic), not 40 to 60 Hz, because the single 1u/46u pseudo-resistor is no multiple of the replica's 1u/4u finger.
      - moderate
      - Open. The corner is printed at every corner, and the wake step still meets its row.
      - ac.hpf_hz at every corner, row wake_step.
