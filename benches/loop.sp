@@ -47,9 +47,10 @@ wrdata loop_pre_i.txt probe
 alter iprobe_pre acmag = 0
 
 * gain stage at the two ends of the trim range
+* Each code is solved again from its own settle-closed state.
 foreach code 0 31
   alterparam code = $code
-  reset
+  .include benches/released_op.inc
   alter vprobe_gain acmag = 1
   ac dec 40 1 100meg
   wrdata loop_gain{$code}_v.txt v(out_fb)

@@ -1,8 +1,8 @@
 .subckt arela_fb a b vgn vgp s sb vdd vss
 
 * PSEUDO-RESISTOR
-* Single devices, because inner nodes of a stack carry pA at GOhm. The length
-* sets the conductance against the replica's 1u/4u fingers.
+* Single devices, because inner nodes of a stack carry pA at GOhm. The replicas
+* are made of this 1u/46u unit.
 XMN a vgn b vss sg13_lv_nmos w=1u l=46u ng=1
 XMP a vgp b vdd sg13_lv_pmos w=1u l=46u ng=1
 

@@ -63,10 +63,8 @@ XMI2N s sb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 XMI2P s sb vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
 
 * IPR MIRRORS
-* ipr (100 nA) feeds 5 nA units. The 417 pA replica currents come from single devices
-* twelve units long, which divide by twelve in weak inversion. NMOS units are 0.15u/10u so
-* that their diode still has 4 UT of VGS at ff_hot. Series stacks of units would leave
-* inner nodes at pA that stop the operating point from converging.
+* ipr (100 nA) feeds 5 nA units. NMOS units are 0.15u/10u so that the diode keeps
+* some VGS at ff_hot.
 XMR0 ipr ipr vdd vdd sg13_lv_pmos w=40u l=10u ng=20         $ 20 units of 2u/10u, 100 nA
 XMR1 tailn ipr vdd vdd sg13_lv_pmos w=2u l=10u ng=1         $ 5 nA servo tails
 XMR2 tailp ipr vdd vdd sg13_lv_pmos w=2u l=10u ng=1
@@ -74,16 +72,45 @@ XMR3 div ipr vdd vdd sg13_lv_pmos w=2u l=10u ng=1
 XMR4 div div vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 XMR5 vgn ipr vdd vdd sg13_lv_pmos w=4u l=10u ng=2         $ 10 nA follower currents
 XMR6 vgp div vss vss sg13_lv_nmos w=0.3u l=10u ng=2
-XMRS srn div vss vss sg13_lv_nmos w=0.15u l=120u ng=1
-XMRT srp ipr vdd vdd sg13_lv_pmos w=2u l=120u ng=1
+
+* REPLICA CURRENTS
+* About 90 pA each, from PMOS stacks 48 units long, which divide by 48 in weak
+* inversion at every corner. The NMOS sink is a 1:1 mirror of one such stack into
+* stacks of equal NMOS units. An NMOS divider from the 5 nA diode worked in moderate
+* inversion and moved the current by 60 % over the corners.
+XMRU1 ru1 ipr vdd vdd sg13_lv_pmos w=2u l=120u ng=1  $ four 2u/120u, 48 units of XMR0
+XMRU2 ru2 ipr ru1 vdd sg13_lv_pmos w=2u l=120u ng=1
+XMRU3 ru3 ipr ru2 vdd sg13_lv_pmos w=2u l=120u ng=1
+XMRU4 rdiv ipr ru3 vdd sg13_lv_pmos w=2u l=120u ng=1
+XMRV1 rv1 rdiv vss vss sg13_lv_nmos w=0.15u l=120u ng=1  $ diode, eight 0.15u/120u
+XMRV2 rv2 rdiv rv1 vss sg13_lv_nmos w=0.15u l=120u ng=1
+XMRV3 rv3 rdiv rv2 vss sg13_lv_nmos w=0.15u l=120u ng=1
+XMRV4 rv4 rdiv rv3 vss sg13_lv_nmos w=0.15u l=120u ng=1
+XMRV5 rv5 rdiv rv4 vss sg13_lv_nmos w=0.15u l=120u ng=1
+XMRV6 rv6 rdiv rv5 vss sg13_lv_nmos w=0.15u l=120u ng=1
+XMRV7 rv7 rdiv rv6 vss sg13_lv_nmos w=0.15u l=120u ng=1
+XMRV8 rdiv rdiv rv7 vss sg13_lv_nmos w=0.15u l=120u ng=1
+XMRS1 rs1 rdiv vss vss sg13_lv_nmos w=0.15u l=120u ng=1  $ sink, as the diode
+XMRS2 rs2 rdiv rs1 vss sg13_lv_nmos w=0.15u l=120u ng=1
+XMRS3 rs3 rdiv rs2 vss sg13_lv_nmos w=0.15u l=120u ng=1
+XMRS4 rs4 rdiv rs3 vss sg13_lv_nmos w=0.15u l=120u ng=1
+XMRS5 rs5 rdiv rs4 vss sg13_lv_nmos w=0.15u l=120u ng=1
+XMRS6 rs6 rdiv rs5 vss sg13_lv_nmos w=0.15u l=120u ng=1
+XMRS7 rs7 rdiv rs6 vss sg13_lv_nmos w=0.15u l=120u ng=1
+XMRS8 srn rdiv rs7 vss sg13_lv_nmos w=0.15u l=120u ng=1
+XMRT1 rt1 ipr vdd vdd sg13_lv_pmos w=2u l=120u ng=1  $ as XMRU
+XMRT2 rt2 ipr rt1 vdd sg13_lv_pmos w=2u l=120u ng=1
+XMRT3 rt3 ipr rt2 vdd sg13_lv_pmos w=2u l=120u ng=1
+XMRT4 srp ipr rt3 vdd sg13_lv_pmos w=2u l=120u ng=1
 
 * PSEUDO-RESISTOR REPLICAS
 * Each replica is a source follower whose source is servoed to vref, because the NMOS
 * pseudo-resistor needs its gate below vref at ff_hot and a diode replica cannot go there.
-* The finger counts set the high-pass corner.
-XMRN rd vgn srn vss sg13_lv_nmos w=41u l=4u ng=41
+* The replicas are made of the pseudo-resistor's own 1u/46u unit, so that the
+* high-pass corner follows the replica current over process. The unit count sets it.
+XMRN rd vgn srn vss sg13_lv_nmos w=48u l=46u ng=48       $ 48 pseudo-resistor units
 XMRD rd enb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1        $ cuts the replica's leakage in power-down
-XMRP vss vgp srp vdd sg13_lv_pmos w=67u l=4u ng=67
+XMRP vss vgp srp vdd sg13_lv_pmos w=48u l=46u ng=48
 
 * GATE FOLLOWERS
 * The servo outputs drive the pseudo-resistor gates through followers. A stiff gate node

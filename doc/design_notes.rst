@@ -71,7 +71,21 @@ In the sign-off run of commit 8aa1314, two of the 120 wake samples (tt sample 5,
 Pseudo-resistor length
 ----------------------
 
-A single 1u/16u device conducted 2.9 times more than the four-unit stack of the same W/L, and the high-pass corner rose from 49 Hz (preamp_ac, stack) to 139 Hz (ac bench at tt). At 1u/46u it is 83 Hz at tt and 57 Hz at tt and 70 C (ac bench). The replica is still made of 1u/4u fingers, so the corner no longer tracks the replica exactly. The plan's 40 to 60 Hz window is missed at tt, and the step droop takes about 0.45 dB of the 1 dB wake step allowance.
+A single 1u/16u device conducted 2.9 times more than the four-unit stack of the same W/L, and the high-pass corner rose from 49 Hz (preamp_ac, stack) to 139 Hz (ac bench at tt). At 1u/46u it was 83 Hz at tt and 57 Hz at tt and 70 C (ac bench). The replica was still made of 1u/4u fingers, so the corner no longer tracked it.
+
+High-pass tracking
+------------------
+
+With the 1u/46u pseudo-resistor and 1u/4u replica fingers the corner was 74 Hz at tt, 182 Hz at ss_cold and 46 Hz at ff_hot (preamp_ac, schematic). We found two causes with a diagnostic copy of preamp_ac that prints the replica currents:
+
+- The short and the long unit differ in threshold by process, so the ratio of their conductances moved with the corner. With the pseudo-resistor cut to the replica's own 1u/4u unit the corner was 281, 338 and 266 Hz, a spread of 1.27, which is the ratio of UT between 0 C and 70 C.
+- The NMOS replica current, meant to be 417 pA, was 972, 1304 and 819 pA. The 0.15u/120u sink took its gate from the 5 nA diode, which works in moderate inversion, so the length ratio did not divide by twelve. The PMOS side, divided by length in weak inversion, held 402 pA at every corner.
+
+The replicas are now 48 units of the pseudo-resistor's 1u/46u each. Their currents, about 90 pA, come from PMOS stacks 48 units long, and the NMOS sink is a 1:1 mirror of such a stack into stacks of equal NMOS units. A 1:1 NMOS mirror at 90 pA still sits at 51 mV of VGS at ff_hot, under 2 UT, so its diode carries less than its output there. The single 0.15u/480u diode of the first try sat at 34 mV and gave 65 Hz at ff_hot, and the 0.15u/120u stacks give 59 Hz. Gate tunnelling into the large PMOS replica adds another 40 pA at ff_hot.
+
+The corner is now 41.8 Hz at tt, 47.7 Hz at ss_cold and 58.5 Hz at ff_hot, and 50 to 59 Hz at 70 C for each process (ac bench, single runs on the schematic). The replicas' gate area grew from 430 um2 to 4400 um2, about 8 % of the Cin arrays.
+
+The loop bench then lost its operating point at tt after changing the trim code with a plain reset. Each code is now solved from its own settle-closed state, as the first operating point is.
 
 Input nodes in power-down
 -------------------------
