@@ -26,6 +26,11 @@
 .nodeset v(out)={start_out} v(xdut.xgain.inn)={start_inn} v(xdut.xgain.xamp.stage1)={start_stage1}
 .nodeset v(xdut.xgain.xamp.mirror)={start_mirror} v(xdut.xgain.xamp.tail)={start_tail}
 
+* The replica current divider's diode sits about 0.3 V above vss at every
+* corner. Without this start the settle-closed state itself failed at ss and
+* 27 C for some codes, where Newton went through the 90 pA stacks.
+.nodeset v(xdut.xpre.xnet.rdiv)={0.3-shift*vdd/2}
+
 * SUPPLY
 * For an operating point the circuit's ground vss is placed vdd/2 below the
 * simulator's ground, so that vref and the input nodes sit near 0 V and

@@ -85,6 +85,8 @@ The replicas are now 48 units of the pseudo-resistor's 1u/46u each. Their curren
 
 The corner is now 41.8 Hz at tt, 47.7 Hz at ss_cold and 58.5 Hz at ff_hot, and 50 to 59 Hz at 70 C for each process (ac bench, single runs on the schematic). The replicas' gate area grew from 430 um2 to 4400 um2, about 8 % of the Cin arrays.
 
+With the replica stacks in place the settle-closed operating point failed at ss_cold and 27 C for code 16 of the trim search, where Newton went through the stacks' 90 pA inner nodes. The NMOS mirror as single 0.15u/120u devices converged but sat at too little VGS at ff_hot and put the corner at 98 Hz. The stacks stay, and the channel benches start the divider's diode (rdiv) 0.3 V above vss with a nodeset, which brought every corner of the ac and trim benches to its operating point.
+
 The loop bench then lost its operating point at tt after changing the trim code with a plain reset. Each code is now solved from its own settle-closed state, as the first operating point is.
 
 Input nodes in power-down

@@ -168,7 +168,7 @@ The first landing was read by a reviewer who had not built it, with one full sig
    * - V4
      - The high-pass corner is 78 Hz at tt, 184 Hz at ss_cold and 43 Hz at ff_hot (ac bench, clean-clone sign-off run of 8aa1314, schematic), not 40 to 60 Hz, because the single 1u/46u pseudo-resistor is no multiple of the replica's 1u/4u finger.
      - moderate
-     - Open. The corner is printed at every corner, and the wake step still meets its row.
+     - The replicas are 48 units of the pseudo-resistor's own 1u/46u, fed by 90 pA from PMOS stacks 48 units long. The corner is 41.8 Hz at tt, 47.6 Hz at ss_cold and 58.7 Hz at ff_hot, and 50 to 59 Hz at 70 C (`signoff sim signoff/arela.toml ac trim --corner tt,ss_cold,ff_hot` on bfbc923 with the rdiv nodeset, schematic). The wake step droops 0.04 to 0.13 dB (wake bench, tt and ff_hot, two samples each).
      - ac.hpf_hz at every corner, row wake_step.
    * - V5
      - The op bench never ran in CI, so the drops, gate currents and offsets were not in the sign-off log.
