@@ -1,14 +1,24 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables test signoff crossings clean
+.PHONY: all tables layout lvs-klayout test signoff crossings clean
 
-all: tables
+all: tables layout
 
 tables: build/tables/pmos_tt.csv
 
 build/tables/pmos_tt.csv: sizing/gmid.py sizing/kit.py
 	$(PYTHON) sizing/gmid.py --out build/tables
+
+# PREAMPLIFIER LAYOUT
+layout: build/gds/arela_preamp.gds
+
+build/gds/arela_preamp.gds: layout/arela_preamp.py layout/kit_cells.py layout/plot_layout.py
+	$(PYTHON) layout/arela_preamp.py --out $@ --png doc/arela_preamp_layout.png
+
+# The kit's own LVS deck, beside signoff's Magic and netgen
+lvs-klayout: build/gds/arela_preamp.gds
+	$(PYTHON) layout/lvs_klayout.py --gds $< --out build/lvs
 
 test:
 	$(PYTHON) -m pytest -q tests

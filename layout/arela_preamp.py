@@ -1,0 +1,598 @@
+import argparse
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+# DEVICE TABLE
+# Names follow cells/arela_preamp.sp flattened: OTA devices keep their own names, the two
+# arela_fb instances get an N or P suffix. OTA nets fa and fb are fold_a and fold_b here,
+# because fb is also a port of arela_preamp.
+MOS = [
+    # name     kind  drain     gate      source    bulk     w      l      ng  row
+    ("MNS1",   "n", "fold_a", "vbn",    "vss",    "vss",   9.0,   30.0,  6,  "sinks"),
+    ("MNS2",   "n", "fold_b", "vbn",    "vss",    "vss",   9.0,   30.0,  6,  "sinks"),
+    ("MNC1",   "n", "ml",     "vcn",    "fold_a", "vss",   10.0,  5.0,   1,  "ota_n"),
+    ("MNC2",   "n", "out",    "vcn",    "fold_b", "vss",   10.0,  5.0,   1,  "ota_n"),
+    ("MNCB",   "n", "vcn",    "vcn",    "vbn",    "vss",   20.0,  5.0,   2,  "ota_n"),
+    ("MNB",    "n", "vbn",    "vbn",    "vss",    "vss",   1.5,   30.0,  1,  "ota_n"),
+    ("MNBP",   "n", "vcp",    "vbn",    "vss",    "vss",   1.5,   30.0,  1,  "ota_n"),
+    ("MNK1",   "n", "vbn",    "enb",    "vss",    "vss",   0.5,   0.5,   1,  "ota_n"),
+    ("MNK2",   "n", "vcn",    "enb",    "vss",    "vss",   0.5,   0.5,   1,  "ota_n"),
+    ("MPKN",   "n", "out",    "enb",    "vref",   "vss",   1.0,   0.5,   1,  "ota_n"),
+    ("MP3",    "p", "fold_a", "vbn",    "da",     "da",    40.0,  1.0,   4,  "pair"),
+    ("MP4",    "p", "fold_b", "vbn",    "db",     "db",    40.0,  1.0,   4,  "pair"),
+    ("MP1",    "p", "da",     "gp",     "tail",   "tail",  72.0,  2.0,   8,  "pair"),
+    ("MP2",    "p", "db",     "gn",     "tail",   "tail",  72.0,  2.0,   8,  "pair"),
+    ("MPT",    "p", "tail",   "ib",     "vdd",    "vdd",   40.0,  5.0,   8,  "ota_p"),
+    ("MPB",    "p", "ib",     "ib",     "vdd",    "vdd",   20.0,  5.0,   4,  "ota_p"),
+    ("MPBN",   "p", "vcn",    "ib",     "vdd",    "vdd",   5.0,   5.0,   1,  "ota_p"),
+    ("MPCB",   "p", "vcp",    "vcp",    "vdd",    "vdd",   0.8,   10.0,  1,  "ota_p"),
+    ("MPM1",   "p", "ma",     "ml",     "vdd",    "vdd",   12.0,  20.0,  2,  "ota_p"),
+    ("MPM2",   "p", "mb",     "ml",     "vdd",    "vdd",   12.0,  20.0,  2,  "ota_p"),
+    ("MPC1",   "p", "ml",     "vcp",    "ma",     "vdd",   4.0,   1.0,   1,  "ota_p"),
+    ("MPC2",   "p", "out",    "vcp",    "mb",     "vdd",   4.0,   1.0,   1,  "ota_p"),
+    ("MPK1",   "p", "ib",     "en",     "vdd",    "vdd",   0.5,   0.5,   1,  "ota_p"),
+    ("MPK2",   "p", "ml",     "en",     "vdd",    "vdd",   0.5,   0.5,   1,  "ota_p"),
+    ("MPK3",   "p", "vcp",    "en",     "vdd",    "vdd",   0.5,   0.5,   1,  "ota_p"),
+    ("MPKP",   "p", "out",    "en",     "vref",   "vdd",   1.0,   0.5,   1,  "ota_p"),
+    ("MI1N",   "n", "sb",     "settle", "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
+    ("MI1M",   "n", "sb",     "enb",    "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
+    ("MI2N",   "n", "s",      "sb",     "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
+    ("MR4",    "n", "div",    "div",    "vss",    "vss",   0.15,  10.0,  1,  "feedback_n"),
+    ("MR6",    "n", "vgp",    "div",    "vss",    "vss",   0.3,   10.0,  2,  "feedback_n"),
+    ("MFP",    "n", "vdd",    "op",     "vgp",    "vss",   2.0,   2.0,   1,  "feedback_n"),
+    ("MNN",    "n", "gn",     "vgn",    "fb",     "vss",   1.0,   46.0,  1,  "feedback_n"),
+    ("MNP",    "n", "gp",     "vgn",    "vref",   "vss",   1.0,   46.0,  1,  "feedback_n"),
+    ("MSNN",   "n", "gn",     "s",      "fb",     "vss",   0.5,   0.13,  1,  "feedback_n"),
+    ("MSNP",   "n", "gp",     "s",      "vref",   "vss",   0.5,   0.13,  1,  "feedback_n"),
+    ("MDNN",   "n", "gn",     "sb",     "gn",     "vss",   0.25,  0.13,  1,  "feedback_n"),
+    ("MDNP",   "n", "gp",     "sb",     "gp",     "vss",   0.25,  0.13,  1,  "feedback_n"),
+    ("MI1P",   "p", "sb",     "settle", "nor",    "vdd",   1.2,   0.5,   1,  "feedback_p"),
+    ("MI1Q",   "p", "nor",    "enb",    "vdd",    "vdd",   1.2,   0.5,   1,  "feedback_p"),
+    ("MI2P",   "p", "s",      "sb",     "vdd",    "vdd",   0.6,   0.5,   1,  "feedback_p"),
+    ("MFN",    "p", "vss",    "on",     "vgn",    "vdd",   2.0,   2.0,   1,  "feedback_p"),
+    ("MRD",    "p", "rd",     "enb",    "vdd",    "vdd",   1.0,   0.5,   1,  "feedback_p"),
+    ("MK1",    "p", "ipr",    "en",     "vdd",    "vdd",   0.15,  2.0,   1,  "feedback_p"),
+    ("MK2",    "p", "vgp",    "en",     "vdd",    "vdd",   0.15,  2.0,   1,  "feedback_p"),
+    ("MK3",    "p", "op",     "en",     "vref",   "vdd",   0.15,  2.0,   1,  "feedback_p"),
+    ("MPN",    "p", "gn",     "vgp",    "fb",     "vdd",   1.0,   46.0,  1,  "feedback_p"),
+    ("MPP",    "p", "gp",     "vgp",    "vref",   "vdd",   1.0,   46.0,  1,  "feedback_p"),
+    ("MSPN",   "p", "gn",     "sb",     "fb",     "vdd",   1.0,   0.13,  1,  "feedback_p"),
+    ("MSPP",   "p", "gp",     "sb",     "vref",   "vdd",   1.0,   0.13,  1,  "feedback_p"),
+    ("MDPN",   "p", "gn",     "s",      "gn",     "vdd",   0.5,   0.13,  1,  "feedback_p"),
+    ("MDPP",   "p", "gp",     "s",      "gp",     "vdd",   0.5,   0.13,  1,  "feedback_p"),
+    ("MRN",    "n", "rd",     "vgn",    "srn",    "vss",   41.0,  4.0,   41, "replica_n"),
+    ("MRS",    "n", "srn",    "div",    "vss",    "vss",   0.15,  120.0, 1,  "replica_n"),
+    ("MRP",    "p", "vss",    "vgp",    "srp",    "vdd",   67.0,  4.0,   67, "replica_p"),
+    ("MR0",    "p", "ipr",    "ipr",    "vdd",    "vdd",   40.0,  10.0,  20, "mirror"),
+    ("MR1",    "p", "tailn",  "ipr",    "vdd",    "vdd",   2.0,   10.0,  1,  "mirror"),
+    ("MR2",    "p", "tailp",  "ipr",    "vdd",    "vdd",   2.0,   10.0,  1,  "mirror"),
+    ("MR3",    "p", "div",    "ipr",    "vdd",    "vdd",   2.0,   10.0,  1,  "mirror"),
+    ("MR5",    "p", "vgn",    "ipr",    "vdd",    "vdd",   4.0,   10.0,  2,  "mirror"),
+    ("MRT",    "p", "srp",    "ipr",    "vdd",    "vdd",   2.0,   120.0, 1,  "servo_p"),
+    ("MAN1",   "p", "an1",    "vref",   "tailn",  "tailn", 4.0,   2.0,   1,  "servo_p"),
+    ("MAN2",   "p", "on",     "srn",    "tailn",  "tailn", 4.0,   2.0,   1,  "servo_p"),
+    ("MAP1",   "p", "ap1",    "vref",   "tailp",  "tailp", 4.0,   2.0,   1,  "servo_p"),
+    ("MAP2",   "p", "op",     "srp",    "tailp",  "tailp", 4.0,   2.0,   1,  "servo_p"),
+    ("MAN3",   "n", "an1",    "an1",    "vss",    "vss",   0.3,   80.0,  1,  "servo_n"),
+    ("MAN4",   "n", "on",     "an1",    "vss",    "vss",   0.3,   80.0,  1,  "servo_n"),
+    ("MAP3",   "n", "ap1",    "ap1",    "vss",    "vss",   0.3,   80.0,  1,  "servo_n"),
+    ("MAP4",   "n", "op",     "ap1",    "vss",    "vss",   0.3,   80.0,  1,  "servo_n"),
+]
+
+# name, top plate, bottom plate, w, l, row
+CAPS = [
+    ("CCN", "on", "vss", 36.0, 36.0, "follower_caps"),
+    ("CCP", "op", "vss", 36.0, 36.0, "follower_caps"),
+]
+
+# Rows from the capacitor array upwards
+ROWS = ["pair", "ota_p", "sinks", "ota_n", "feedback_n", "feedback_p", "replica_n",
+        "replica_p", "mirror", "servo_p", "servo_n", "follower_caps"]
+
+# CAPACITOR ARRAY
+CIN_UNITS = 106          # per side
+CF_UNITS = 1             # per side
+UNIT = 16.3
+ARRAY_COLUMNS = 16       # ABBA by column, so a multiple of four
+PAIR_DUMMIES = 1         # dummy fingers at each end of the input pair
+
+PORTS = ["inp", "inr", "out", "fb", "vref", "ib", "ipr", "settle", "en", "enb", "vdd", "vss"]
+
+# LAYERS
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+NWELL = (31, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+
+GRID = 0.005
+TRACK = 0.6              # pitch of Metal2 tracks and Metal3 trunks
+DEVICE_GAP = 1.0
+WELL_GAP = 3.0
+UNIT_PITCH = 19.0
+SENSITIVE = {"gn", "gp"}
+GUARD_TRACKS = 2
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y):
+        self.square(METAL1, x, y, 0.29)
+        self.square(VIA1, x, y, 0.19)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.19)
+
+    def stack(self, x, y, bottom, top):
+        # Via stack between two metal levels, 1 = Metal1 ... 5 = Metal5, 6 = TopMetal1
+        metals = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5}
+        vias = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
+        for level in range(bottom, top):
+            if level < 5:
+                self.square(metals[level], x, y, 0.4)
+                self.square(metals[level + 1], x, y, 0.4)
+                self.square(vias[level], x, y, 0.19)
+            else:
+                self.square(METAL5, x, y, 1.0)
+                self.square(TOPMETAL1, x, y, 2.0)
+                self.square(TOPVIA1, x, y, 0.42)
+
+
+# KIT CELLS
+def value(number):
+    return f"{number:g}u"
+
+
+def mos_key(kind, w, l, ng):
+    return f"{'nmos' if kind == 'n' else 'pmos'}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
+
+
+def kit_cells(build):
+    specs = {}
+    for name, kind, _, _, _, _, w, l, ng, row in MOS:
+        if row == "pair" and name in ("MP1", "MP2"):
+            w, ng = w / ng, 1
+        specs[mos_key(kind, w, l, ng)] = ("nmos" if kind == "n" else "pmos",
+                                           {"w": value(w), "l": value(l), "ng": str(ng)})
+    for _, _, _, w, l, _ in CAPS:
+        specs[f"cmim_w{w:g}_l{l:g}".replace(".", "p")] = ("cmim", {"w": value(w), "l": value(l)})
+    specs["cmim_unit"] = ("cmim", {"w": value(UNIT), "l": value(UNIT)})
+
+    request = build / "kit_cells.json"
+    target = build / "kit_cells.gds"
+    request.write_text(json.dumps([[key, pcell, params] for key, (pcell, params) in specs.items()]))
+    environment = dict(os.environ)
+    environment["KLAYOUT_PATH"] = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                               "ihp-sg13g2", "libs.tech", "klayout")
+    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "kit_cells.py"),
+                    "-rd", f"specs={request}", "-rd", f"out={target}"],
+                   check=True, env=environment)
+    return {cell.name: cell for cell in gdstk.read_gds(str(target)).cells}
+
+
+def shapes(cell, layer):
+    boxes = set()
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            boxes.add((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+    return sorted(boxes)
+
+
+# DEVICE PLACEMENT
+class Row:
+    def __init__(self, name):
+        self.name = name
+        self.items = []          # (kind, bulk, width, draw callback)
+        self.gate_stubs = []     # (x, y_from, net), going down
+        self.tap_stubs = []      # (x, y_from, net), going up
+        self.drain_stubs = []    # (x, y_from, net), going up
+        self.top = 0.0
+
+
+def mos_instances():
+    expanded = []
+    pair = {name: entry for name, *entry in MOS if name in ("MP1", "MP2")}
+    for name, kind, drain, gate, source, bulk, w, l, ng, row in MOS:
+        if name == "MP2":
+            continue
+        if name == "MP1":
+            fingers = pair["MP1"][-2]
+            dummy = ("pmos", "tail", "tail", "tail", "tail", w / ng, l, 1)
+            sequence = ("ABBA" * fingers)[:2 * fingers]
+            expanded.append(("DUMMY", row) + dummy)
+            for letter in sequence:
+                device = pair["MP1"] if letter == "A" else pair["MP2"]
+                k, d, g, s, b, dw, dl, dng, _ = device
+                expanded.append((f"MP{1 if letter == 'A' else 2}", row, "pmos", d, g, s, b,
+                                 dw / dng, dl, 1))
+            expanded.append(("DUMMY", row) + dummy)
+            continue
+        expanded.append((name, row, "nmos" if kind == "n" else "pmos", drain, gate, source,
+                         bulk, w, l, ng))
+    return expanded
+
+
+def draw(output, png):
+    build = output.parent
+    build.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library("arela", unit=1e-6, precision=1e-9)
+    kit = kit_cells(build)
+    for cell in kit.values():
+        library.add(cell)
+    top = gdstk.Cell("arela_preamp")
+    library.add(top)
+    pen = Drawing(top)
+
+    # CAPACITOR ARRAY
+    per_side = CIN_UNITS + CF_UNITS
+    columns_per_side = ARRAY_COLUMNS // 2
+    rows = math.ceil(per_side / columns_per_side)
+    spare = columns_per_side * rows - per_side
+    unit = kit["cmim_unit"]
+    side_of = ["n" if column % 4 in (0, 3) else "p" for column in range(ARRAY_COLUMNS)]
+    centre = (ARRAY_COLUMNS - 1) / 2
+    roles = {}
+    for side in "np":
+        columns = sorted((c for c in range(ARRAY_COLUMNS) if side_of[c] == side),
+                         key=lambda c: (abs(c - centre), c))
+        top_row = ["cf"] * CF_UNITS + ["cin"] * (columns_per_side - CF_UNITS - spare) + ["dummy"] * spare
+        for column in range(ARRAY_COLUMNS):
+            if side_of[column] != side:
+                continue
+            for row in range(1, rows):
+                roles[(column + 1, row)] = "cin"
+            roles[(column + 1, rows)] = top_row[columns.index(column)]
+    grid_columns, grid_rows = ARRAY_COLUMNS + 2, rows + 2
+    for column in range(grid_columns):
+        for row in range(grid_rows):
+            roles.setdefault((column, row), "ring")
+
+    def origin(column, row):
+        return column * UNIT_PITCH, row * UNIT_PITCH
+
+    plate = 0.6
+    for (column, row), role in roles.items():
+        x, y = origin(column, row)
+        top.add(gdstk.Reference(unit, (x, y)))
+
+    # bottom plates of a Cin column and of the ring are joined across the gaps
+    def joined(a, b):
+        ra, rb = roles.get(a), roles.get(b)
+        if ra is None or rb is None:
+            return False
+        quiet = ("ring", "dummy")
+        if ra in quiet and rb in quiet:
+            return True
+        return ra == rb == "cin" and a[0] == b[0]
+
+    for (column, row), role in roles.items():
+        x, y = origin(column, row)
+        if joined((column, row), (column + 1, row)):
+            pen.rect(METAL5, x + UNIT, y - plate, x + UNIT_PITCH, y + UNIT + plate)
+            if role in ("ring", "dummy"):
+                pen.rect(TOPMETAL1, x + UNIT, y - 0.04, x + UNIT_PITCH, y + UNIT + 0.04)
+                for step in range(4):
+                    pen.square(TOPVIA1, x + (UNIT + UNIT_PITCH) / 2, y + 3 + step * 3.4, 0.42)
+        if joined((column, row), (column, row + 1)):
+            pen.rect(METAL5, x - plate, y + UNIT, x + UNIT + plate, y + UNIT_PITCH)
+            if role in ("ring", "dummy"):
+                pen.rect(TOPMETAL1, x - 0.04, y + UNIT, x + UNIT + 0.04, y + UNIT_PITCH)
+
+    array_top = (grid_rows - 1) * UNIT_PITCH + UNIT + plate
+    bus_gn, bus_gp = array_top + 4.75, array_top + 9.25
+    bus_low, bus_high = array_top + 3.0, array_top + 6.5
+    bus_inp, bus_inr = -3.0, -5.0
+    cap_nets = {"n": ("gn", "inp", "fb"), "p": ("gp", "inr", "vref")}
+    array_right = (grid_columns - 1) * UNIT_PITCH + UNIT
+    reach = {}               # net -> (x, y, layer) where a trunk must reach the array
+
+    for column in range(1, ARRAY_COLUMNS + 1):
+        side = side_of[column - 1]
+        top_net, input_net, feedback_net = cap_nets[side]
+        x, _ = origin(column, 0)
+        centre_x = x + UNIT / 2
+
+        # top plates: one TopMetal2 strip per column
+        bus = bus_gn if side == "n" else bus_gp
+        pen.rect(TOPMETAL2, centre_x - 2, origin(column, 1)[1], centre_x + 2, bus + 1.25)
+        pen.square(TOPVIA2, centre_x, bus, 0.9)
+        for row in range(1, rows + 1):
+            if roles[(column, row)] in ("cin", "cf"):
+                _, y = origin(column, row)
+                for offset in (4.5, 11.8):
+                    pen.square(TOPVIA2, centre_x, y + offset, 0.9)
+
+        # bottom plates: Metal4 down to the input bus
+        _, y = origin(column, 1)
+        drop_x = x + 3.0 + (1.5 if side == "p" else 0.0)
+        bus_y = bus_inp if side == "n" else bus_inr
+        pen.rect(METAL4, drop_x - 0.5, bus_y - 0.5, drop_x + 0.5, y + 3.0)
+        for step in range(3):
+            pen.square(VIA4, drop_x, y + 1.0 + step * 0.7, 0.19)
+        pen.square(VIA3, drop_x, bus_y, 0.19)
+
+        # feedback capacitor: Metal4 up to its bus
+        if roles[(column, rows)] == "cf":
+            _, y = origin(column, rows)
+            rise_x = x + UNIT - 3.0
+            for step in range(3):
+                pen.square(VIA4, rise_x, y + UNIT - 2.5 + step * 0.7, 0.19)
+            reach[feedback_net] = [rise_x, y + UNIT - 3.0]
+
+    # The left rise takes the higher level, so that the other horizontal passes below its end
+    (left_net, _), (right_net, _) = sorted(reach.items(), key=lambda item: item[1][0])
+    reach[left_net].append(bus_high)
+    reach[right_net].append(bus_low)
+    for rise_x, start, level in reach.values():
+        pen.rect(METAL4, rise_x - 0.5, start, rise_x + 0.5, level + 0.5)
+
+    for net, y in (("inp", bus_inp), ("inr", bus_inr)):
+        pen.rect(METAL3, -0.6, y - 0.5, array_right + 0.6, y + 0.5)
+        top.add(gdstk.Label(net, (1.0, y), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
+        pen.rect(METAL3_PIN, 0.5, y - 0.5, 1.5, y + 0.5)
+
+    # RING TO VSS
+    ring_y = origin(0, grid_rows - 1)[1] + UNIT / 2
+
+    # TRANSISTOR ROWS
+    rows_base = bus_gp + 6.0
+    instances = mos_instances()
+    cursor_y = rows_base
+    row_records = []
+
+    # rows end at the trunks, where the feedback devices and the input pair sit
+    spans = {}
+    for row_name in ROWS:
+        x = 2.0
+        previous_bulk = None
+        for entry in instances:
+            if entry[1] != row_name:
+                continue
+            if entry[2] == "pmos" and entry[6] != previous_bulk:
+                x += (WELL_GAP if previous_bulk else 0.0) + 1.0
+                previous_bulk = entry[6]
+            cell = kit[mos_key("n" if entry[2] == "nmos" else "p", *entry[7:10])]
+            (bx0, _), (bx1, _) = cell.bounding_box()
+            x += bx1 - bx0 + DEVICE_GAP
+        for _, _, _, w, _, cap_row in CAPS:
+            if cap_row == row_name:
+                x += w + 2 * 0.6 + DEVICE_GAP + 2.0
+        spans[row_name] = x
+    right_edge = max(spans.values())
+    for row_name in ROWS:
+        record = Row(row_name)
+        members = [entry for entry in instances if entry[1] == row_name]
+        caps = [entry for entry in CAPS if entry[5] == row_name]
+        kind = "p" if members and members[0][2] == "pmos" else "n"
+
+        # gate channel nets decide the device height
+        gate_nets = sorted({entry[4] for entry in members} | {entry[6] for entry in members}
+                           | ({"vss"} if kind == "n" else set()))
+        tap_height = 1.0 if kind == "p" else 0.5
+        tap_y = cursor_y
+        gate_base = tap_y + tap_height + 0.8
+        gate_tracks, gate_height = assign_tracks(gate_nets, gate_base + 0.3)
+        device_y = gate_base + gate_height + 1.2
+
+        x = 2.0 + right_edge - spans[row_name]
+        groups = []
+        previous_bulk = None
+        highest = 0.0
+        for name, _, pcell, drain, gate, source, bulk, w, l, ng in members:
+            if kind == "p" and bulk != previous_bulk:
+                if groups:
+                    groups[-1][2] = x - DEVICE_GAP
+                    x += WELL_GAP
+                groups.append([bulk, x, None])
+                x += 1.0
+                previous_bulk = bulk
+            cell = kit[mos_key("n" if pcell == "nmos" else "p", w, l, ng)]
+            (bx0, by0), (bx1, by1) = cell.bounding_box()
+            place_x = x - bx0
+            top.add(gdstk.Reference(cell, (snap(place_x), snap(device_y))))
+            strips = [box for box in shapes(cell, METAL1)]
+            strips = sorted({box[0]: box for box in strips}.values())
+            for index, (sx0, sy0, sx1, sy1) in enumerate(strips):
+                net = source if index % 2 == 0 else drain
+                record.drain_stubs.append((place_x + (sx0 + sx1) / 2, device_y + sy1, net))
+                highest = max(highest, sy1)
+            fingers = shapes(cell, POLY)
+            gx0 = place_x + min(box[0] for box in fingers)
+            gx1 = place_x + max(box[2] for box in fingers)
+            poly_bottom = device_y + min(box[1] for box in fingers)
+            gate_x = (gx0 + gx1) / 2
+            pen.rect(POLY, gx0, device_y - 0.39, gx1, poly_bottom + 0.01)
+            pen.rect(POLY, min(gx0, gate_x - 0.25), device_y - 0.75, max(gx1, gate_x + 0.25),
+                     device_y - 0.39)
+            pen.square(CONT, gate_x, device_y - 0.57, 0.16)
+            pen.square(METAL1, gate_x, device_y - 0.57, 0.26)
+            record.gate_stubs.append((gate_x, device_y - 0.57, gate))
+            x = place_x + bx1 + DEVICE_GAP
+        for name, top_net, bottom_net, w, l, _ in caps:
+            cell = kit[f"cmim_w{w:g}_l{l:g}".replace(".", "p")]
+            place_x = x + plate + 1.0
+            top.add(gdstk.Reference(cell, (snap(place_x), snap(device_y))))
+            # bottom plate: stack down to Metal1 inside the plate
+            bottom_x, bottom_y = place_x - 0.3, device_y + l + 0.3
+            pen.stack(bottom_x, bottom_y, 1, 5)
+            record.drain_stubs.append((bottom_x, bottom_y + 0.2, bottom_net))
+            # top plate: TopMetal1 tongue beyond the bottom plate
+            tongue_x, tongue_y = place_x + w - 3.0, device_y + l + plate + 2.5
+            pen.rect(TOPMETAL1, tongue_x - 1.0, device_y + l - 1.0, tongue_x + 1.0, tongue_y + 1.0)
+            pen.stack(tongue_x, tongue_y, 1, 6)
+            record.drain_stubs.append((tongue_x, tongue_y + 0.2, top_net))
+            highest = max(highest, l + plate + 3.5)
+            x = place_x + w + plate + DEVICE_GAP + 1.0
+        row_end = x
+        if groups:
+            groups[-1][2] = x - DEVICE_GAP
+
+        # taps and wells
+        if kind == "p":
+            for bulk, gx0, gx1 in groups:
+                tap = tap_cell(kit, library, "ntap", gx1 - gx0 - 0.5, 1.0)
+                top.add(gdstk.Reference(tap, (snap(gx0 + 0.25), snap(tap_y))))
+                record.tap_stubs.append((gx0 + 0.6, tap_y + 0.5, bulk))
+                pen.rect(NWELL, gx0 - 0.5, tap_y - 0.6, gx1 + 0.5, device_y + highest + 0.6)
+        else:
+            tap = tap_cell(kit, library, "ptap", row_end - 1.0, 0.5)
+            top.add(gdstk.Reference(tap, (snap(0.5), snap(tap_y))))
+            record.tap_stubs.append((0.9, tap_y + 0.25, "vss"))
+
+        # drain and source channel
+        drain_nets = sorted({net for _, _, net in record.drain_stubs})
+        drain_base = device_y + highest + 1.0
+        drain_tracks, drain_height = assign_tracks(drain_nets, drain_base + 0.3)
+        record.tracks = [(gate_tracks, record.gate_stubs + record.tap_stubs),
+                         (drain_tracks, record.drain_stubs)]
+        record.end = row_end
+        row_records.append(record)
+        cursor_y = drain_base + drain_height + 2.5
+
+    # TRUNKS
+    nets = []
+    for record in row_records:
+        for tracks, _ in record.tracks:
+            for net in tracks:
+                if net not in nets:
+                    nets.append(net)
+    for net in ("gn", "gp", "fb", "vref", "vss"):
+        if net not in nets:
+            nets.append(net)
+    trunk_start = max(max(record.end for record in row_records), array_right + 4.0) + 3.0
+    trunk_x, _ = assign_tracks(nets, trunk_start)
+    spans = {net: [] for net in nets}
+
+    for record in row_records:
+        for tracks, stubs in record.tracks:
+            for stub_x, stub_y, net in stubs:
+                track_y = tracks[net]
+                low, high = sorted((stub_y, track_y))
+                pen.rect(METAL1, stub_x - 0.08, low, stub_x + 0.08, high)
+                pen.via1(stub_x, track_y)
+            for net, track_y in tracks.items():
+                left = min(stub_x for stub_x, _, stub_net in stubs if stub_net == net)
+                pen.rect(METAL2, left - 0.15, track_y - 0.15, trunk_x[net] + 0.15, track_y + 0.15)
+                pen.via2(trunk_x[net], track_y)
+                spans[net].append(track_y)
+
+    # array connections
+    for net, bus_y in (("gn", bus_gn), ("gp", bus_gp)):
+        columns = [c for c in range(ARRAY_COLUMNS) if cap_nets[side_of[c]][0] == net]
+        left = origin(columns[0] + 1, 0)[0] + UNIT / 2 - 2.0
+        pen.rect(TOPMETAL1, left, bus_y - 1.25, trunk_x[net] + 1.0, bus_y + 1.25)
+        pen.stack(trunk_x[net], bus_y, 3, 6)
+        spans[net].append(bus_y)
+    for net in ("fb", "vref"):
+        rise_x, _, level = reach[net]
+        pen.rect(METAL4, rise_x - 0.5, level - 0.5, trunk_x[net] + 0.5, level + 0.5)
+        pen.stack(trunk_x[net], level, 3, 4)
+        spans[net].append(level)
+    pen.rect(METAL5, array_right - 1.0, ring_y - 1.0, trunk_x["vss"] + 0.5, ring_y + 1.0)
+    pen.stack(trunk_x["vss"], ring_y, 3, 5)
+    spans["vss"].append(ring_y)
+
+    for net in nets:
+        low, high = min(spans[net]), max(spans[net])
+        high = max(high, low + 1.0)
+        pen.rect(METAL3, trunk_x[net] - 0.15, low - 0.2, trunk_x[net] + 0.15, high + 0.2)
+        if net in PORTS:
+            top.add(gdstk.Label(net, (trunk_x[net], high), layer=METAL3_TEXT[0],
+                                texttype=METAL3_TEXT[1]))
+            pen.rect(METAL3_PIN, trunk_x[net] - 0.15, high - 0.2, trunk_x[net] + 0.15, high + 0.2)
+
+    missing = [port for port in PORTS if port not in nets and port not in ("inp", "inr")]
+    if missing:
+        raise SystemExit(f"ports without a trunk: {missing}")
+
+    library.write_gds(str(output))
+    if png:
+        plot(output, png)
+
+
+def assign_tracks(nets, start):
+    # The input nodes see every neighbour as feedback capacitance, so they get spare tracks around them
+    positions = {}
+    position = start
+    previous = None
+    for net in nets:
+        if previous is not None:
+            guarded = len(SENSITIVE & {net, previous}) == 1
+            position += TRACK * (GUARD_TRACKS + 1 if guarded else 1)
+        positions[net] = position
+        previous = net
+    return positions, position - start + TRACK
+
+
+def tap_cell(kit, library, kind, length, width):
+    # Taps are drawn here rather than by PCell so that every row gets its own length.
+    name = f"{kind}_{length:.3f}".replace(".", "p")
+    for cell in library.cells:
+        if cell.name == name:
+            return cell
+    cell = gdstk.Cell(name)
+    pen = Drawing(cell)
+    pen.rect(ACTIV, 0, 0, length, width)
+    pen.rect(METAL1, 0.16, width / 2 - 0.13, length - 0.16, width / 2 + 0.13)
+    count = int((length - 0.32 - 0.16) / 0.36) + 1
+    for index in range(count):
+        pen.square(CONT, 0.24 + index * 0.36, width / 2, 0.16)
+    if kind == "ptap":
+        pen.rect((14, 0), -0.03, -0.03, length + 0.03, width + 0.03)
+    else:
+        pen.rect(NWELL, -0.24, -0.24, length + 0.24, width + 0.24)
+    library.add(cell)
+    return cell
+
+
+def plot(gds, png):
+    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "plot_layout.py"),
+                    "-rd", f"gds={gds}", "-rd", f"png={png}"], check=True)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "gds" / "arela_preamp.gds")
+    parser.add_argument("--png", type=Path)
+    arguments = parser.parse_args()
+    draw(arguments.out, arguments.png)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
