@@ -66,15 +66,11 @@ MOS = [
     ("MSPP",   "p", "gp",     "sb",     "vref",   "vdd",   1.0,   0.13,  1,  "feedback_p"),
     ("MDPN",   "p", "gn",     "s",      "gn",     "vdd",   0.5,   0.13,  1,  "feedback_p"),
     ("MDPP",   "p", "gp",     "s",      "gp",     "vdd",   0.5,   0.13,  1,  "feedback_p"),
-    ("MRN",    "n", "rd",     "vgn",    "srn",    "vss",   41.0,  4.0,   41, "replica_n"),
-    ("MRS",    "n", "srn",    "div",    "vss",    "vss",   0.15,  120.0, 1,  "replica_n"),
-    ("MRP",    "p", "vss",    "vgp",    "srp",    "vdd",   67.0,  4.0,   67, "replica_p"),
     ("MR0",    "p", "ipr",    "ipr",    "vdd",    "vdd",   40.0,  10.0,  20, "mirror"),
     ("MR1",    "p", "tailn",  "ipr",    "vdd",    "vdd",   2.0,   10.0,  1,  "mirror"),
     ("MR2",    "p", "tailp",  "ipr",    "vdd",    "vdd",   2.0,   10.0,  1,  "mirror"),
     ("MR3",    "p", "div",    "ipr",    "vdd",    "vdd",   2.0,   10.0,  1,  "mirror"),
     ("MR5",    "p", "vgn",    "ipr",    "vdd",    "vdd",   4.0,   10.0,  2,  "mirror"),
-    ("MRT",    "p", "srp",    "ipr",    "vdd",    "vdd",   2.0,   120.0, 1,  "servo_p"),
     ("MAN1",   "p", "an1",    "vref",   "tailn",  "tailn", 4.0,   2.0,   1,  "servo_p"),
     ("MAN2",   "p", "on",     "srn",    "tailn",  "tailn", 4.0,   2.0,   1,  "servo_p"),
     ("MAP1",   "p", "ap1",    "vref",   "tailp",  "tailp", 4.0,   2.0,   1,  "servo_p"),
@@ -85,6 +81,32 @@ MOS = [
     ("MAP4",   "n", "op",     "ap1",    "vss",    "vss",   0.3,   80.0,  1,  "servo_n"),
 ]
 
+
+def stack(prefix, kind, top, gate, bottom, count, w, l, rows):
+    # Series units from bottom to top, rows naming the row of each unit
+    nodes = [bottom] + [f"{prefix.lower()[1:]}{index}" for index in range(1, count)] + [top]
+    bulk = "vss" if kind == "n" else "vdd"
+    return [(f"{prefix}{index + 1}", kind, nodes[index + 1], gate, nodes[index], bulk, w, l, 1,
+             rows[index]) for index in range(count)]
+
+
+def pieces(name, kind, drain, gate, source, units, l, rows):
+    # The 48-unit replicas are split into parallel pieces, one a row, which LVS merges
+    per_row = units // len(rows)
+    bulk = "vss" if kind == "n" else "vdd"
+    return [(name, kind, drain, gate, source, bulk, float(per_row), l, per_row, row) for row in rows]
+
+
+# REPLICA CURRENTS AND REPLICAS
+MOS += stack("MRU", "p", "rdiv", "ipr", "vdd", 4, 2.0, 120.0, ["stack_p1"] * 3 + ["stack_p2"])
+MOS += stack("MRT", "p", "srp", "ipr", "vdd", 4, 2.0, 120.0, ["stack_p2"] * 2 + ["stack_p3"] * 2)
+MOS += stack("MRV", "n", "rdiv", "rdiv", "vss", 8, 0.15, 120.0,
+             ["stack_n1"] * 3 + ["stack_n2"] * 3 + ["stack_n3"] * 2)
+MOS += stack("MRS", "n", "srn", "rdiv", "vss", 8, 0.15, 120.0,
+             ["stack_n4"] * 3 + ["stack_n5"] * 3 + ["stack_n6"] * 2)
+MOS += pieces("MRN", "n", "rd", "vgn", "srn", 48, 46.0, [f"replica_n{index}" for index in range(1, 7)])
+MOS += pieces("MRP", "p", "vss", "vgp", "srp", 48, 46.0, [f"replica_p{index}" for index in range(1, 7)])
+
 # name, top plate, bottom plate, w, l, row
 CAPS = [
     ("CCN", "on", "vss", 36.0, 36.0, "follower_caps"),
@@ -92,8 +114,11 @@ CAPS = [
 ]
 
 # Rows from the capacitor array upwards
-ROWS = ["pair", "ota_p", "sinks", "ota_n", "feedback_n", "feedback_p", "replica_n",
-        "replica_p", "mirror", "servo_p", "servo_n", "follower_caps"]
+ROWS = (["pair", "ota_p", "sinks", "ota_n", "feedback_n", "feedback_p"]
+        + [f"replica_n{index}" for index in range(1, 7)]
+        + [f"replica_p{index}" for index in range(1, 7)]
+        + ["mirror", "servo_p"] + [f"stack_p{index}" for index in range(1, 4)]
+        + [f"stack_n{index}" for index in range(1, 7)] + ["servo_n", "follower_caps"])
 
 # CAPACITOR ARRAY
 CIN_UNITS = 106          # per side
@@ -484,6 +509,23 @@ def draw(output, png):
         record.end = row_end
         row_records.append(record)
         cursor_y = drain_base + drain_height + 2.5
+
+    # GUARD RING
+    # Substrate ring around the rows, tied to every vss track that crosses its right side
+    ring_width = 0.8
+    left, right = -1.5, right_edge + 2.5
+    bottom, ceiling = rows_base - 2.0, cursor_y
+    horizontal = tap_cell(kit, library, "ptap", right - left, ring_width)
+    vertical = tap_cell(kit, library, "ptap", ceiling - bottom - 2 * ring_width, ring_width)
+    top.add(gdstk.Reference(horizontal, (left, bottom)))
+    top.add(gdstk.Reference(horizontal, (left, ceiling - ring_width)))
+    for side in (left, right - ring_width):
+        top.add(gdstk.Reference(vertical, (side + ring_width, bottom + ring_width),
+                                rotation=math.pi / 2))
+    for record in row_records:
+        for tracks, _ in record.tracks:
+            if "vss" in tracks:
+                pen.via1(right - ring_width / 2, tracks["vss"])
 
     # TRUNKS
     nets = []
