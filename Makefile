@@ -11,6 +11,7 @@ build/tables/pmos_tt.csv: sizing/gmid.py sizing/kit.py
 	$(PYTHON) sizing/gmid.py --out build/tables
 
 # PREAMPLIFIER LAYOUT
+# Also writes doc/arela_preamp_layout.png
 layout: build/gds/arela_preamp.gds
 
 build/gds/arela_preamp.gds: layout/arela_preamp.py layout/kit_cells.py layout/plot_layout.py
@@ -20,7 +21,8 @@ build/gds/arela_preamp.gds: layout/arela_preamp.py layout/kit_cells.py layout/pl
 lvs-klayout: build/gds/arela_preamp.gds
 	$(PYTHON) layout/lvs_klayout.py --gds $< --out build/lvs
 
-test:
+# CI reaches the kit's LVS through this target
+test: lvs-klayout
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -17,8 +17,9 @@ def main():
     arguments = parser.parse_args()
 
     deck = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
-    if not arguments.gds.exists() or not deck.exists():
-        print(f"lvs-klayout: missing {arguments.gds if not deck.exists() else deck}", file=sys.stderr)
+    missing = [str(path) for path in (arguments.gds, deck) if not path.exists()]
+    if missing:
+        print(f"lvs-klayout: missing {', '.join(missing)}", file=sys.stderr)
         return 1
     # The deck's wrapper reads every log in its folder, so each run starts empty
     shutil.rmtree(arguments.out, ignore_errors=True)
