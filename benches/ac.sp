@@ -18,14 +18,7 @@ let drop_p_mv = 1e3 * (v(xdut.xpre.gp) - v(vref))
 let drop_n_mv = 1e3 * (v(xdut.xpre.gn) - v(xdut.pre))
 let pre_offset_mv = 1e3 * (v(xdut.pre) - v(vref))
 let out_offset_mv = 1e3 * (v(out) - v(vref))
-
-* gate current of each input device, net in the model's sign and gross
-let ig_p_net_pa = 1e12 * (@n.xdut.xpre.xota.xmp1.nsg13_lv_pmos[igs] + @n.xdut.xpre.xota.xmp1.nsg13_lv_pmos[igd])
-let ig_n_net_pa = 1e12 * (@n.xdut.xpre.xota.xmp2.nsg13_lv_pmos[igs] + @n.xdut.xpre.xota.xmp2.nsg13_lv_pmos[igd])
-let ig_p_gross_pa = 1e12 * (abs(@n.xdut.xpre.xota.xmp1.nsg13_lv_pmos[igs]) + abs(@n.xdut.xpre.xota.xmp1.nsg13_lv_pmos[igd]))
-let ig_n_gross_pa = 1e12 * (abs(@n.xdut.xpre.xota.xmp2.nsg13_lv_pmos[igs]) + abs(@n.xdut.xpre.xota.xmp2.nsg13_lv_pmos[igd]))
 print input_cm_v drop_p_mv drop_n_mv pre_offset_mv out_offset_mv
-print ig_p_net_pa ig_n_net_pa ig_p_gross_pa ig_n_gross_pa
 
 ac dec 50 0.01 1meg
 meas ac gain_1k_db find vdb(out) at=1e3

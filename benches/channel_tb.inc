@@ -22,7 +22,7 @@
 * gate lines and gain-stage nodes through these nodesets.
 .param start_gate_n={vdd/2} start_gate_p={vdd/2} start_out={vdd/2} start_inn={vdd/2}
 .param start_stage1={vdd/2} start_mirror={vdd/2} start_tail={vdd/2}
-.nodeset v(xdut.xpre.xnet.vgn)={start_gate_n} v(xdut.xpre.xnet.vgp)={start_gate_p}
+.nodeset v(xdut.xpre.vgn)={start_gate_n} v(xdut.xpre.vgp)={start_gate_p}
 .nodeset v(out)={start_out} v(xdut.xgain.inn)={start_inn} v(xdut.xgain.xamp.stage1)={start_stage1}
 .nodeset v(xdut.xgain.xamp.mirror)={start_mirror} v(xdut.xgain.xamp.tail)={start_tail}
 

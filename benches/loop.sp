@@ -9,9 +9,6 @@ ARELA loop gain of the preamplifier and of the gain stage
 Xbias iref en enb t0 t1 t2 t3 t4 ipre ipr igain vdd vss arela_bias
 Xpre inp inr pre pre_fb vref ipre ipr settle en enb vdd vss arela_preamp
 Xgain pre out out_fb vref igain en enb vdd vss arela_gain
-XCw_pre pre vss cparasitic c=40f
-XCw_ipre ipre vss cparasitic c=30f
-XCw_ipr ipr vss cparasitic c=30f
 XCw_igain igain vss cparasitic c=40f
 XCw_en en vss cparasitic c=60f
 XCw_enb enb vss cparasitic c=60f

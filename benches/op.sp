@@ -19,6 +19,8 @@ let pre_offset_mv = 1e3 * (v(xdut.pre) - v(vref))
 let out_offset_mv = 1e3 * (v(out) - v(vref))
 
 * gate current of each input device, net in the model's sign and gross
+* The devices are found by name, which the flat extracted preamplifier does not
+* keep, so this bench runs with --schematic.
 let ig_p_net_pa = 1e12 * (@n.xdut.xpre.xota.xmp1.nsg13_lv_pmos[igs] + @n.xdut.xpre.xota.xmp1.nsg13_lv_pmos[igd])
 let ig_n_net_pa = 1e12 * (@n.xdut.xpre.xota.xmp2.nsg13_lv_pmos[igs] + @n.xdut.xpre.xota.xmp2.nsg13_lv_pmos[igd])
 let ig_p_gross_pa = 1e12 * (abs(@n.xdut.xpre.xota.xmp1.nsg13_lv_pmos[igs]) + abs(@n.xdut.xpre.xota.xmp1.nsg13_lv_pmos[igd]))

@@ -6,8 +6,8 @@
 alterparam settle_dc = 1
 reset
 op
-let start_gate_n = v(xdut.xpre.xnet.vgn)
-let start_gate_p = v(xdut.xpre.xnet.vgp)
+let start_gate_n = v(xdut.xpre.vgn)
+let start_gate_p = v(xdut.xpre.vgp)
 let start_out = v(out)
 let start_inn = v(xdut.xgain.inn)
 let start_stage1 = v(xdut.xgain.xamp.stage1)

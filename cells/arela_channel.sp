@@ -9,10 +9,9 @@ Xgain pre out out vref igain en enb vdd vss arela_gain
 
 * WIRE LOADS
 * Estimated for a 400 um by 300 um floorplan with the bias block beside
-* the preamplifier, at about 0.1 fF per um of routing.
-XCw_pre pre vss cparasitic c=40f
-XCw_ipre ipre vss cparasitic c=30f
-XCw_ipr ipr vss cparasitic c=30f
+* the preamplifier, at about 0.1 fF per um of routing. pre, ipre and ipr
+* run between the preamplifier and one neighbour and have no estimate, as
+* the extracted preamplifier carries their wiring.
 XCw_igain igain vss cparasitic c=40f
 XCw_en en vss cparasitic c=60f
 XCw_enb enb vss cparasitic c=60f

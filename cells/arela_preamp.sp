@@ -1,8 +1,10 @@
 * The far end of the feedback network is a port of its own (fb), joined to out
-* one level up, so that a loop bench can break the loop there.
+* one level up, so that a loop bench can break the loop there. The pseudo-resistor
+* gate lines vgn and vgp are nets of this level, so that the benches find them
+* by the same name in the schematic and in the flat extracted netlist.
 .subckt arela_preamp inp inr out fb vref ib ipr settle en enb vdd vss
 XOTA gp gn out ib en enb vdd vss arela_ota
-XNET inp inr gp gn fb vref ipr settle en enb vdd vss arela_preamp_net
+XNET inp inr gp gn fb vref ipr vgn vgp settle en enb vdd vss arela_preamp_net
 
 * OUTPUT PARK SWITCH
 * With the settle switches held closed in power-down, pre parked at vref keeps
@@ -12,7 +14,7 @@ XMPKP out en vref vdd sg13_lv_pmos w=1u l=0.5u ng=1
 .ends
 
 * Everything around the OTA.
-.subckt arela_preamp_net inp inr gp gn fbk vref ipr settle en enb vdd vss
+.subckt arela_preamp_net inp inr gp gn fbk vref ipr vgn vgp settle en enb vdd vss
 
 * INPUT CAPACITORS
 * 106 units, so that the gain is 40 dB with the 1 nF electrode in series.
