@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the channel, with its cause and the fix. Figures are schematic figures of the bench named in the entry.
+Each entry is a design failure met while building the channel, with its cause and the fix. Figures are schematic figures of the bench named in the entry, unless the entry says otherwise.
 
 Flicker noise against gate leakage of the input pair
 ----------------------------------------------------
@@ -112,3 +112,52 @@ The plan's budgets were the targets at tt. These are missed (figures from the cl
 - The wake baseline error is 67 to 95 mV against 25 mV. Three sigma of release noise (22.1 to 22.7 mVrms) is most of it, as case S1 of the design review predicted. The measured part is 0 to 28 mV over 39 samples.
 
 Met at tt: gain 59.82 dB (ac), active power 8.74 uW, power-down current 2.6 nA, and the wake step error at most 0.58 dB over 39 samples (0.35 dB was the target, which a few samples miss).
+
+Layout
+------
+
+The preamplifier (arela_preamp) is drawn by layout/arela_preamp.py with the kit's own PCells, placed in rows and joined by straight routes. It measures 418 um by 749 um (313,150 um2 in signoff's figure).
+
+- The Cin and Cf arrays sit at the bottom, a grid of 18 by 16 cap_cmim units of 16.3 um at a 19 um pitch. The two sides take whole columns in the pattern ABBA, so each side's centroid lies on the array's centre line. Each side has 106 Cin units and one Cf unit, which sits in the top row in that side's column nearest the centre. Five spare units per side, at the outer ends of the top row, are dummies. A ring of dummy units surrounds the array, with the dummies' plates tied to vss.
+- The top plates (gn, gp) run up each column on TopMetal2 to a bus above the array, and the bottom plates (inp, inr) leave downwards on Metal4 to Metal3 buses below it.
+- The transistor rows sit above the array: the input pair, the rest of the OTA, the feedback rows with the pseudo-resistors, settle switches and their dummies for both sides, then the replicas, the mirrors and servos, the replica current stacks and the follower capacitors. Each row has its own gate and drain channels of Metal2 tracks, and every net leaves on a Metal3 trunk at the right-hand side, where the ports are labelled.
+- The input pair is one row of 16 fingers of 9u/2u in the order ABBA, with a dummy finger at each end. gn and gp get two empty tracks on each side in every channel, to keep their coupling to other nets small.
+- A 48-finger replica of 1u/46u units would be 2.2 mm long. Each replica is split into six parallel pieces of eight fingers, one row each, which both LVS decks merge back into one device. The 120 um current stacks (four PMOS and eight NMOS units each) take three units a row.
+- Every NMOS row has its own substrate tap, every PMOS bulk its own n-well and tap, and a substrate ring tied to vss surrounds the rows.
+
+``signoff run signoff/arela_preamp.toml`` passes drc, lvs and pex, with the preamplifier's gain at 1 kHz through the electrodes at 39.74 to 39.76 dB over the three corners (extracted). The kit's own KLayout LVS deck runs from ``make test``. The planted fault tests/faults/cin_unit_open.patch, which leaves one Cin unit's top plate unconnected, is caught by both LVS runs.
+
+The extracted netlist carries 9.05 pF of wiring capacitance. Most of it belongs to the capacitor plates (gn 0.68 pF, gp 0.64 pF, inp 0.71 pF, inr 0.69 pF) and to ipr (0.77 pF, of which 0.61 pF is to vdd). The coupling from gn to fb is 11.8 fF, about 3 % of Cf. The channel's estimated wire loads on pre, ipre and ipr were removed, since these nets run between the preamplifier and one neighbour and the extraction now carries their wiring. The loads on en, enb, vref, igain and out stay.
+
+Extracted against schematic, from ``signoff sim signoff/arela.toml ac noise --corner CORNER`` on 2026-12-23, on commit 889dff7 for the extracted preamplifier and with ``--schematic`` on its parent e3b917f, which still had the three loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_1k, schematic (dB)
+     - gain_1k, extracted (dB)
+     - noise, schematic (uVrms)
+     - noise, extracted (uVrms)
+   * - tt
+     - 59.838
+     - 59.649
+     - 8.681
+     - 8.615
+   * - ss_cold
+     - 59.807
+     - 59.635
+     - 7.840
+     - 7.896
+   * - ff_hot
+     - 59.822
+     - 59.613
+     - 9.973
+     - 9.598
+
+The gain falls by about 0.2 dB, as the wiring adds to Cf and to the input nodes. The noise at ff_hot falls because the gate tunnelling part does (gate_uvrms 4.73 against 3.86 uVrms), which we have not traced. The extracted preamplifier also puts 2.3 to 3.5 mV of offset at pre at 70 C (23 to 35 mV at out), where the schematic gives at most 0.33 mV. Magic assigns the same 13.3 um2 of leftover diffusion on gn and gp to dummy devices of opposite type (an NMOS on gn, a PMOS on gp), so their junction leakage differs, and that is the first suspect.
+
+Benches on the flat extracted netlist
+-------------------------------------
+
+The first channel runs on the extracted preamplifier stopped with ".nodeset syntax error", because benches/channel_tb.inc and benches/released_op.inc named the pseudo-resistor gate lines through the preamplifier's hierarchy (xdut.xpre.xnet.vgn), and the extracted netlist is flat. vgn and vgp are now nets of arela_preamp itself, passed to arela_preamp_net as ports, so both netlists call them xdut.xpre.vgn and xdut.xpre.vgp. The ac bench also read the input pair's gate current by device name. Those prints were taken out of it, and the op bench, which keeps them, runs with ``--schematic``.
