@@ -1,14 +1,21 @@
 PYTHON ?= python3
+SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables test signoff crossings clean
+.PHONY: all tables model model-sweep test signoff crossings clean
 
-all: tables
+all: tables model
 
 tables: build/tables/pmos_tt.csv
 
 build/tables/pmos_tt.csv: sizing/gmid.py sizing/kit.py
 	$(PYTHON) sizing/gmid.py --out build/tables
+
+model: build/model/arela_channel.osdi
+
+build/model/arela_channel.osdi: model/arela_channel.va
+	mkdir -p build/model
+	openvaf model/arela_channel.va -o $@
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -19,6 +26,15 @@ signoff: all
 # Block benches at the corners and their crossings, kept out of CI
 crossings:
 	$(PYTHON) benches/blocks/crossings.py --out build/crossings
+
+# Model at every corner, all codes, 0.1 Hz to 100 kHz and a 1 s wake-up, kept out of CI
+model-sweep: model
+	@mkdir -p build/model_sweep; status=0; \
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim model/sweep.toml sweep --corner $$corner -j 1 --out build/model_sweep/$$corner \
+			2>&1 | tee build/model_sweep/$$corner.log; \
+		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -25,6 +25,7 @@ Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel
 Cload out vss 1p
 Vsig sig vss dc 0 ac 1
 .control
+set num_threads=1
 .include {root}/benches/released_op.inc
 ac {sweep}
 let magnitude = abs(v(out))
@@ -41,6 +42,9 @@ CORNER_SWEEP = "dec 100 1e3 100e3"
 class Channel:
     """The channel at one corner, measured by ngspice."""
 
+    deck = DECK
+    prefix = "trim"
+
     def __init__(self, folder, header, netlist, root, temp=None):
         self.folder = pathlib.Path(folder)
         self.header, self.netlist, self.root = header, netlist, root
@@ -49,11 +53,11 @@ class Channel:
 
     def response(self, code, sweep):
         self.runs += 1
-        name = f"trim_{self.runs:02d}"
+        name = f"{self.prefix}_{self.runs:02d}"
         data = self.folder / f"{name}.txt"
         temp = f".temp {self.temp}" if self.temp is not None else ""
-        deck = DECK.format(header=self.header, netlist=self.netlist, root=self.root,
-                           code=code, sweep=sweep, data=data.name, temp=temp)
+        deck = self.deck.format(header=self.header, netlist=self.netlist, root=self.root,
+                                code=code, sweep=sweep, data=data.name, temp=temp)
         (self.folder / f"{name}.sp").write_text(deck)
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
                                 capture_output=True, text=True, timeout=600)
