@@ -11,6 +11,8 @@ module arela_channel(inp, inr, out, vref, iref, en, settle, t0, t1, t2, t3, t4, 
     electrical pre;    // preamplifier output
     electrical stage;  // gain-stage amplifier output before the swing limit
     electrical bias;   // reference current over iref_nominal
+    electrical noisy;  // OTA noise voltage, referred to its input
+    electrical lag;    // OTA noise low-passed at the high-pass corner
 
     // PREAMPLIFIER
     parameter real cin = 42e-12 from (0:inf);
@@ -41,15 +43,21 @@ module arela_channel(inp, inr, out, vref, iref, en, settle, t0, t1, t2, t3, t4, 
     parameter real i_gain_fixed = 0;
     parameter real i_gain_ratio = 1.7 from [0:inf);      // gain-stage supply over its DAC current
 
+    // OTA NOISE, S(f) = noise_white + noise_flicker / f + noise_slope / f^2 in V^2/Hz
+    parameter real noise_white = 0 from [0:inf);
+    parameter real noise_flicker = 0 from [0:inf);
+    parameter real noise_slope = 0 from [0:inf);
+
     parameter real v_logic = 0.02 from (0:inf);
     parameter real v_soft = 0.01 from (0:inf);
 
     // Internal states are written as currents of scale k_state per volt or per volt and second,
-    // so that their residuals sit far above the simulator's abstol.
+    // so that their residuals sit far above the simulator's abstol. Every state with a ddt term
+    // is a branch to vss, because ngspice's .noise drops the reactive part of a branch to ground.
     localparam real k_state = 1e-6;
 
     real supply, on, closed, settle_on, code, reference, igain, gbw, wu, beta, g_feedback;
-    real level, low, high, limited, excess_high, excess_low;
+    real level, low, high, limited, excess_high, excess_low, noise_gain;
 
     analog function real logic_level;
         input v, supply, width;
@@ -82,8 +90,8 @@ module arela_channel(inp, inr, out, vref, iref, en, settle, t0, t1, t2, t3, t4, 
         // REFERENCE AND DAC
         I(iref, vss) <+ V(iref, vss) / r_iref;
         reference = max(V(iref, vss), 0) / r_iref;
-        I(bias) <+ k_state * (V(bias) - on * reference / iref_nominal + tau_bias * ddt(V(bias)));
-        igain = dac_unit * (dac_fixed + 2 * code) * max(V(bias), 0) * iref_nominal;
+        I(bias, vss) <+ k_state * (V(bias, vss) - on * reference / iref_nominal + tau_bias * ddt(V(bias, vss)));
+        igain = dac_unit * (dac_fixed + 2 * code) * max(V(bias, vss), 0) * iref_nominal;
 
         // PREAMPLIFIER
         // The inverting input follows gp, and the OTA supplies the charge of the inverting Cin.
@@ -91,9 +99,20 @@ module arela_channel(inp, inr, out, vref, iref, en, settle, t0, t1, t2, t3, t4, 
         I(inr, gp) <+ cin * ddt(V(inr, gp));
         I(gp, vref) <+ cf * ddt(V(gp, vref)) + g_feedback * V(gp, vref);
         I(inp, vss) <+ cin * ddt(V(inp, gp));
-        I(ideal) <+ k_state * (ddt(V(ideal, gp)) + g_feedback / cf * V(ideal, gp)
-                               + cin / cf * ddt(V(inp, gp)));
-        I(pre) <+ k_state * 1e6 * (V(pre, ideal) + ddt(V(pre)) / (`M_TWO_PI * f_preamp));
+        I(ideal, vss) <+ k_state * (ddt(V(ideal, gp)) + g_feedback / cf * V(ideal, gp)
+                                    + cin / cf * ddt(V(inp, gp)));
+
+        // OTA NOISE
+        // The OTA noise sees a gain of 1 + (Cin/Cf) s/(s + g/Cf). It enters through the low-passed
+        // node lag without a ddt, since .noise carries no noise through a ddt of a noise node.
+        I(noisy) <+ V(noisy);
+        I(noisy) <+ white_noise(noise_white, "ota_white");
+        I(noisy) <+ flicker_noise(noise_flicker, 1, "ota_flicker");
+        I(noisy) <+ flicker_noise(noise_slope, 2, "ota_slope");
+        I(lag, vss) <+ k_state * (ddt(V(lag, vss)) + g_feedback / cf * (V(lag, vss) - V(noisy)));
+        noise_gain = (1 + cin / cf) * V(noisy) - cin / cf * V(lag, vss);
+
+        I(pre, vss) <+ k_state * 1e6 * (V(pre, ideal) - noise_gain + ddt(V(pre, vss)) / (`M_TWO_PI * f_preamp));
 
         // GAIN STAGE
         beta = 1 / (1 + r2_over_r1);
@@ -105,13 +124,13 @@ module arela_channel(inp, inr, out, vref, iref, en, settle, t0, t1, t2, t3, t4, 
         excess_high = softplus(level - high, v_soft);
         excess_low = softplus(low - level, v_soft);
         limited = level - excess_high + excess_low;
-        I(stage) <+ k_state * (ddt(level) + wu / a_open * level - wu * (V(pre, vref) - beta * limited)
+        I(stage, vss) <+ k_state * (ddt(level) + wu / a_open * level - wu * (V(pre, vref) - beta * limited)
                                + 1e6 * (excess_high - excess_low) + 1e6 * (1 - on) * level);
 
         // OUTPUT, PARKED AT VREF IN POWER-DOWN
         I(out, vss) <+ (V(out, vref) - on * limited) / r_out;
 
         // SUPPLY
-        I(vdd, vss) <+ max(V(bias), 0) * (i_preamp + i_gain_fixed) + i_gain_ratio * igain;
+        I(vdd, vss) <+ max(V(bias, vss), 0) * (i_preamp + i_gain_fixed) + i_gain_ratio * igain;
     end
 endmodule

@@ -155,29 +155,39 @@ wrdata response.txt v(out)
 """
 
 
-def hand_response(parameters, code, frequency):
+def after_preamp(parameters, code, frequency):
+    """Response from the OTA's ideal output to out: its own pole, the gain stage and the output."""
     s = 2j * math.pi * frequency
-    divider = (1 / (s * parameters["cin"])) / (10e3 + 1 / (s * 1e-9) + 1 / (s * parameters["cin"]))
-    high_pass = parameters["g_pseudo"] / parameters["cf"]
-    preamp = -parameters["cin"] / parameters["cf"] * s / (s + high_pass) / (1 + s / (2 * math.pi * parameters["f_preamp"]))
     current = parameters["dac_unit"] * 1e-6 * (31 + 2 * code)
     unity = 2 * math.pi * parameters["gbw_ref"] * (current / parameters["igain_ref"]) ** parameters["gbw_exponent"]
     beta = 1 / (1 + parameters["r2_over_r1"])
     closed = parameters["a_open"] / (1 + parameters["a_open"] * beta)
     stage = closed / (1 + s / (unity * (1 / parameters["a_open"] + beta)))
     load = 1 / (1 + s * 1e3 * 1e-12)
-    return divider * preamp * stage * load
+    return stage * load / (1 + s / (2 * math.pi * parameters["f_preamp"]))
+
+
+def hand_response(parameters, code, frequency):
+    s = 2j * math.pi * frequency
+    divider = (1 / (s * parameters["cin"])) / (10e3 + 1 / (s * 1e-9) + 1 / (s * parameters["cin"]))
+    high_pass = parameters["g_pseudo"] / parameters["cf"]
+    preamp = -parameters["cin"] / parameters["cf"] * s / (s + high_pass)
+    return divider * preamp * after_preamp(parameters, code, frequency)
+
+
+def simulated_rows(folder, deck, data):
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not installed"
+    bench.build(folder)
+    (folder / "check.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return [line.split() for line in (folder / data).read_text().splitlines() if line.strip()]
 
 
 def test_model_matches_hand_computed_response(tmp_path):
-    for tool in ("openvaf", "ngspice"):
-        assert shutil.which(tool), f"{tool} is not installed"
     parameters = dict(CHOSEN, igain_ref=bench.IGAIN_REF, dac_fixed=31)
-    bench.build(tmp_path)
-    (tmp_path / "check.sp").write_text(HAND_DECK.format(card=bench.model_card(parameters)))
-    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
-    rows = [line.split() for line in (tmp_path / "response.txt").read_text().splitlines() if line.strip()]
+    rows = simulated_rows(tmp_path, HAND_DECK.format(card=bench.model_card(parameters)), "response.txt")
     assert len(rows) == 21
     for row in rows:
         frequency = float(row[0])
@@ -185,3 +195,25 @@ def test_model_matches_hand_computed_response(tmp_path):
         expected = hand_response(parameters, 5, frequency)
         assert abs(simulated) == pytest.approx(abs(expected), rel=5e-3), frequency
         assert cmath.phase(simulated / expected) == pytest.approx(0, abs=5e-3), frequency
+
+
+NOISE = {"noise_white": 1e-16, "noise_flicker": 4e-14, "noise_slope": 1e-12}
+
+
+def test_model_noise_matches_hand_computed_density(tmp_path):
+    parameters = dict(CHOSEN, igain_ref=bench.IGAIN_REF, dac_fixed=31, **NOISE)
+    card = bench.model_card(parameters) + "".join(f"\n+ {name}={value}" for name, value in NOISE.items())
+    deck = HAND_DECK.format(card=card).replace(" 10k\n", " 10k noisy=0\n").replace(" 10G\n", " 10G noisy=0\n")
+    deck = deck.replace("ac dec 5 10 100k\nwrdata response.txt v(out)",
+                        "noise v(out) vsig dec 5 0.1 100k\nsetplot noise1\nwrdata density.txt onoise_spectrum")
+    rows = simulated_rows(tmp_path, deck, "density.txt")
+    assert len(rows) == 31
+    cin, cf = parameters["cin"], parameters["cf"]
+    for row in rows:
+        frequency, density = float(row[0]), float(row[1])
+        s = 2j * math.pi * frequency
+        source = math.sqrt(sum(NOISE[name] / frequency ** power
+                               for name, power in (("noise_white", 0), ("noise_flicker", 1), ("noise_slope", 2))))
+        gain = 1 + cin / cf * s / (s + parameters["g_pseudo"] / cf)
+        expected = source * abs(gain * after_preamp(parameters, 5, frequency))
+        assert density == pytest.approx(expected, rel=5e-3), frequency
