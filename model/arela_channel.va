@@ -13,6 +13,8 @@ module arela_channel(inp, inr, out, vref, iref, en, settle, t0, t1, t2, t3, t4, 
     electrical bias;   // reference current over iref_nominal
     electrical noisy;  // OTA noise voltage, referred to its input
     electrical lag;    // OTA noise low-passed at the high-pass corner
+    electrical pseudo; // pseudo-resistor noise current over its conductance
+    electrical settled;  // pseudo-resistor noise at the preamplifier output
 
     // PREAMPLIFIER
     parameter real cin = 42e-12 from (0:inf);
@@ -43,10 +45,11 @@ module arela_channel(inp, inr, out, vref, iref, en, settle, t0, t1, t2, t3, t4, 
     parameter real i_gain_fixed = 0;
     parameter real i_gain_ratio = 1.7 from [0:inf);      // gain-stage supply over its DAC current
 
-    // OTA NOISE, S(f) = noise_white + noise_flicker / f + noise_slope / f^2 in V^2/Hz
-    parameter real noise_white = 0 from [0:inf);
+    // NOISE DENSITIES IN V^2/Hz, S(f) = white + flicker / f
+    parameter real noise_white = 0 from [0:inf);         // OTA, at its input
     parameter real noise_flicker = 0 from [0:inf);
-    parameter real noise_slope = 0 from [0:inf);
+    parameter real pseudo_white = 0 from [0:inf);        // pseudo-resistors, at the output below the corner
+    parameter real pseudo_flicker = 0 from [0:inf);
 
     parameter real v_logic = 0.02 from (0:inf);
     parameter real v_soft = 0.01 from (0:inf);
@@ -57,7 +60,7 @@ module arela_channel(inp, inr, out, vref, iref, en, settle, t0, t1, t2, t3, t4, 
     localparam real k_state = 1e-6;
 
     real supply, on, closed, settle_on, code, reference, igain, gbw, wu, beta, g_feedback;
-    real level, low, high, limited, excess_high, excess_low, noise_gain;
+    real level, low, high, limited, excess_high, excess_low, pre_noise;
 
     analog function real logic_level;
         input v, supply, width;
@@ -102,17 +105,21 @@ module arela_channel(inp, inr, out, vref, iref, en, settle, t0, t1, t2, t3, t4, 
         I(ideal, vss) <+ k_state * (ddt(V(ideal, gp)) + g_feedback / cf * V(ideal, gp)
                                     + cin / cf * ddt(V(inp, gp)));
 
-        // OTA NOISE
-        // The OTA noise sees a gain of 1 + (Cin/Cf) s/(s + g/Cf). It enters through the low-passed
-        // node lag without a ddt, since .noise carries no noise through a ddt of a noise node.
+        // NOISE
+        // The OTA noise sees a gain of 1 + (Cin/Cf) s/(s + g/Cf), and the pseudo-resistor noise is
+        // low-passed at g/Cf. Both enter through low-passed nodes without a ddt, since .noise carries
+        // no noise through a ddt of a noise node.
         I(noisy) <+ V(noisy);
         I(noisy) <+ white_noise(noise_white, "ota_white");
         I(noisy) <+ flicker_noise(noise_flicker, 1, "ota_flicker");
-        I(noisy) <+ flicker_noise(noise_slope, 2, "ota_slope");
         I(lag, vss) <+ k_state * (ddt(V(lag, vss)) + g_feedback / cf * (V(lag, vss) - V(noisy)));
-        noise_gain = (1 + cin / cf) * V(noisy) - cin / cf * V(lag, vss);
+        I(pseudo) <+ V(pseudo);
+        I(pseudo) <+ white_noise(pseudo_white, "pseudo_white");
+        I(pseudo) <+ flicker_noise(pseudo_flicker, 1, "pseudo_flicker");
+        I(settled, vss) <+ k_state * (ddt(V(settled, vss)) + g_feedback / cf * (V(settled, vss) - V(pseudo)));
+        pre_noise = (1 + cin / cf) * V(noisy) - cin / cf * V(lag, vss) + V(settled, vss);
 
-        I(pre, vss) <+ k_state * 1e6 * (V(pre, ideal) - noise_gain + ddt(V(pre, vss)) / (`M_TWO_PI * f_preamp));
+        I(pre, vss) <+ k_state * 1e6 * (V(pre, ideal) - pre_noise + ddt(V(pre, vss)) / (`M_TWO_PI * f_preamp));
 
         // GAIN STAGE
         beta = 1 / (1 + r2_over_r1);

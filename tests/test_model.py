@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from model import bench
+from model import bench, sweep
 
 CHOSEN = {
     "cin": 40e-12,
@@ -197,7 +197,7 @@ def test_model_matches_hand_computed_response(tmp_path):
         assert cmath.phase(simulated / expected) == pytest.approx(0, abs=5e-3), frequency
 
 
-NOISE = {"noise_white": 1e-16, "noise_flicker": 4e-14, "noise_slope": 1e-12}
+NOISE = {"noise_white": 1e-16, "noise_flicker": 4e-14, "pseudo_white": 1e-9, "pseudo_flicker": 2e-9}
 
 
 def test_model_noise_matches_hand_computed_density(tmp_path):
@@ -212,8 +212,47 @@ def test_model_noise_matches_hand_computed_density(tmp_path):
     for row in rows:
         frequency, density = float(row[0]), float(row[1])
         s = 2j * math.pi * frequency
-        source = math.sqrt(sum(NOISE[name] / frequency ** power
-                               for name, power in (("noise_white", 0), ("noise_flicker", 1), ("noise_slope", 2))))
-        gain = 1 + cin / cf * s / (s + parameters["g_pseudo"] / cf)
-        expected = source * abs(gain * after_preamp(parameters, 5, frequency))
+        high_pass = parameters["g_pseudo"] / cf
+        ota = (NOISE["noise_white"] + NOISE["noise_flicker"] / frequency) * abs(1 + cin / cf * s / (s + high_pass)) ** 2
+        pseudo = (NOISE["pseudo_white"] + NOISE["pseudo_flicker"] / frequency) * abs(high_pass / (s + high_pass)) ** 2
+        expected = math.sqrt(ota + pseudo) * abs(after_preamp(parameters, 5, frequency))
         assert density == pytest.approx(expected, rel=5e-3), frequency
+
+
+# NOISE FIT
+
+def preamp_density(parameters, noise, frequency):
+    shapes = sweep.noise_shapes(parameters, frequency)
+    return math.sqrt(sum(noise[name] * shapes[name] for name in sweep.NOISE_TERMS))
+
+
+def test_noise_fit_returns_the_chosen_terms():
+    frequencies = [10 ** (exponent / 10) for exponent in range(-10, 51)]
+    densities = [preamp_density(CHOSEN, NOISE, frequency) for frequency in frequencies]
+    fitted = sweep.fit_noise(frequencies, densities, CHOSEN)
+    for name, value in NOISE.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-3), name
+    assert fitted["noise_fit_err_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_noise_fit_leaves_out_an_absent_term():
+    quiet = dict(NOISE, pseudo_flicker=0)
+    frequencies = [10 ** (exponent / 10) for exponent in range(-10, 51)]
+    fitted = sweep.fit_noise(frequencies, [preamp_density(CHOSEN, quiet, f) for f in frequencies], CHOSEN)
+    assert fitted["pseudo_flicker"] == 0
+    assert fitted["noise_white"] == pytest.approx(NOISE["noise_white"], rel=1e-3)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1e-6, 0.0, "5e-6"])
+def test_garbled_noise_density_fails(bad):
+    frequencies = [10 ** (exponent / 10) for exponent in range(-10, 51)]
+    densities = [preamp_density(CHOSEN, NOISE, frequency) for frequency in frequencies]
+    densities[20] = bad
+    with pytest.raises(bench.FitError):
+        sweep.fit_noise(frequencies, densities, CHOSEN)
+
+
+def test_empty_noise_file_fails(tmp_path):
+    (tmp_path / "preamp_noise.txt").write_text("")
+    with pytest.raises(bench.FitError):
+        sweep.read_columns(tmp_path / "preamp_noise.txt")
