@@ -2,7 +2,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables model model-sweep test signoff crossings clean
+.PHONY: all tables model model-sweep test signoff crossings datasheet clean
 
 all: tables model
 
@@ -35,6 +35,11 @@ model-sweep: model
 			2>&1 | tee build/model_sweep/$$corner.log; \
 		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; exit $$status
+
+# Plots for the datasheet from a sign-off run folder, RUN=folder for another run
+RUN ?= build/signoff/arela
+datasheet:
+	$(PYTHON) doc/plots.py $(RUN) --out build/datasheet
 
 clean:
 	rm -rf build

@@ -28,6 +28,7 @@ print input_cm_v drop_p_mv drop_n_mv pre_offset_mv out_offset_mv
 print ig_p_net_pa ig_n_net_pa ig_p_gross_pa ig_n_gross_pa
 
 ac dec 50 0.01 1meg
+wrdata ac_response.txt vm(out)
 meas ac gain_1k_db find vdb(out) at=1e3
 let level = gain_1k_db - 3
 meas ac hpf_hz when vdb(out)=$&level rise=1

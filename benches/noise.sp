@@ -15,6 +15,7 @@ let supply_a = -i(vdd)
 set supply_a = "$&supply_a"
 
 ac dec 50 0.01 1meg
+wrdata noise_gain.txt vm(out)
 meas ac gain_1k find vm(out) at=1e3
 let level = db(gain_1k) - 3
 meas ac hpf_hz when vdb(out)=$&level rise=1

@@ -62,5 +62,11 @@ let phase_1k_deg = $phase_1k_deg
 let step_v = 100e-6
 let release_band_low = 50
 print out_op out_150u out_250u gain_1k phase_1k_deg step_v release_band_low > wake_values.txt
+
+* OUTPUT TRACE
+* Resampled on the 0.2 us grid after every measurement, to keep the file small.
+let out_mv = 1e3 * (v(out) - v(vref))
+linearize out_mv
+wrdata wake_out.txt out_mv
 .endc
 .end

@@ -112,3 +112,10 @@ The plan's budgets were the targets at tt. These are missed (figures from the cl
 - The wake baseline error is 67 to 95 mV against 25 mV. Three sigma of release noise (22.1 to 22.7 mVrms) is most of it, as case S1 of the design review predicted. The measured part is 0 to 28 mV over 39 samples.
 
 Met at tt: gain 59.82 dB (ac), active power 8.74 uW, power-down current 2.6 nA, and the wake step error at most 0.58 dB over 39 samples (0.35 dB was the target, which a few samples miss).
+
+Model noise lost in .noise
+--------------------------
+
+The model's first noise source was a voltage on an internal node, added to the input inside the preamplifier's ddt term. ngspice's .noise gave exactly zero output noise from it, while .ac through the same equations was right. Small test modules showed the cause. ngspice drops the reactive part of an OSDI contribution on a branch to ground in .noise, so a ddt of a noise node, or a filter state written as I(node) <+ ... ddt(V(node)), carries no noise. A capacitor between the two terminals of an OSDI module was correct, with one terminal grounded outside it. Every state with a ddt term in the model is now a branch to vss, and the noise enters through low-pass states without a ddt of its own. The model's output density now agrees with a hand-computed one within 0.5 % from 0.1 Hz to 100 kHz (tests/test_model.py).
+
+A three-term fit of white, 1/f and 1/f^2 noise at the OTA input missed the preamplifier's output density by up to 48 % below 1 Hz at tt, because the pseudo-resistors' noise is flat at the output up to the high-pass corner. The model now carries that noise as its own term, low-passed at g/Cf, and the four-term fit is within 2.6 % at every corner (model sweep).
