@@ -1,9 +1,10 @@
 PYTHON ?= python3
+SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables layout lvs-klayout test signoff crossings clean
+.PHONY: all tables layout lvs-klayout model model-sweep test signoff crossings datasheet clean
 
-all: tables layout
+all: tables layout model
 
 tables: build/tables/pmos_tt.csv
 
@@ -21,8 +22,14 @@ build/gds/arela_preamp.gds: layout/arela_preamp.py layout/kit_cells.py layout/pl
 lvs-klayout: build/gds/arela_preamp.gds
 	$(PYTHON) layout/lvs_klayout.py --gds $< --out build/lvs
 
+model: build/model/arela_channel.osdi
+
+build/model/arela_channel.osdi: model/arela_channel.va
+	mkdir -p build/model
+	openvaf model/arela_channel.va -o $@
+
 # CI reaches the kit's LVS through this target
-test: lvs-klayout
+test: lvs-klayout model
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -31,6 +38,20 @@ signoff: all
 # Block benches at the corners and their crossings, kept out of CI
 crossings:
 	$(PYTHON) benches/blocks/crossings.py --out build/crossings
+
+# Model at every corner, all codes, 0.1 Hz to 100 kHz and a 1 s wake-up, kept out of CI
+model-sweep: model
+	@mkdir -p build/model_sweep; status=0; \
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim model/sweep.toml sweep --corner $$corner -j 1 --out build/model_sweep/$$corner \
+			2>&1 | tee build/model_sweep/$$corner.log; \
+		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; exit $$status
+
+# Plots for the datasheet from a sign-off run folder, RUN=folder for another run
+RUN ?= build/signoff/arela
+datasheet:
+	$(PYTHON) doc/plots.py $(RUN) --out build/datasheet
 
 clean:
 	rm -rf build

@@ -29,7 +29,7 @@
 * The replica current divider's diode sits about 0.3 V above vss at every
 * corner. Without this start the settle-closed state itself failed at ss and
 * 27 C for some codes, where Newton went through the 90 pA stacks.
-.nodeset v(xdut.xpre.xnet.rdiv)={0.3-shift*vdd/2}
+.nodeset v(xdut.xpre.rdiv)={0.3-shift*vdd/2}
 
 * SUPPLY
 * For an operating point the circuit's ground vss is placed vdd/2 below the

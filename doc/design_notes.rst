@@ -163,3 +163,10 @@ Benches on the flat extracted netlist
 -------------------------------------
 
 The first channel runs on the extracted preamplifier stopped with ".nodeset syntax error", because benches/channel_tb.inc and benches/released_op.inc named the pseudo-resistor gate lines through the preamplifier's hierarchy (xdut.xpre.xnet.vgn), and the extracted netlist is flat. vgn and vgp are now nets of arela_preamp itself, passed to arela_preamp_net as ports, so both netlists call them xdut.xpre.vgn and xdut.xpre.vgp. The ac bench also read the input pair's gate current by device name. Those prints were taken out of it, and the op bench, which keeps them, runs with ``--schematic``.
+
+Model noise lost in .noise
+--------------------------
+
+The model's first noise source was a voltage on an internal node, added to the input inside the preamplifier's ddt term. ngspice's .noise gave exactly zero output noise from it, while .ac through the same equations was right. Small test modules showed the cause. ngspice drops the reactive part of an OSDI contribution on a branch to ground in .noise, so a ddt of a noise node, or a filter state written as I(node) <+ ... ddt(V(node)), carries no noise. A capacitor between the two terminals of an OSDI module was correct, with one terminal grounded outside it. Every state with a ddt term in the model is now a branch to vss, and the noise enters through low-pass states without a ddt of its own. The model's output density now agrees with a hand-computed one within 0.5 % from 0.1 Hz to 100 kHz (tests/test_model.py).
+
+A three-term fit of white, 1/f and 1/f^2 noise at the OTA input missed the preamplifier's output density by up to 48 % below 1 Hz at tt, because the pseudo-resistors' noise is flat at the output up to the high-pass corner. The model now carries that noise as its own term, low-passed at g/Cf, and the four-term fit is within 2.6 % at every corner (model sweep).
