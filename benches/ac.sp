@@ -10,7 +10,6 @@ Vsig sig vss dc 0 ac 1
 
 .control
 .include benches/released_op.inc
-op
 
 * input nodes (gp on the vref side, gn on the feedback side) and offsets
 let input_cm_v = v(xdut.xpre.gp) - v(vss)

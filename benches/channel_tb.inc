@@ -20,8 +20,12 @@
 * corner, while the settle-closed one does. benches/released_op.inc solves
 * the settle-closed state and starts the released one from its pseudo-resistor
 * gate lines and gain-stage nodes through these nodesets.
-.param start_gate_n={vdd/2} start_gate_p={vdd/2} start_out={vdd/2} start_inn={vdd/2}
-.param start_stage1={vdd/2} start_mirror={vdd/2} start_tail={vdd/2}
+* Their defaults, for the first operating point, sit at mid-supply above vss
+* wherever vss is placed. At the top rail, where {vdd/2} puts them when vss
+* is shifted, the settle-closed state lost its operating point on the
+* extracted preamplifier.
+.param start_gate_n={(1-shift)*vdd/2} start_gate_p={(1-shift)*vdd/2} start_out={(1-shift)*vdd/2} start_inn={(1-shift)*vdd/2}
+.param start_stage1={(1-shift)*vdd/2} start_mirror={(1-shift)*vdd/2} start_tail={(1-shift)*vdd/2}
 .nodeset v(xdut.xpre.vgn)={start_gate_n} v(xdut.xpre.vgp)={start_gate_p}
 .nodeset v(out)={start_out} v(xdut.xgain.inn)={start_inn} v(xdut.xgain.xamp.stage1)={start_stage1}
 .nodeset v(xdut.xgain.xamp.mirror)={start_mirror} v(xdut.xgain.xamp.tail)={start_tail}

@@ -10,7 +10,6 @@ Vsig sig vss dc 0 ac 1
 
 .control
 .include benches/released_op.inc
-op
 let supply_a = -i(vdd)
 set supply_a = "$&supply_a"
 

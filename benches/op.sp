@@ -10,7 +10,6 @@ Vsig sig vss 0
 
 .control
 .include benches/released_op.inc
-op
 * input nodes of the OTA (gp on the vref side, gn on the feedback side)
 let input_cm_v = v(xdut.xpre.gp) - v(vss)
 let drop_p_mv = 1e3 * (v(xdut.xpre.gp) - v(vref))

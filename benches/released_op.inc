@@ -1,8 +1,10 @@
 * RELEASED OPERATING POINT
-* Included inside a .control section with the channel enabled. The settle
-* source is then opened with alter rather than reset, so that ngspice starts
-* the released solution from the settle-closed one. A later reset in the deck
-* starts from the nodesets taken here.
+* Included inside a .control section with the channel enabled. The
+* settle-closed state is solved first, and its pseudo-resistor gate lines and
+* gain-stage nodes become the nodesets of the released one. Every later
+* analysis solves its own operating point from the same nodesets, so all of
+* them start alike. The last op leaves the released operating point as the
+* current plot, so a deck reads it without solving again.
 alterparam settle_dc = 1
 reset
 op
@@ -21,5 +23,5 @@ alterparam start_stage1 = $&start_stage1
 alterparam start_mirror = $&start_mirror
 alterparam start_tail = $&start_tail
 alterparam settle_dc = 0
-alter vsettle_hold dc = 0
+reset
 op

@@ -15,7 +15,6 @@ Vsig sig vss 0
 alterparam supply_dc = 1
 alterparam en_dc = 1
 .include benches/released_op.inc
-op
 let out_op = v(out) - v(vss)
 let ramp_start = 10e-6
 print out_op ramp_start > start_values.txt

@@ -1,7 +1,10 @@
 ARELA channel wake-up from power-down
 .include cells/arela_channel.sp
 .include benches/channel_tb.inc
-.param en_timed=1 ramp=0 code=16 t_en=10u t_edge=20n t_settle=100u iref=1u shift=1
+* The transient starts from the power-down operating point, so 1 us before
+* the enable edge is enough. With 10 us, ngspice spent half of each run in
+* nanosecond steps on picoampere residues of that operating point.
+.param en_timed=1 ramp=0 code=16 t_en=1u t_edge=20n t_settle=100u iref=1u shift=1
 
 Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel
 Cload out vss 1p
@@ -11,7 +14,7 @@ Cload out vss 1p
 Brelease release 0 V=v(xdut.xpre.gn)-v(inp)-v(xdut.xpre.gp)+v(inr)
 
 * 100 uV step, 150 us after the enable edge
-Vsig sig vss dc 0 ac 1 PWL(0 0 160u 0 161u 100u)
+Vsig sig vss dc 0 ac 1 PWL(0 0 151u 0 152u 100u)
 
 .control
 * Vectors live in the plot of the analysis that made them, so the figures
@@ -20,7 +23,6 @@ Vsig sig vss dc 0 ac 1 PWL(0 0 160u 0 161u 100u)
 * enabled operating point and gain
 alterparam en_dc = 1
 .include benches/released_op.inc
-op
 let out_op = v(out) - v(vss)
 set out_op = "$&out_op"
 ac lin 1 1e3 1e3
@@ -45,13 +47,13 @@ alterparam en_dc = 0
 alterparam shift = 0
 reset
 save out vref xdut.pre xdut.xpre.gp xdut.xpre.gn
-tran 0.2u 270u
-meas tran out_150u find v(out) at=160u
-meas tran out_250u find v(out) at=260u
-meas tran gp_down find v(xdut.xpre.gp) at=9u
-meas tran gn_down find v(xdut.xpre.gn) at=9u
-meas tran pre_down find v(xdut.pre) at=9u
-meas tran vref_down find v(vref) at=9u
+tran 0.2u 261u
+meas tran out_150u find v(out) at=151u
+meas tran out_250u find v(out) at=251u
+meas tran gp_down find v(xdut.xpre.gp) at=0.9u
+meas tran gn_down find v(xdut.xpre.gn) at=0.9u
+meas tran pre_down find v(xdut.pre) at=0.9u
+meas tran vref_down find v(vref) at=0.9u
 let gp_down_mv = 1e3 * (gp_down - vref_down)
 let gn_down_mv = 1e3 * (gn_down - vref_down)
 let pre_down_mv = 1e3 * (pre_down - vref_down)

@@ -170,3 +170,10 @@ Model noise lost in .noise
 The model's first noise source was a voltage on an internal node, added to the input inside the preamplifier's ddt term. ngspice's .noise gave exactly zero output noise from it, while .ac through the same equations was right. Small test modules showed the cause. ngspice drops the reactive part of an OSDI contribution on a branch to ground in .noise, so a ddt of a noise node, or a filter state written as I(node) <+ ... ddt(V(node)), carries no noise. A capacitor between the two terminals of an OSDI module was correct, with one terminal grounded outside it. Every state with a ddt term in the model is now a branch to vss, and the noise enters through low-pass states without a ddt of its own. The model's output density now agrees with a hand-computed one within 0.5 % from 0.1 Hz to 100 kHz (tests/test_model.py).
 
 A three-term fit of white, 1/f and 1/f^2 noise at the OTA input missed the preamplifier's output density by up to 48 % below 1 Hz at tt, because the pseudo-resistors' noise is flat at the output up to the high-pass corner. The model now carries that noise as its own term, low-passed at g/Cf, and the four-term fit is within 2.6 % at every corner (model sweep).
+
+Wake bench run time
+-------------------
+
+The clean-clone run of 8aa1314 spent most of its 72 minutes in the wake bench, and some samples took over 20 minutes. A hand run of tt sample 1 of the wake deck (extracted preamplifier, 2026-12-23) took 4523 time points for its 270 us transient, and 1794 of them fell in the 10 us of power-down before the enable edge, where nothing moves. The steps there were a few nanoseconds long, driven by picoampere residues of the power-down operating point (the tail node of the bias mirror, the DAC switch gates and vss jittered at 1e-12 V). The transient starts from that operating point, so a shorter power-down interval changes nothing physical. The enable edge is now at 1 us, and the run took 2551 points and 133 s instead of 274 s, with out at 150 us and 250 us after the edge within 27 uV and 61 uV of the 10 us run (the step within 0.01 dB).
+
+A longer print step (0.5 us, which is also the largest time step) was tried too. It cut the run to 1763 points but moved the 100 uV step at out by 1.9 % (0.17 dB), so the step stays at 0.2 us. A looser charge tolerance (chgtol 1e-16) saved only 10 % of the points and was not kept.
