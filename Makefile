@@ -48,10 +48,11 @@ model-sweep: model
 		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; exit $$status
 
-# Plots for the datasheet from a sign-off run folder, RUN=folder for another run
+# Datasheet plots and electrical table from a sign-off run folder, RUN=folder for another run.
+# They are copied to doc/ only when every one of them is made.
 RUN ?= build/signoff/arela
 datasheet:
-	$(PYTHON) doc/plots.py $(RUN) --out build/datasheet
+	$(PYTHON) doc/plots.py $(RUN) --out build/datasheet --doc doc
 
 clean:
 	rm -rf build
