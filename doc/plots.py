@@ -156,8 +156,10 @@ class Run:
                 text = self.log.read_text(errors="replace")
             except OSError as error:
                 raise MissingData(f"{self.log} cannot be read: {error}") from None
-            for match in re.finditer(r"(?m)^row (\S+), [^:\n]*: (.*)$", text):
-                found[match.group(1)] = match.group(2)
+            # A log may hold several runs of one row. The one that gave no value explains the gap.
+            for match in re.finditer(r"(?m)^row (\S+), ([^:\n]*): (.*)$", text):
+                if match.group(2) == "not measured" or match.group(1) not in found:
+                    found[match.group(1)] = match.group(3)
         return found
 
 
