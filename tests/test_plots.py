@@ -77,3 +77,11 @@ def test_failed_sample_is_passed_over(run):
     shutil.copytree(run / "spec/wake/tt_sample_1", second)
     (run / "spec/wake/tt_sample_1/post.log").write_text("post wake: the operating point did not converge\n")
     assert plots.Run(run).bench_folder("wake", "tt", ["wake_out.txt"]) == second
+
+
+def test_table_and_values_must_agree(run, capsys):
+    with open(run / "spec/values.csv", "a") as values:
+        values.write("wake_baseline,tt sample 1,66.3,mV,schematic\n")
+    status, _ = make(run)
+    assert status == 1
+    assert "disagree on row wake_baseline" in capsys.readouterr().err

@@ -1,0 +1,218 @@
+ARELA neural recording channel
+==============================
+
+ARELA is a duty-cycled recording channel for one electrode pair of a multielectrode sensor chip. It is a hard macro on IHP SG13G2 built from sg13_lv devices, with 60 dB of midband gain, a low-pass corner trimmed to 7.5 kHz in production and a wake-up from power-down in 150 us. It records extracellular potentials of microvolts to millivolts.
+
+A capacitively coupled preamplifier gives 40 dB and a non-inverting gain stage another 20 dB. The preamplifier's feedback pseudo-resistors set a high-pass corner of some tens of hertz, and a complementary settle switch across each of them resets the input nodes at every wake-up, so the channel records 150 us after enable instead of seconds later. The gain stage's bandwidth is the low-pass corner. It follows the bias current of a 5-bit trim DAC.
+
+Block diagram
+-------------
+
+::
+
+               Re 10k   Ce 1n    Cin 42p        Cf 400f, pseudo-R, settle switch
+   electrode ──/\/\──┬───||───┬───||───┬───────────||──────┬─────────┐
+   (recording)       └──10G───┘   inp  │                   │         │
+                                       └─(−)┐              │         │
+                                            OTA ───────────┴── pre ─(+)┐
+                                       ┌─(+)┘ preamplifier, 40 dB      gain stage ── out ── 1 pF
+   electrode ──/\/\──┬───||───┬───||───┤                            (−)┘ ×10, R2 = 9 R1
+   (reference)       └──10G───┘   inr  └──||── vref                        ▲
+                                          (Cf, pseudo-R, settle on this side too)
+                                                                           │ igain
+   iref ──▶ bias: mirror ──┬── ipre ──▶ OTA                                │
+   en ────▶ enable (enb)   ├── ipr ───▶ pseudo-resistor replicas           │
+   t4..t0 ▶ 5-bit DAC ─────┴───────────────────────────────────────────────┘
+
+The channel inverts the recording electrode. Its gain is (Cin/Cf)(v_inr − v_inp) in the preamplifier, times ten in the gain stage.
+
+Pins
+----
+
+The pins are those of arela_channel (cells/arela_channel.sp).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Pin
+     - Direction
+     - Use
+   * - inp
+     - in
+     - recording electrode, capacitively coupled
+   * - inr
+     - in
+     - reference electrode, capacitively coupled
+   * - out
+     - out
+     - vref plus the amplified signal, drives 1 pF
+   * - vref
+     - in
+     - mid-supply reference, vdd/2 through the source's impedance
+   * - iref
+     - in
+     - 1.0 uA reference current sunk into the channel, switched off together with en
+   * - en
+     - in
+     - high enables the channel, low is power-down
+   * - settle
+     - in
+     - high closes the settle switches
+   * - t0 to t4
+     - in
+     - trim code, t4 is the MSB, static while recording
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+Operating conditions
+--------------------
+
+The channel runs from 1.08 to 1.32 V and from 0 to 70 C. Sign-off holds every row at three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Resistors, capacitors, HBT
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - 0 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.32 V
+     - 70 C
+     - bcs
+
+The wake rows are also run over 40 fixed-seed mismatch samples at each corner, and the high-pass row is taken at 70 C at each corner.
+
+Electrical characteristics
+--------------------------
+
+.. include:: electrical.rst
+
+The plots below are made by ``make datasheet`` from the same run folder as the table, and each names its run at its foot.
+
+.. figure:: datasheet_gain.png
+
+   Gain from the recording electrode's source to out at code 16, at the three corners (ac bench).
+
+.. figure:: datasheet_noise.png
+
+   Input-referred noise density at code 16 (noise bench). The output density is divided by the gain from the electrode's source. The electrode resistors' own noise is included here, while the noise row takes it out.
+
+.. figure:: datasheet_trim.png
+
+   Low-pass corner at code 16 (ac bench) and after the production trim at each corner's own conditions (trim bench).
+
+.. figure:: datasheet_wake.png
+
+   Output through a wake-up at 0 us and a 100 uV input step at 150 us, one mismatch sample at each corner (wake bench). The lines at 150 us and 250 us are the two instants that the wake rows compare.
+
+Input impedance
+---------------
+
+Each input sees its own Cin, 106 cap_cmim units of 16.3 um square, about 42 pF, which is about 3.8 MOhm at 1 kHz. Both figures are worked from the drawn unit count at the kit's 1.5 fF/um2 and not simulated. The extracted wiring adds about 0.7 pF on each plate (design notes, layout). Cin varies with the kit's capacitor corners (plus or minus 10 % between cap_bcs and cap_wcs). Cf is a unit of the same array, so the gain does not.
+
+Electrode
+---------
+
+Every figure assumes the electrode of the channel testbench, on each input:
+
+- 10 kOhm in series with 1 nF,
+- 10 GOhm of charge-transfer resistance across the 1 nF, which gives the input pin its DC path,
+- the reference electrode returned to vss, and 1 pF of load at out.
+
+The 1 nF against 42 pF costs about 0.35 dB of gain, and the Cin unit count is chosen with it in place. An electrode of much smaller capacitance lowers the gain further.
+
+Wake-up
+-------
+
+The sequence is that of the wake bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Time after the enable edge
+     - Event
+   * - before 0
+     - en low, iref off. The settle switches are held closed (their gate is a NOR of settle and enb), and pre is parked at vref, so both input nodes rest at vref.
+   * - 0
+     - en rises (20 ns edge), iref turns on within 1 us, settle rises with en
+   * - 0 to 100 us
+     - settle high, the OTA follows through the closed switches and the bias settles
+   * - 100 us
+     - settle falls and the pseudo-resistors take over
+   * - 150 us
+     - first valid sample: the baseline must be within 50 mV of the enabled operating point
+   * - 150 to 250 us
+     - a 100 uV input step at 150 us must give, 100 us later, an output step within 1 dB of the .ac gain
+
+The release freezes the noise on each Cin at the instant the switches open, and the channel's gain of 1000 carries it to out. ngspice's devices are silent in transient, so the wake bench estimates this term from a .noise run with settle held closed and adds three sigma of it to the measured baseline error. It is an estimate from .noise and not a transient result. The bench prints it as wake.release_sigma_mv:
+
+- 21.9 mVrms at out at tt, extracted preamplifier, one mismatch sample (``signoff sim signoff/arela.toml wake --corner tt --samples 2 -j 1``, 2026-12-23, commit f2f86f8). The other sample gave no value, because its operating point fell back to a transient one (design notes, operating point of a wake sample on the extracted preamplifier).
+- 18.8 to 25.7 mVrms over 118 samples at the three corners, schematic (clean-clone sign-off run of commit 8aa1314).
+
+Production trim
+---------------
+
+The trim (trim/search.py) sets the five DAC bits by a binary search, MSB first, at the part's own supply and temperature.
+
+#. Start from code 0.
+#. For each bit from t4 down to t0, set it on top of the bits kept so far and measure the gain at 7.5 kHz and at 1 kHz.
+#. Keep the bit if the ratio of the two is below 1/sqrt(2), because the corner is then below 7.5 kHz and the current must rise. Otherwise clear it.
+#. After five steps, measure the response of the chosen code from 1 kHz to 100 kHz and report its -3 dB corner against the 1 kHz gain.
+
+The DAC adds two units per LSB to 31 fixed units, so the gain stage's current runs from 0.49 to 1.48 times its value at code 16. The trim bench also trims at 27 C and reports the drift of that code to the corner's temperature (row lpf_drift).
+
+Model
+-----
+
+model/arela_channel.va is a continuous-time Verilog-A model of the whole channel with the pins above, compiled by OpenVAF. It covers the electrode divider, the preamplifier's gain, high-pass and bandwidth with the settle switches, the gain stage and its low-pass corner as a function of the trim code, soft output limits, the supply current and the noise of the OTA and the pseudo-resistors. Its parameters are fitted at each corner from block benches run in the same sign-off job. It holds no gate leakage, pseudo-resistor drop or charge injection, so it says nothing about the wake baseline. The model row (model_lpf) compares its trimmed corner with the transistors' at their code. The model is described in full in the channel model note.
+
+Layout
+------
+
+The preamplifier (arela_preamp) is drawn with the kit's PCells and measures 418 um by 749 um, 313,150 um2 in signoff's figure (design notes, layout). The Cin and Cf arrays take the lower part, a common-centroid grid of cap_cmim units with a ring of dummies, and the transistor rows sit above them with the common-centroid input pair at the bottom. The gain stage and the bias block are not drawn yet, and are simulated as schematics with estimated wire loads.
+
+.. figure:: arela_preamp_layout.png
+   :width: 60 %
+
+   arela_preamp as drawn by ``make layout`` (layout/arela_preamp.py), at commit f2f86f8.
+
+Rows not met
+------------
+
+These rows are not met. Their best figures are those recorded in signoff/pending. On the extracted preamplifier the trim rows (lpf_trimmed, lpf_drift) also give no value at tt and ss_cold, because the trim search loses its operating point there (design notes, operating points on the extracted preamplifier). They are not yet in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 50 34
+
+   * - Row
+     - Figure
+     - Run
+   * - wake_baseline
+     - 57 to 150 mV over 118 samples against 50 mV. Three times 18.8 to 25.7 mVrms of release noise, plus 0 to 73 mV measured. The release term needs a design change (design review, S1).
+     - wake bench, clean-clone sign-off run of commit 8aa1314, schematic
+   * - wake_step
+     - met in 118 of 120 samples (0.01 to 0.89 dB against 1 dB, worst at ss_cold). tt sample 5 and ss_cold sample 27 stop with 'timestep too small' in the wake-up transient.
+     - wake bench, same run, schematic
+   * - thd (stretch)
+     - 2.85 % at ss_cold against 1 %, 0.37 % at ff_hot. At ss_cold the output still drifts after the release and clips.
+     - thd bench, same run, schematic
+   * - hpf_70c (stretch)
+     - 43 to 94 Hz at 70 C against 1 Hz, out of reach with thin-oxide input devices and the wake baseline row (design review, R3)
+     - ac bench, same run, schematic

@@ -52,6 +52,7 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with t
     make signoff      # build, then sign off every configuration in signoff/
     make test         # the project's own tests (pytest)
     make crossings    # block benches at the corners and their crossings, outside CI (doc/crossings.rst)
+    make datasheet    # plots and electrical table of doc/datasheet.rst from build/signoff/arela (RUN=folder for another)
 
 `make` alone builds the gm/ID tables under build/tables. While designing, one bench at one corner runs with `signoff sim signoff/arela.toml BENCH --corner tt`.
 
@@ -70,4 +71,4 @@ The last full run of signoff/arela.toml was the one that `.ci/run` made on a cle
 | trim/ | production trim and its bench |
 | signoff/ | configuration, the copy of the locked limits, the pending list |
 | tests/ | pytest |
-| doc/ | design review, design notes, the crossings run, and the script that copies the results table into this file |
+| doc/ | datasheet and its plot script, design review, design notes, model note, the crossings run, and the script that copies the results table into this file |
