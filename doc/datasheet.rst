@@ -10,19 +10,18 @@ Block diagram
 
 ::
 
-               Re 10k   Ce 1n    Cin 42p        Cf 400f, pseudo-R, settle switch
-   electrode ──/\/\──┬───||───┬───||───┬───────────||──────┬─────────┐
-   (recording)       └──10G───┘   inp  │                   │         │
-                                       └─(−)┐              │         │
-                                            OTA ───────────┴── pre ─(+)┐
-                                       ┌─(+)┘ preamplifier, 40 dB      gain stage ── out ── 1 pF
-   electrode ──/\/\──┬───||───┬───||───┤                            (−)┘ ×10, R2 = 9 R1
-   (reference)       └──10G───┘   inr  └──||── vref                        ▲
-                                          (Cf, pseudo-R, settle on this side too)
-                                                                           │ igain
-   iref ──▶ bias: mirror ──┬── ipre ──▶ OTA                                │
-   en ────▶ enable (enb)   ├── ipr ───▶ pseudo-resistor replicas           │
-   t4..t0 ▶ 5-bit DAC ─────┴───────────────────────────────────────────────┘
+               Re 10k     Ce 1n               Cin 42p         Cf 400f, pseudo-R, settle switch
+   recording ──/\/\──┬──────||──────┬── inp ──||── gn ──┬──────────||──────────┐
+   electrode         └──── 10G ─────┘                   └──(−)┐                │
+                                                              OTA ─────────────┴── pre ──(+)┐
+                                                        ┌──(+)┘                       gain stage ×10 ── out ── 1 pF
+   reference ──/\/\──┬──────||──────┬── inr ──||── gp ──┴──||── vref                  (−)┘  R1 to vref, R2 = 9 R1
+   electrode         └──── 10G ─────┘             Cf, pseudo-R, settle switch
+   (to vss)
+
+   iref ───▶ bias: mirror ─────┬── ipre ──▶ OTA
+   en ─────▶ enable inverter   ├── ipr ───▶ pseudo-resistor replicas
+   t4..t0 ─▶ 5-bit trim DAC ───┴── igain ─▶ gain stage, first-stage tail
 
 The channel inverts the recording electrode. Its gain is (Cin/Cf)(v_inr − v_inp) in the preamplifier, times ten in the gain stage.
 
@@ -162,7 +161,7 @@ The sequence is that of the wake bench:
 
 The release freezes the noise on each Cin at the instant the switches open, and the channel's gain of 1000 carries it to out. ngspice's devices are silent in transient, so the wake bench estimates this term from a .noise run with settle held closed and adds three sigma of it to the measured baseline error. It is an estimate from .noise and not a transient result. The bench prints it as wake.release_sigma_mv:
 
-- 21.9 mVrms at out at tt, extracted preamplifier, one mismatch sample (``signoff sim signoff/arela.toml wake --corner tt --samples 2 -j 1``, 2026-12-23, commit f2f86f8). The other sample gave no value, because its operating point fell back to a transient one (design notes, operating point of a wake sample on the extracted preamplifier).
+- 21.9 mVrms at out at tt, extracted preamplifier, one mismatch sample (``signoff sim signoff/arela.toml wake --corner tt --samples 2 -j 1``, 2026-12-23, commit f2f86f8). The other sample gave no value, because its operating point fell back to a transient one (design notes, operating points on the extracted preamplifier).
 - 18.8 to 25.7 mVrms over 118 samples at the three corners, schematic (clean-clone sign-off run of commit 8aa1314).
 
 Production trim
@@ -180,7 +179,7 @@ The DAC adds two units per LSB to 31 fixed units, so the gain stage's current ru
 Model
 -----
 
-model/arela_channel.va is a continuous-time Verilog-A model of the whole channel with the pins above, compiled by OpenVAF. It covers the electrode divider, the preamplifier's gain, high-pass and bandwidth with the settle switches, the gain stage and its low-pass corner as a function of the trim code, soft output limits, the supply current and the noise of the OTA and the pseudo-resistors. Its parameters are fitted at each corner from block benches run in the same sign-off job. It holds no gate leakage, pseudo-resistor drop or charge injection, so it says nothing about the wake baseline. The model row (model_lpf) compares its trimmed corner with the transistors' at their code. The model is described in full in the channel model note.
+model/arela_channel.va is a continuous-time Verilog-A model of the whole channel with the pins above, compiled by OpenVAF. It covers the electrode divider, the preamplifier's gain, high-pass and bandwidth with the settle switches, the gain stage and its low-pass corner as a function of the trim code, soft output limits, the supply current and the noise of the OTA and the pseudo-resistors. Its parameters are fitted from block benches that the model bench runs at the same corner. It holds no gate leakage, pseudo-resistor drop or charge injection, so it says nothing about the wake baseline. The model row (model_lpf) compares its trimmed corner with the transistors' at their code. The model is described in full in the channel model note.
 
 Layout
 ------
