@@ -169,7 +169,7 @@ Operating points on the extracted preamplifier
 
 With the extracted preamplifier, two runs lost their released operating point. ngspice fell back to a transient one and the bench refused the run (``signoff sim signoff/arela.toml BENCH --corner CORNER``, one bench and corner at a time, on 2026-12-23 at commit f2f86f8):
 
-- The trim bench at ss_cold at code 8, the second step of the search, and at tt at code 12, the third. In both the settle-closed solution converged, and the released one that benches/released_op.inc starts from it did not. On the schematic the same search converged at every corner in the clean-clone run of 8aa1314.
+- The trim bench at ss_cold at code 8, the second step of the search, and at tt at code 12, the third. In both the settle-closed solution converged, and the released one that benches/released_op.inc starts from it did not. On the schematic the same search converged at every corner in the clean-clone run of 8aa1314, and at tt on this commit with ``--schematic`` (code 14, 7.30 kHz), so the failure comes with the extracted netlist.
 - The wake bench at tt, mismatch sample 1. There the released solution of benches/released_op.inc converged, and the deck's own ``op`` that follows it failed. Sample 2 converged.
 
 Both failures are in the released state, where each input node hangs on its GOhm pseudo-resistors, as in the note on the operating point of the channel. Source stepping also reported a singular matrix at an internal node of the rhigh chain of R2. The cause is not traced. The extraction adds the leftover-diffusion devices on gn and gp (see the layout note), whose junction leakage changes the net current into each input node, and they are the first suspect. Two fixes are candidates and neither is tried: dropping the repeated ``op`` of the wake, ac and noise decks, which would mend the wake case only, and a nodeset on gn and gp at the settle-closed levels before the release. Until then lpf_trimmed and lpf_drift give no value at tt and ss_cold, and the wake rows none for that sample.
