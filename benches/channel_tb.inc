@@ -18,17 +18,19 @@
 * OPERATING POINT START
 * The released operating point does not converge from scratch at every
 * corner, while the settle-closed one does. benches/released_op.inc solves
-* the settle-closed state and starts the released one from its pseudo-resistor
-* gate lines and gain-stage nodes through these nodesets.
+* the settle-closed state and starts the released one from its input nodes,
+* pseudo-resistor gate lines and gain-stage nodes through these nodesets.
 * Their defaults, for the first operating point, sit at mid-supply above vss
 * wherever vss is placed. At the top rail, where {vdd/2} puts them when vss
-* is shifted, the settle-closed state lost its operating point on the
-* extracted preamplifier.
+* is shifted, and without the input nodes, the settle-closed state lost its
+* operating point on the extracted preamplifier.
 .param start_gate_n={(1-shift)*vdd/2} start_gate_p={(1-shift)*vdd/2} start_out={(1-shift)*vdd/2} start_inn={(1-shift)*vdd/2}
 .param start_stage1={(1-shift)*vdd/2} start_mirror={(1-shift)*vdd/2} start_tail={(1-shift)*vdd/2}
 .nodeset v(xdut.xpre.vgn)={start_gate_n} v(xdut.xpre.vgp)={start_gate_p}
 .nodeset v(out)={start_out} v(xdut.xgain.inn)={start_inn} v(xdut.xgain.xamp.stage1)={start_stage1}
 .nodeset v(xdut.xgain.xamp.mirror)={start_mirror} v(xdut.xgain.xamp.tail)={start_tail}
+.param start_gp={(1-shift)*vdd/2} start_gn={(1-shift)*vdd/2} start_pre={(1-shift)*vdd/2}
+.nodeset v(xdut.xpre.gp)={start_gp} v(xdut.xpre.gn)={start_gn} v(xdut.pre)={start_pre}
 
 * The replica current divider's diode sits about 0.3 V above vss at every
 * corner. Without this start the settle-closed state itself failed at ss and

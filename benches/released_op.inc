@@ -1,7 +1,7 @@
 * RELEASED OPERATING POINT
 * Included inside a .control section with the channel enabled. The
-* settle-closed state is solved first, and its pseudo-resistor gate lines and
-* gain-stage nodes become the nodesets of the released one. Every later
+* settle-closed state is solved first, and its input nodes, pseudo-resistor
+* gate lines and gain-stage nodes become the nodesets of the released one. Every later
 * analysis solves its own operating point from the same nodesets, so all of
 * them start alike. The last op leaves the released operating point as the
 * current plot, so a deck reads it without solving again.
@@ -15,6 +15,9 @@ let start_inn = v(xdut.xgain.inn)
 let start_stage1 = v(xdut.xgain.xamp.stage1)
 let start_mirror = v(xdut.xgain.xamp.mirror)
 let start_tail = v(xdut.xgain.xamp.tail)
+let start_gp = v(xdut.xpre.gp)
+let start_gn = v(xdut.xpre.gn)
+let start_pre = v(xdut.pre)
 alterparam start_gate_n = $&start_gate_n
 alterparam start_gate_p = $&start_gate_p
 alterparam start_out = $&start_out
@@ -22,6 +25,9 @@ alterparam start_inn = $&start_inn
 alterparam start_stage1 = $&start_stage1
 alterparam start_mirror = $&start_mirror
 alterparam start_tail = $&start_tail
+alterparam start_gp = $&start_gp
+alterparam start_gn = $&start_gn
+alterparam start_pre = $&start_pre
 alterparam settle_dc = 0
 reset
 op

@@ -17,7 +17,7 @@ import numpy  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-T_EN = 10e-6       # enable edge of the wake bench
+T_EN = 1e-6        # enable edge of the wake bench
 LAYOUT_CELL = "arela_preamp"
 MODEL_ROWS = {"model_lpf"}
 
