@@ -169,10 +169,16 @@ Operating points on the extracted preamplifier
 
 With the extracted preamplifier, two runs lost their released operating point. ngspice fell back to a transient one and the bench refused the run (``signoff sim signoff/arela.toml BENCH --corner CORNER``, one bench and corner at a time, on 2026-12-23 at commit f2f86f8):
 
-- The trim bench at ss_cold at code 8, the second step of the search, and at tt at code 12, the third. In both the settle-closed solution converged, and the released one that benches/released_op.inc starts from it did not. On the schematic the same search converged at every corner in the clean-clone run of 8aa1314, and at tt on this commit with ``--schematic`` (code 14, 7.30 kHz), so the failure comes with the extracted netlist.
-- The wake bench at tt, mismatch sample 1. There the released solution of benches/released_op.inc converged, and the deck's own ``op`` that follows it failed. Sample 2 converged.
+- The trim bench at ss_cold at code 8, the second step of the search, and at tt at code 12, the third. On the schematic the same search converged at every corner in the clean-clone run of 8aa1314, and at tt on this commit with ``--schematic`` (code 14, 7.30 kHz), so the failure comes with the extracted netlist.
+- The wake bench at tt, mismatch sample 1. There the released solution of benches/released_op.inc converged, and the ac analysis that follows it, which solves its own operating point, failed. Sample 2 converged.
 
-Both failures are in the released state, where each input node hangs on its GOhm pseudo-resistors, as in the note on the operating point of the channel. Source stepping also reported a singular matrix at an internal node of the rhigh chain of R2. The cause is not traced. The extraction adds the leftover-diffusion devices on gn and gp (see the layout note), whose junction leakage changes the net current into each input node, and they are the first suspect. Two fixes are candidates and neither is tried: dropping the repeated ``op`` of the wake, ac and noise decks, which would mend the wake case only, and a nodeset on gn and gp at the settle-closed levels before the release. Until then lpf_trimmed and lpf_drift give no value at tt and ss_cold, and the wake rows none for that sample.
+ngspice writes its convergence notes to stderr and its results to stdout, so the order in a bench log misleads. Run by hand with the two streams apart, the failing state differed from case to case: the settle-closed state at tt code 12 and at ss_cold code 12, the released state continued from it at ss_cold code 8, and the fresh operating point of the ac analysis in the wake case. Source stepping also reported a singular matrix at an internal node of the rhigh chain of R2. Three faults of the benches' start were found, none of them in the circuit:
+
+- The nodesets' defaults were {vdd/2} above the simulator's ground. With vss shifted vdd/2 below it, that is the top rail, so the first operating point started every gain-stage node and both gate lines at vdd. The defaults are now mid-supply above vss, wherever vss is placed.
+- The released state was continued from the settle-closed one by Newton alone, while every later analysis (.ac, .noise, .tran) solves its own operating point from the nodesets. The two paths could end apart or one of them fail. benches/released_op.inc now resets the circuit with the settle-closed values as nodesets and solves the released state from them, as every later analysis does, and the decks no longer repeat the op after it.
+- gn, gp and pre had no nodeset. They now start at mid-supply for the first operating point and at their settle-closed levels for the released one, which is a few mV from the released solution.
+
+With these the trim decks that had failed (tt code 12, ss_cold codes 8 and 12) converged by hand, and both wake samples at tt gave their figures (``signoff sim signoff/arela.toml wake --corner tt --samples 2 -j 2``, extracted, baseline error 66.3 and 79.8 mV, step error 0.07 and 0.16 dB). The gain at ss_cold is the same 59.635 dB as before the change (ac bench, extracted).
 
 Model noise lost in .noise
 --------------------------
