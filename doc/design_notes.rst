@@ -157,7 +157,46 @@ Extracted against schematic, from ``signoff sim signoff/arela.toml ac noise --co
      - 9.973
      - 9.598
 
-The gain falls by about 0.2 dB, as the wiring adds to Cf and to the input nodes. The noise at ff_hot falls because the gate tunnelling part does (gate_uvrms 4.73 against 3.86 uVrms), which we have not traced. The extracted preamplifier also puts 2.3 to 3.5 mV of offset at pre at 70 C (23 to 35 mV at out), where the schematic gives at most 0.33 mV. Magic assigns the same 13.3 um2 of leftover diffusion on gn and gp to dummy devices of opposite type (an NMOS on gn, a PMOS on gp), so their junction leakage differs, and that is the first suspect.
+The gain falls by about 0.2 dB, as the wiring adds to Cf and to the input nodes. The noise at ff_hot falls because the gate tunnelling part does (gate_uvrms 4.73 against 3.86 uVrms), which we have not traced. The extracted preamplifier of commit 889dff7 also put 2.3 to 3.5 mV of offset at pre at 70 C (23 to 35 mV at out), where the schematic gives at most 0.33 mV. The next note gives the cause and the fix.
+
+Offset of the extracted preamplifier at 70 C
+--------------------------------------------
+
+At ff_hot and 70 C the extracted preamplifier put 3.31 mV of offset at pre. The pseudo-resistor drop was 51.93 mV on the gp side and 48.64 mV on the gn side, while the schematic's drops agree within 0.35 mV.
+
+Each input node carries two shorted dummies, an NMOS on sb and a PMOS on s, with source and drain on the node. Magic writes the second terminal of a shorted device without an area of its own, and ext2spice then fills in the net's whole area in that terminal's resistance class. The kit's Magic technology file has its diffusion classes commented out, so the class is Metal1's, and the value is all Metal1 and contact area of the net, 13.28 um2 with 166.8 um of perimeter on both gn and gp. It goes to the first shorted terminal in ext2spice's device order, once per net, and the other dummy gets as=0, for which the kit's model computes its own area. On gn the first was the NMOS dummy, a junction to vss, and on gp the PMOS dummy, a junction from the n-well at vdd. At 70 C their leakage pulled gn down and gp up.
+
+We confirmed the cause with a scratch copy of the extracted netlist in which those two areas were set to zero, run through the ac bench at ff_hot. It gave 0.19 mV at pre.
+
+ext2spice's device order follows a hash of each device's position, so the layout cannot state it. With the dummies placed between the pseudo-resistors and the settle switches in both feedback rows, the NMOS dummy is picked on both nets, and gn and gp now carry the same devices with the same junction areas, device by device. The 13.28 um2 junction is not drawn and stays in the netlist on both sides, where its leakage adds equally to both drops. The pick must be checked in build/extracted/arela_preamp.spice after any change to the feedback rows.
+
+Extracted preamplifier at ff_hot and 70 C, from ``signoff sim signoff/arela.toml ac --corner ff_hot`` on 2026-12-23, before on commit f2f86f8 and after with the rows reordered:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - drop_p_mv
+     - 51.926
+     - 51.295
+   * - drop_n_mv
+     - 48.641
+     - 51.125
+   * - pre_offset_mv
+     - 3.306
+     - 0.191
+   * - out_offset_mv
+     - 33.453
+     - 2.502
+   * - hpf_hz
+     - 61.15
+     - 57.73
+
+At 70 C the offset at pre is now 0.15 mV for tt, 0.003 mV for ss and 0.19 mV for ff (the ac bench's 70 C runs of the same three corners, extracted).
+
+``signoff run signoff/arela_preamp.toml`` still passes drc, lvs, pex and faults after the change, with gain_1k at 39.737 to 39.76 dB over the three corners (extracted).
 
 Benches on the flat extracted netlist
 -------------------------------------

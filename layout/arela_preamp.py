@@ -48,10 +48,13 @@ MOS = [
     ("MFP",    "n", "vdd",    "op",     "vgp",    "vss",   2.0,   2.0,   1,  "feedback_n"),
     ("MNN",    "n", "gn",     "vgn",    "fb",     "vss",   1.0,   46.0,  1,  "feedback_n"),
     ("MNP",    "n", "gp",     "vgn",    "vref",   "vss",   1.0,   46.0,  1,  "feedback_n"),
-    ("MSNN",   "n", "gn",     "s",      "fb",     "vss",   0.5,   0.13,  1,  "feedback_n"),
-    ("MSNP",   "n", "gp",     "s",      "vref",   "vss",   0.5,   0.13,  1,  "feedback_n"),
+    # Magic gives the whole Metal1 area of gn or gp to one shorted dummy on that net, chosen by
+    # its own device order. In this order it is the NMOS dummy on both nets, so that the two
+    # inputs leak alike. Check the extracted netlist after moving any device in these rows.
     ("MDNN",   "n", "gn",     "sb",     "gn",     "vss",   0.25,  0.13,  1,  "feedback_n"),
     ("MDNP",   "n", "gp",     "sb",     "gp",     "vss",   0.25,  0.13,  1,  "feedback_n"),
+    ("MSNN",   "n", "gn",     "s",      "fb",     "vss",   0.5,   0.13,  1,  "feedback_n"),
+    ("MSNP",   "n", "gp",     "s",      "vref",   "vss",   0.5,   0.13,  1,  "feedback_n"),
     ("MI1P",   "p", "sb",     "settle", "nor",    "vdd",   1.2,   0.5,   1,  "feedback_p"),
     ("MI1Q",   "p", "nor",    "enb",    "vdd",    "vdd",   1.2,   0.5,   1,  "feedback_p"),
     ("MI2P",   "p", "s",      "sb",     "vdd",    "vdd",   0.6,   0.5,   1,  "feedback_p"),
@@ -62,10 +65,10 @@ MOS = [
     ("MK3",    "p", "op",     "en",     "vref",   "vdd",   0.15,  2.0,   1,  "feedback_p"),
     ("MPN",    "p", "gn",     "vgp",    "fb",     "vdd",   1.0,   46.0,  1,  "feedback_p"),
     ("MPP",    "p", "gp",     "vgp",    "vref",   "vdd",   1.0,   46.0,  1,  "feedback_p"),
-    ("MSPN",   "p", "gn",     "sb",     "fb",     "vdd",   1.0,   0.13,  1,  "feedback_p"),
-    ("MSPP",   "p", "gp",     "sb",     "vref",   "vdd",   1.0,   0.13,  1,  "feedback_p"),
     ("MDPN",   "p", "gn",     "s",      "gn",     "vdd",   0.5,   0.13,  1,  "feedback_p"),
     ("MDPP",   "p", "gp",     "s",      "gp",     "vdd",   0.5,   0.13,  1,  "feedback_p"),
+    ("MSPN",   "p", "gn",     "sb",     "fb",     "vdd",   1.0,   0.13,  1,  "feedback_p"),
+    ("MSPP",   "p", "gp",     "sb",     "vref",   "vdd",   1.0,   0.13,  1,  "feedback_p"),
     ("MR0",    "p", "ipr",    "ipr",    "vdd",    "vdd",   40.0,  10.0,  20, "mirror"),
     ("MR1",    "p", "tailn",  "ipr",    "vdd",    "vdd",   2.0,   10.0,  1,  "mirror"),
     ("MR2",    "p", "tailp",  "ipr",    "vdd",    "vdd",   2.0,   10.0,  1,  "mirror"),
