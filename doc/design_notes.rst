@@ -201,7 +201,9 @@ At 70 C the offset at pre is now 0.15 mV for tt, 0.003 mV for ss and 0.19 mV for
 Benches on the flat extracted netlist
 -------------------------------------
 
-The first channel runs on the extracted preamplifier stopped with ".nodeset syntax error", because benches/channel_tb.inc and benches/released_op.inc named the pseudo-resistor gate lines through the preamplifier's hierarchy (xdut.xpre.xnet.vgn), and the extracted netlist is flat. vgn and vgp are now nets of arela_preamp itself, passed to arela_preamp_net as ports, so both netlists call them xdut.xpre.vgn and xdut.xpre.vgp. The ac bench also read the input pair's gate current by device name. Those prints were taken out of it, and the op bench, which keeps them, runs with ``--schematic``.
+The first channel runs on the extracted preamplifier stopped with ".nodeset syntax error", because benches/channel_tb.inc and benches/released_op.inc named the pseudo-resistor gate lines through the preamplifier's hierarchy (xdut.xpre.xnet.vgn), and the extracted netlist is flat. vgn and vgp are now nets of arela_preamp itself, passed to arela_preamp_net as ports, so both netlists call them xdut.xpre.vgn and xdut.xpre.vgp. The ac bench also read the input pair's gate current by device name. Those prints were taken out of it.
+
+The op bench, which prints that gate current, first ran only with ``--schematic``, because Magic names every finger of the flat netlist freely (X26, X72 and so on) and a renumbering follows any change to the layout. It is now a command bench (benches/op.py). It reads the netlist that signoff hands it, finds the PMOS devices below arela_preamp whose gate is gp or gn, and writes their igs and igd terms into the deck. The schematic gives one device a side (xota.xmp1, xota.xmp2) and the extracted netlist eight fingers a side. Like the post script, it fails a run whose log shows "Transient op started".
 
 Model noise lost in .noise
 --------------------------
