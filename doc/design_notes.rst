@@ -131,7 +131,7 @@ The preamplifier (arela_preamp) is drawn by layout/arela_preamp.py with the kit'
 
 The extracted netlist carries 9.05 pF of wiring capacitance. Most of it belongs to the capacitor plates (gn 0.68 pF, gp 0.64 pF, inp 0.71 pF, inr 0.69 pF) and to ipr (0.77 pF, of which 0.61 pF is to vdd). The coupling from gn to fb is 11.8 fF, about 3 % of Cf. The channel's estimated wire loads on pre, ipre and ipr were removed, since these nets run between the preamplifier and one neighbour and the extraction now carries their wiring. The loads on en, enb, vref, igain and out stay.
 
-Extracted against schematic, from ``signoff sim signoff/arela.toml ac noise --corner CORNER`` on 2026-12-23, on commit 889dff7 for the extracted preamplifier and with ``--schematic`` on its parent e3b917f, which still had the three loads:
+Extracted against schematic, from ``signoff sim signoff/arela.toml ac --corner CORNER`` and ``signoff sim signoff/arela.toml noise --corner CORNER`` on 2026-12-23. The extracted columns are from the layout of commit e477ec6, with the shorted dummies reordered (next note). The schematic columns are from the same benches with ``--schematic`` on commit e3b917f, which still had the three loads, and were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ Extracted against schematic, from ``signoff sim signoff/arela.toml ac noise --co
      - 59.838
      - 59.649
      - 8.681
-     - 8.615
+     - 8.617
    * - ss_cold
      - 59.807
      - 59.635
@@ -153,11 +153,11 @@ Extracted against schematic, from ``signoff sim signoff/arela.toml ac noise --co
      - 7.896
    * - ff_hot
      - 59.822
-     - 59.613
+     - 59.614
      - 9.973
-     - 9.598
+     - 9.692
 
-The gain falls by about 0.2 dB, as the wiring adds to Cf and to the input nodes. The noise at ff_hot falls because the gate tunnelling part does (gate_uvrms 4.73 against 3.86 uVrms), which we have not traced. The extracted preamplifier of commit 889dff7 also put 2.3 to 3.5 mV of offset at pre at 70 C (23 to 35 mV at out), where the schematic gives at most 0.33 mV. The next note gives the cause and the fix.
+The gain falls by about 0.2 dB, as the wiring adds to Cf and to the input nodes. The noise at ff_hot falls because the gate tunnelling part does (gate_uvrms 4.73 against 3.96 uVrms), which we have not traced. Before the dummies were reordered (commit 889dff7) the extracted noise was 8.615, 7.896 and 9.598 uVrms, and the gain at ff_hot 59.613 dB. The extracted preamplifier of commit 889dff7 also put 2.3 to 3.5 mV of offset at pre at 70 C (23 to 35 mV at out), where the schematic gives at most 0.33 mV. The next note gives the cause and the fix.
 
 Offset of the extracted preamplifier at 70 C
 --------------------------------------------
