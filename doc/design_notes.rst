@@ -205,6 +205,33 @@ The first channel runs on the extracted preamplifier stopped with ".nodeset synt
 
 The op bench, which prints that gate current, first ran only with ``--schematic``, because Magic names every finger of the flat netlist freely (X26, X72 and so on) and a renumbering follows any change to the layout. It is now a command bench (benches/op.py). It reads the netlist that signoff hands it, finds the PMOS devices below arela_preamp whose gate is gp or gn, and writes their igs and igd terms into the deck. The schematic gives one device a side (xota.xmp1, xota.xmp2) and the extracted netlist eight fingers a side. Like the post script, it fails a run whose log shows "Transient op started".
 
+Channel benches on the extracted preamplifier
+---------------------------------------------
+
+Each bench was run alone with ``signoff sim signoff/arela.toml BENCH --corner CORNER`` on 2026-12-23, on the extracted preamplifier of commit e477ec6 and later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Result
+   * - op, tt
+     - input_cm_v 0.6468 V, drops 46.82 and 46.48 mV, pre_offset 0.353 mV, out_offset 3.67 mV, ig_p_net 11.60 pA, ig_n_net 11.60 pA, supply 7.282 uA
+   * - op, ss_cold
+     - input_cm_v 0.5663 V, drops 26.28 and 26.28 mV, pre_offset -0.002 mV, out_offset 0.16 mV, ig_p_net 5.18 pA, ig_n_net 5.18 pA, supply 7.217 uA
+   * - op, ff_hot
+     - input_cm_v 0.7113 V, drops 51.30 and 51.13 mV, pre_offset 0.191 mV, out_offset 2.50 mV, ig_p_net 16.26 pA, ig_n_net 16.25 pA (gross 39.52 pA each), supply 7.327 uA
+   * - start, tt
+     - settle_us 81.9
+   * - loop, tt
+     - pm_pre 91.0 deg, pm_gain 86.4 deg, crossovers 65.4 kHz (pre), 3.60 and 10.53 kHz (gain, codes 0 and 31), with rshunt (below)
+   * - power, func, thd, tt
+     - no figures: the transient stops with "timestep too small" at bt3#branch within the first 0.3 us
+
+The loop bench's first settle-closed operating point fell back to a transient one on the extracted preamplifier, and the trim bench's did at code 8. The loop deck now sets ``rshunt=1e15``, which puts 1e15 Ohm from every node to ground, five decades above the GOhm input nodes. With it every operating point of the loop bench converged.
+
+The three transients that start from an operating point in power-down stop at once, while start, which ramps the supply from zero, runs. The schematic's power bench still passes (8.738 uW and 2.615 nA, ``--schematic``), so the extracted netlist tips a marginal case. Copies of the power deck were run by hand for the first microsecond. These did not help: reltol 1e-4, abstol 1e-14 or 1e-13 (which moves the failure to vss), a 1 uOhm shift resistor, 1 mOhm in place of the 1 kOhm control resistors, and the extracted netlist without its wiring capacitors, without junction areas or with pre_layout=1. Two changes passed the first microsecond. With vss as the simulator's own ground the 500 us power run did not end in 10 min, and with rshunt=1e15 it did not end in 15 min, where the schematic takes about 1.5 min. Both point to the 1 Ohm tie of vss that the wake samples already stop at (wake-up transients that stop, above). This is not mended, and power, func and thd give no figures on the extracted preamplifier.
+
 Model noise lost in .noise
 --------------------------
 
