@@ -228,7 +228,7 @@ Each bench was run alone with ``signoff sim signoff/arela.toml BENCH --corner CO
    * - power, func, thd, tt
      - no figures: the transient stops with "timestep too small" at bt3#branch within the first 0.3 us
 
-The loop bench's first settle-closed operating point fell back to a transient one on the extracted preamplifier, and the trim bench's did at code 8. The loop deck now sets ``rshunt=1e15``, which puts 1e15 Ohm from every node to ground, five decades above the GOhm input nodes. With it every operating point of the loop bench converged.
+The loop bench's first settle-closed operating point fell back to a transient one on the extracted preamplifier, and the trim bench's did at code 8. The loop deck now sets ``rshunt=1e15``, which puts 1e15 Ohm from every node to ground, five decades above the GOhm input nodes. With it every operating point of the loop bench converged. The trim deck sets the same option. Its run at tt then passed code 8 and converged in its first nine solutions, but had not ended when this was recorded, so trim has no figure on the extracted preamplifier yet.
 
 The three transients that start from an operating point in power-down stop at once, while start, which ramps the supply from zero, runs. The schematic's power bench still passes (8.738 uW and 2.615 nA, ``--schematic``), so the extracted netlist tips a marginal case. Copies of the power deck were run by hand for the first microsecond. These did not help: reltol 1e-4, abstol 1e-14 or 1e-13 (which moves the failure to vss), a 1 uOhm shift resistor, 1 mOhm in place of the 1 kOhm control resistors, and the extracted netlist without its wiring capacitors, without junction areas or with pre_layout=1. Two changes passed the first microsecond. With vss as the simulator's own ground the 500 us power run did not end in 10 min, and with rshunt=1e15 it did not end in 15 min, where the schematic takes about 1.5 min. Both point to the 1 Ohm tie of vss that the wake samples already stop at (wake-up transients that stop, above). This is not mended, and power, func and thd give no figures on the extracted preamplifier.
 
