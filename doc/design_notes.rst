@@ -131,7 +131,7 @@ The preamplifier (arela_preamp) is drawn by layout/arela_preamp.py with the kit'
 
 The extracted netlist carries 9.05 pF of wiring capacitance. Most of it belongs to the capacitor plates (gn 0.68 pF, gp 0.64 pF, inp 0.71 pF, inr 0.69 pF) and to ipr (0.77 pF, of which 0.61 pF is to vdd). The coupling from gn to fb is 11.8 fF, about 3 % of Cf. The channel's estimated wire loads on pre, ipre and ipr were removed, since these nets run between the preamplifier and one neighbour and the extraction now carries their wiring. The loads on en, enb, vref, igain and out stay.
 
-Extracted against schematic, from ``signoff sim signoff/arela.toml ac noise --corner CORNER`` on 2026-12-23, on commit 889dff7 for the extracted preamplifier and with ``--schematic`` on its parent e3b917f, which still had the three loads:
+Extracted against schematic, from ``signoff sim signoff/arela.toml ac --corner CORNER`` and ``signoff sim signoff/arela.toml noise --corner CORNER`` on 2026-12-23. The extracted columns are from the layout of commit e477ec6, with the shorted dummies reordered (next note). The schematic columns are from the same benches with ``--schematic`` on commit e3b917f, which still had the three loads, and were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ Extracted against schematic, from ``signoff sim signoff/arela.toml ac noise --co
      - 59.838
      - 59.649
      - 8.681
-     - 8.615
+     - 8.617
    * - ss_cold
      - 59.807
      - 59.635
@@ -153,16 +153,84 @@ Extracted against schematic, from ``signoff sim signoff/arela.toml ac noise --co
      - 7.896
    * - ff_hot
      - 59.822
-     - 59.613
+     - 59.614
      - 9.973
-     - 9.598
+     - 9.692
 
-The gain falls by about 0.2 dB, as the wiring adds to Cf and to the input nodes. The noise at ff_hot falls because the gate tunnelling part does (gate_uvrms 4.73 against 3.86 uVrms), which we have not traced. The extracted preamplifier also puts 2.3 to 3.5 mV of offset at pre at 70 C (23 to 35 mV at out), where the schematic gives at most 0.33 mV. Magic assigns the same 13.3 um2 of leftover diffusion on gn and gp to dummy devices of opposite type (an NMOS on gn, a PMOS on gp), so their junction leakage differs, and that is the first suspect.
+The gain falls by about 0.2 dB, as the wiring adds to Cf and to the input nodes. The noise at ff_hot falls because the gate tunnelling part does (gate_uvrms 4.73 against 3.96 uVrms), which we have not traced. Before the dummies were reordered (commit 889dff7) the extracted noise was 8.615, 7.896 and 9.598 uVrms, and the gain at ff_hot 59.613 dB. The extracted preamplifier of commit 889dff7 also put 2.3 to 3.5 mV of offset at pre at 70 C (23 to 35 mV at out), where the schematic gives at most 0.33 mV. The next note gives the cause and the fix.
+
+Offset of the extracted preamplifier at 70 C
+--------------------------------------------
+
+At ff_hot and 70 C the extracted preamplifier put 3.31 mV of offset at pre. The pseudo-resistor drop was 51.93 mV on the gp side and 48.64 mV on the gn side, while the schematic's drops agree within 0.35 mV.
+
+Each input node carries two shorted dummies, an NMOS on sb and a PMOS on s, with source and drain on the node. Magic writes the second terminal of a shorted device without an area of its own, and ext2spice then fills in the net's whole area in that terminal's resistance class. The kit's Magic technology file has its diffusion classes commented out, so the class is Metal1's, and the value is all Metal1 and contact area of the net, 13.28 um2 with 166.8 um of perimeter on both gn and gp. It goes to the first shorted terminal in ext2spice's device order, once per net, and the other dummy gets as=0, for which the kit's model computes its own area. On gn the first was the NMOS dummy, a junction to vss, and on gp the PMOS dummy, a junction from the n-well at vdd. At 70 C their leakage pulled gn down and gp up.
+
+We confirmed the cause with a scratch copy of the extracted netlist in which those two areas were set to zero, run through the ac bench at ff_hot. It gave 0.19 mV at pre.
+
+ext2spice's device order follows a hash of each device's position, so the layout cannot state it. With the dummies placed between the pseudo-resistors and the settle switches in both feedback rows, the NMOS dummy is picked on both nets, and gn and gp now carry the same devices with the same junction areas, device by device. The 13.28 um2 junction is not drawn and stays in the netlist on both sides, where its leakage adds equally to both drops. The pick must be checked in build/extracted/arela_preamp.spice after any change to the feedback rows.
+
+Extracted preamplifier at ff_hot and 70 C, from ``signoff sim signoff/arela.toml ac --corner ff_hot`` on 2026-12-23, before on commit f2f86f8 and after with the rows reordered:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - drop_p_mv
+     - 51.926
+     - 51.295
+   * - drop_n_mv
+     - 48.641
+     - 51.125
+   * - pre_offset_mv
+     - 3.306
+     - 0.191
+   * - out_offset_mv
+     - 33.453
+     - 2.502
+   * - hpf_hz
+     - 61.15
+     - 57.73
+
+At 70 C the offset at pre is now 0.15 mV for tt, 0.003 mV for ss and 0.19 mV for ff (the ac bench's 70 C runs of the same three corners, extracted).
+
+``signoff run signoff/arela_preamp.toml`` still passes drc, lvs, pex and faults after the change, with gain_1k at 39.737 to 39.76 dB over the three corners (extracted).
 
 Benches on the flat extracted netlist
 -------------------------------------
 
-The first channel runs on the extracted preamplifier stopped with ".nodeset syntax error", because benches/channel_tb.inc and benches/released_op.inc named the pseudo-resistor gate lines through the preamplifier's hierarchy (xdut.xpre.xnet.vgn), and the extracted netlist is flat. vgn and vgp are now nets of arela_preamp itself, passed to arela_preamp_net as ports, so both netlists call them xdut.xpre.vgn and xdut.xpre.vgp. The ac bench also read the input pair's gate current by device name. Those prints were taken out of it, and the op bench, which keeps them, runs with ``--schematic``.
+The first channel runs on the extracted preamplifier stopped with ".nodeset syntax error", because benches/channel_tb.inc and benches/released_op.inc named the pseudo-resistor gate lines through the preamplifier's hierarchy (xdut.xpre.xnet.vgn), and the extracted netlist is flat. vgn and vgp are now nets of arela_preamp itself, passed to arela_preamp_net as ports, so both netlists call them xdut.xpre.vgn and xdut.xpre.vgp. The ac bench also read the input pair's gate current by device name. Those prints were taken out of it.
+
+The op bench, which prints that gate current, first ran only with ``--schematic``, because Magic names every finger of the flat netlist freely (X26, X72 and so on) and a renumbering follows any change to the layout. It is now a command bench (benches/op.py). It reads the netlist that signoff hands it, finds the PMOS devices below arela_preamp whose gate is gp or gn, and writes their igs and igd terms into the deck. The schematic gives one device a side (xota.xmp1, xota.xmp2) and the extracted netlist eight fingers a side. Like the post script, it fails a run whose log shows "Transient op started".
+
+Channel benches on the extracted preamplifier
+---------------------------------------------
+
+Each bench was run alone with ``signoff sim signoff/arela.toml BENCH --corner CORNER`` on 2026-12-23, on the extracted preamplifier of commit e477ec6 and later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Result
+   * - op, tt
+     - input_cm_v 0.6468 V, drops 46.82 and 46.48 mV, pre_offset 0.353 mV, out_offset 3.67 mV, ig_p_net 11.60 pA, ig_n_net 11.60 pA, supply 7.282 uA
+   * - op, ss_cold
+     - input_cm_v 0.5663 V, drops 26.28 and 26.28 mV, pre_offset -0.002 mV, out_offset 0.16 mV, ig_p_net 5.18 pA, ig_n_net 5.18 pA, supply 7.217 uA
+   * - op, ff_hot
+     - input_cm_v 0.7113 V, drops 51.30 and 51.13 mV, pre_offset 0.191 mV, out_offset 2.50 mV, ig_p_net 16.26 pA, ig_n_net 16.25 pA (gross 39.52 pA each), supply 7.327 uA
+   * - start, tt
+     - settle_us 81.9
+   * - loop, tt
+     - pm_pre 91.0 deg, pm_gain 86.4 deg, crossovers 65.4 kHz (pre), 3.60 and 10.53 kHz (gain, codes 0 and 31), with rshunt (below)
+   * - power, func, thd, tt
+     - no figures: the transient stops with "timestep too small" at bt3#branch within the first 0.3 us
+
+The loop bench's first settle-closed operating point fell back to a transient one on the extracted preamplifier, and the trim bench's did at code 8. The loop deck now sets ``rshunt=1e15``, which puts 1e15 Ohm from every node to ground, five decades above the GOhm input nodes. With it every operating point of the loop bench converged. The trim deck sets the same option. Its run at tt then passed code 8 and converged in its first nine solutions, but had not ended when this was recorded, so trim has no figure on the extracted preamplifier yet.
+
+The three transients that start from an operating point in power-down stop at once, while start, which ramps the supply from zero, runs. The schematic's power bench still passes (8.738 uW and 2.615 nA, ``--schematic``), so the extracted netlist tips a marginal case. Copies of the power deck were run by hand for the first microsecond. These did not help: reltol 1e-4, abstol 1e-14 or 1e-13 (which moves the failure to vss), a 1 uOhm shift resistor, 1 mOhm in place of the 1 kOhm control resistors, and the extracted netlist without its wiring capacitors, without junction areas or with pre_layout=1. Two changes passed the first microsecond. With vss as the simulator's own ground the 500 us power run did not end in 10 min, and with rshunt=1e15 it did not end in 15 min, where the schematic takes about 1.5 min. Both point to the 1 Ohm tie of vss that the wake samples already stop at (wake-up transients that stop, above). This is not mended, and power, func and thd give no figures on the extracted preamplifier.
 
 Operating points on the extracted preamplifier
 ----------------------------------------------
