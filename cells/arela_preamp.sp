@@ -4,17 +4,17 @@
 * by the same name in the schematic and in the flat extracted netlist.
 .subckt arela_preamp inp inr out fb vref ib ipr settle en enb vdd vss
 XOTA gp gn out ib en enb vdd vss arela_ota
-XNET inp inr gp gn fb vref ipr vgn vgp rdiv s sb settle en enb vdd vss arela_preamp_net
+XNET inp inr gp gn fb vref ipr vgn vgp rdiv settle en enb vdd vss arela_preamp_net
 
-* OUTPUT CLAMP
-* Closed with the settle switches, in power-down and through the settle pulse, so that
-* both input nodes are reset passively to vref and the OTA does not follow on Cin.
-XMPKN out s vref vss sg13_lv_nmos w=1u l=0.5u ng=1
-XMPKP out sb vref vdd sg13_lv_pmos w=1u l=0.5u ng=1
+* OUTPUT PARK SWITCH
+* With the settle switches held closed in power-down, pre parked at vref keeps
+* both input nodes at vref, so a wake-up does not slew the 42 pF inputs.
+XMPKN out enb vref vss sg13_lv_nmos w=1u l=0.5u ng=1     $ as the gain stage's park switch, off leakage onto the driven pre only
+XMPKP out en vref vdd sg13_lv_pmos w=1u l=0.5u ng=1
 .ends
 
 * Everything around the OTA.
-.subckt arela_preamp_net inp inr gp gn fbk vref ipr vgn vgp rdiv s sb settle en enb vdd vss
+.subckt arela_preamp_net inp inr gp gn fbk vref ipr vgn vgp rdiv settle en enb vdd vss
 
 * INPUT CAPACITORS
 * 106 units, so that the gain is 40 dB with the 1 nF electrode in series.
