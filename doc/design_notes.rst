@@ -99,6 +99,143 @@ Release noise
 
 The wake bench first took the noise between the OTA's two inputs with settle held high. That includes the electrode resistors' noise, which reaches both inputs through Cin up to tens of MHz and is not stored on Cin, and it gave 125 mVrms at out. The bench now takes the voltage across each Cin, the inverting side's minus the non-inverting side's, which is the charge that the release leaves behind. That gives 22 mVrms at out at tt (wake bench, one run).
 
+Release noise attempts
+----------------------
+
+The wake baseline row adds three sigma of the release noise to the measured part, and the release noise alone is 22 to 26 mVrms at out. With settle closed the OTA is a follower on Cin, and the switches freeze what is on each Cin when they open. The floor of an abrupt release is kT/C on each input node, 14 mVrms at out for the two 42 pF nodes at 27 C, and the follower adds its own noise over its bandwidth of a few hundred kHz. The measured part is the drop difference of the two pseudo-resistors (design review, R3) plus injection, 0 to 73 mV over the 118 samples of the last full sign-off run.
+
+We made three attempts, each on a copy of the cells, and kept the product circuit. Every figure below is from the schematic, run on 2026-12-23.
+
+Short benches
+~~~~~~~~~~~~~
+
+benches/attempts/release_noise.sp repeats the enabled operating point, the 1 kHz gain and the release .noise of the wake bench, without its transient, and prints release_sigma_mv in about 35 s. benches/attempts/attempts.toml runs it on whatever cells are checked out::
+
+    signoff sim benches/attempts/attempts.toml release --corner tt --out build/sim/release_tt
+
+On the product cells it gives 22.50 mVrms at tt and 25.48 mVrms at ff_hot. A run of the wake bench on the same cells (``signoff sim signoff/arela.toml wake --corner tt --schematic``) was stopped after 10 of its 40 samples, and those gave release_sigma_mv of 22.30 to 22.75 and baseline_det_mv of 11.1 to 54.1, so the short bench reproduces the wake bench's release term.
+
+The noise row was rerun on the product cells for ff_hot (``signoff sim signoff/arela.toml noise --corner ff_hot --schematic``) and gave 9.97 uVrms, of which 4.73 uVrms is gate tunnelling shot noise.
+
+Attempt A, larger Cin
+~~~~~~~~~~~~~~~~~~~~~
+
+Cin is doubled with the electrode loss made up (222 units a side), Cf is two units, and each side has two feedback networks (pseudo-resistor pairs and settle switches) in parallel, so that R Cf and the gain stay as they are. Commit 1f823c9, reverted by d00cd18.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Product, tt
+     - A, tt
+     - Product, ff_hot
+     - A, ff_hot
+   * - release_sigma_mv (release bench)
+     - 22.50
+     - 15.46
+     - 25.48
+     - 17.42
+   * - three sigma (mV)
+     - 67.5
+     - 46.4
+     - 76.4
+     - 52.3
+   * - gain_1k_db (release bench)
+     - 59.84
+     - 59.86
+     - 59.82
+     - 59.88
+   * - hpf_hz (release bench)
+     - 41.97
+     - 41.88
+     - 58.63
+     - 58.39
+   * - noise.vn_uvrms (noise bench)
+     - 8.68
+     - 7.96
+     - 9.97
+     - 8.56
+   * - noise.gate_uvrms (noise bench)
+     - not run
+     - 1.17
+     - 4.73
+     - 2.44
+
+The noise figures of A come from ``signoff sim signoff/arela.toml noise --corner CORNER --schematic`` on 1f823c9, and the product's tt figure from the layout comparison above. The release noise falls as 1/sqrt(Cin) (0.69 for twice the capacitance), because both the kT/C part and the follower's part are charge noise on Cin. The noise row improves because the tunnelling shot noise and the pseudo-resistors' noise refer to the input through Cin.
+
+The cost is 116 more units and one more Cf unit a side, about 0.084 mm2 at the array's 19 um pitch before the dummy ring grows, so about a quarter more than the drawn preamplifier's 0.313 mm2 (estimate, not drawn). The input capacitance doubles to 88 pF, 1.8 MOhm at 1 kHz.
+
+One mismatch sample of the wake bench on A (``signoff sim signoff/arela.toml wake --corner tt --schematic --samples 2 -j 1``, 22 min) gave baseline_err_mv 72.0, of which 15.33 mVrms of release noise and 26.0 mV measured. The second sample stopped with 'timestep too small' at node bt3#branch (a trim bit source) 5.7 us into the wake-up, another case of the wake transient failure noted above. A does not meet the row. The three-sigma term alone is close to the limit, and the measured part is not reduced enough to leave room for it.
+
+Attempt B, passive reset
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output park switch is driven by the settle gates (s and sb) instead of en, so pre is clamped to vref whenever the settle switches are closed. Both input nodes are then reset to vref through the switches and the clamp, and the OTA only drives the clamp. Commit dbf3685, reverted by 68b1270.
+
+release_sigma_mv is 14.87 at tt and 16.20 at ff_hot (release bench), against 22.50 and 25.48. That is within 10 % of the kT/C floor of the two input nodes, so the follower's excess is gone and only the switches' thermal noise is frozen. It still leaves 44.6 mV at three sigma at tt, and the measured part comes on top. B was not run in the wake bench, so the transient of releasing the clamp together with the switches was not measured. B does not meet the row.
+
+Attempt C, two-step release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the inverting side is released through a resistance R2 across Cf instead of at once, the OTA loop stays closed and the abrupt step relaxes with R2 Cf. What is frozen when R2 finally opens is the OTA's input noise below 1/(2 pi R2 Cf), referred to the input with unit gain, plus kT/Cf at pre. The non-inverting side still opens abruptly. Its kT/C appears on both input capacitors once the inverting side has followed it, so it cancels.
+
+The attempt adds 24 MOhm of rhigh (eight 0.5u/920u units) with a switch pair across the inverting side's Cf, driven by a second settle signal (settle_slow) that falls 50 us after settle, about five times R2 Cf. In the product this needs a second edge or a delay inside the channel, and the two phases must fit inside the 150 us of the wake-up.
+
+ngspice's devices are silent in a transient, so benches/attempts/release_abrupt.sp and release_slow.sp put seeded noise into a copy of the preamplifier (benches/attempts/release_preamp.inc, with its own bias currents, electrodes and a 100 fF load at pre):
+
+- the OTA's input-referred noise as a voltage in series with its inverting input, one tone per third of an octave from 50 Hz to 1 MHz with Gaussian weights, sized from a .noise of the OTA alone as a follower in the same deck;
+- the thermal noise of each settle switch pair and of the rhigh path as a current across it, held Gaussian samples of 100 ns sized from the conductance of a replica in the same deck (11.0 kOhm and 23.8 MOhm at tt), on only while that path is closed.
+
+A deck simulates one seed, so an ensemble is a set of identical preamplifiers in one transient, each with its own sources. The figure is the charge on the two input nodes, as a voltage on Cin, averaged over 20 us once every path is open. Its spread over the cells is the release noise, and its mean is the deterministic injection. The sources leave out the noise above 1 MHz (about 5 % of the .noise power of the abrupt release), the gate shot noise and the pseudo-resistors, which add little in 100 us. The two decks are run by::
+
+    signoff sim benches/attempts/attempts.toml release_abrupt --corner tt --out build/sim/c_release_abrupt_tt
+    signoff sim benches/attempts/attempts.toml release_slow --corner tt --out build/sim/c_release_slow4_tt
+
+The method check did not complete. The first 20-cell run of release_slow.sp stopped with 'timestep too small' at the series noise source of cell 12 at the instant of release (20 us), after 14 min. The 20-cell abrupt run and a 4-cell rerun of the two-step case without the deck's own tolerances were still running after 46 and 18 min when this note was written, so neither the abrupt ensemble against .noise nor the two-step figure is recorded from a transient. The abrupt run's own .noise of the preamplifier alone gives 22.45 uVrms at the input, 22.0 mVrms at out with the channel's 981 gain, against 22.50 mVrms for the channel. A first 2-cell trial with a different source model ran both cases to the end in 7 min, which shows that the bench runs, but two cells give no spread. The time per cell is about 2 s per microsecond of transient, so a 20-cell ensemble of the two-step case takes about an hour.
+
+The figure for C at tt is therefore the estimate in the next section, 10.5 mVrms at out (31.5 mV at three sigma), and C is not shown to meet the row.
+
+Analysis of the row
+~~~~~~~~~~~~~~~~~~~
+
+The row needs the measured part plus three sigma to stay below 50 mV in every sample, and we take 40 mV as the target that leaves margin for ss_cold, which none of these runs covers. At tt the release term behaves as follows (release bench unless noted, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - release_sigma_mv, tt
+     - three sigma (mV)
+   * - product
+     - 22.50
+     - 67.5
+   * - A, 2 times Cin
+     - 15.46
+     - 46.4
+   * - A, 4 times Cin (build copy)
+     - 10.49
+     - 31.5
+   * - B
+     - 14.87
+     - 44.6
+   * - A and B, 2 times Cin (build copy)
+     - 9.91
+     - 29.7
+   * - A and B, 4 times Cin (build copy)
+     - 6.30
+     - 18.9
+   * - C (estimate from .noise)
+     - 10.5
+     - 31.5
+
+The build copies were made by a script from the product cells and were not committed. The C estimate integrates the OTA follower's input-referred density from 50 Hz under a first-order low-pass at 16.5 kHz (R2 Cf) and adds kT/Cf, which gives 10.7 uVrms at the input, 10.5 mVrms at out with the 981 gain.
+
+The measured part is the larger problem. It reaches 54 mV at tt in 10 samples and 73 mV in the full sign-off run, so it alone breaks the limit before any noise is added. It is ten times the drop difference of the two pseudo-resistors, which is set by the gate current mismatch of the input pair times the resistance. The resistance is fixed by Cf and the 40 to 60 Hz corner, and the gate current by the pair's area, which the noise row needs. Only A scales it, as R falls with the number of feedback networks, and we expect the measured part to fall as 1/k for k times Cin (not checked beyond the single sample above).
+
+With that scaling, 4 times Cin together with the passive reset gives about 19 mV of release term and 18 mV of measured part at worst (73/4), 37 mV in all at tt, and about 40 mV at ff_hot. That is the only combination that closes on paper. It costs about 0.29 mm2 of capacitor array (the preamplifier nearly doubles), puts 194 pF on each input (0.8 MOhm at 1 kHz), and neither the 1/k scaling of the measured part nor the release of the clamp has been run in a transient. C does not reduce the measured part at all, and its own term is set by the OTA's noise below 1/(2 pi R2 Cf), which a 150 us wake-up cannot push much lower.
+
+The row is therefore not in reach in this architecture at the present area and input capacitance. It stays printed as unmet with the product's figure.
+
 Slow recovery of the non-inverting input
 ----------------------------------------
 

@@ -158,13 +158,13 @@ The first landing was read by a reviewer who had not built it, with one full sig
    * - V2
      - The release freezes at least kT/C on each 42 pF input, 42 mV at out at three sigma, and the OTA follower adds to it. The release term alone is 19 to 26 mVrms at out.
      - serious
-     - Open. The release term is 19 to 26 mVrms at out after this landing too. The figure keeps its three-sigma term and the row stays in signoff/pending.
-     - Row wake_baseline, with wake.release_sigma_mv and wake.baseline_det_mv printed apart.
+     - None in the product. Three recorded attempts (design notes, release noise attempts): twice the Cin gives 15.5 mVrms at tt, a passive reset with pre clamped 14.9 mVrms, and a two-step release through 24 MOhm an estimated 10.5 mVrms, against 22.5 mVrms. None meets the row, because the measured part (drop difference of the pseudo-resistors) alone reaches 54 to 73 mV. Only four times the Cin with the passive reset closes on paper, at nearly twice the preamplifier's area. The row stays unmet and printed, in signoff/pending.
+     - Row wake_baseline, with wake.release_sigma_mv and wake.baseline_det_mv printed apart. benches/attempts/release_noise.sp for the release term alone.
    * - V3
      - Noise is 10.3 uVrms at ff_hot, 5.4 uVrms of it gate tunnelling shot noise.
      - serious
-     - Open. A larger Cin would cut the shot noise in proportion, and it is a candidate for the release noise too.
-     - Row noise at every corner, with noise.gate_uvrms.
+     - Met on the current cells with no change aimed at it: 8.68, 7.84 and 9.97 uVrms at tt, ss_cold and ff_hot (noise bench, schematic) and 8.62, 7.90 and 9.60 uVrms with the extracted preamplifier. The margin at ff_hot is small. Twice the Cin (release attempt A) gives 8.56 uVrms there, with the tunnelling part halved.
+     - Row noise at every corner, with noise.gate_uvrms. `signoff sim signoff/arela.toml noise --corner ff_hot --schematic` on 2026-12-23 (f2f86f8) gave 9.97 uVrms, 4.73 uVrms of it tunnelling.
    * - V4
      - The high-pass corner is 78 Hz at tt, 184 Hz at ss_cold and 43 Hz at ff_hot (ac bench, clean-clone sign-off run of 8aa1314, schematic), not 40 to 60 Hz, because the single 1u/46u pseudo-resistor is no multiple of the replica's 1u/4u finger.
      - moderate
