@@ -191,7 +191,7 @@ A deck simulates one seed, so an ensemble is a set of identical preamplifiers in
     signoff sim benches/attempts/attempts.toml release_abrupt --corner tt --out build/sim/c_release_abrupt_tt
     signoff sim benches/attempts/attempts.toml release_slow --corner tt --out build/sim/c_release_slow4_tt
 
-The method check did not complete. The first 20-cell run of release_slow.sp stopped with 'timestep too small' at the series noise source of cell 12 at the instant of release (20 us), after 14 min. The 20-cell abrupt run and a 4-cell rerun of the two-step case without the deck's own tolerances were still running after 46 and 18 min when this note was written, so neither the abrupt ensemble against .noise nor the two-step figure is recorded from a transient. The abrupt run's own .noise of the preamplifier alone gives 22.45 uVrms at the input, 22.0 mVrms at out with the channel's 981 gain, against 22.50 mVrms for the channel. A first 2-cell trial with a different source model ran both cases to the end in 7 min, which shows that the bench runs, but two cells give no spread. The time per cell is about 2 s per microsecond of transient, so a 20-cell ensemble of the two-step case takes about an hour.
+The method check did not complete. The first 20-cell run of release_slow.sp stopped with 'timestep too small' at the series noise source of cell 12 at the instant of release (20 us), after 14 min. A 4-cell rerun of the two-step case with the sign-off tolerances (abstol 1e-15) in place of the deck's own stopped the same way 0.3 us into the transient, at the sizing follower's source vtest. The 20-cell abrupt run was stopped by hand after 50 min without a result. Neither the abrupt ensemble against .noise nor the two-step figure is therefore recorded from a transient. The abrupt run's own .noise of the preamplifier alone gives 22.45 uVrms at the input, 22.0 mVrms at out with the channel's 981 gain, against 22.50 mVrms for the channel. A first 2-cell trial with a different source model ran both cases to the end in 7 min, which shows that the bench runs, but two cells give no spread. The time per cell is about 2 s per microsecond of transient, so a 20-cell ensemble of the two-step case takes about an hour.
 
 The figure for C at tt is therefore the estimate in the next section, 10.5 mVrms at out (31.5 mV at three sigma), and C is not shown to meet the row.
 
