@@ -29,8 +29,8 @@
 .nodeset v(xdut.xpre.vgn)={start_gate_n} v(xdut.xpre.vgp)={start_gate_p}
 .nodeset v(out)={start_out} v(xdut.xgain.inn)={start_inn} v(xdut.xgain.xamp.stage1)={start_stage1}
 .nodeset v(xdut.xgain.xamp.mirror)={start_mirror} v(xdut.xgain.xamp.tail)={start_tail}
-.param start_gp={(1-shift)*vdd/2} start_gn={(1-shift)*vdd/2} start_pre={(1-shift)*vdd/2}
-.nodeset v(xdut.xpre.gp)={start_gp} v(xdut.xpre.gn)={start_gn} v(xdut.pre)={start_pre}
+.param start_gp={(1-shift)*vdd/2} start_gn={(1-shift)*vdd/2}
+.nodeset v(xdut.xpre.gp)={start_gp} v(xdut.xpre.gn)={start_gn}
 
 * The replica current divider's diode sits about 0.3 V above vss at every
 * corner. Without this start the settle-closed state itself failed at ss and
@@ -72,16 +72,19 @@ Rsettle settle_src settle 1k
 .param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)}
-Bt0 t0_src vss V=bit0*v(vdd,vss)
-Bt1 t1_src vss V=bit1*v(vdd,vss)
-Bt2 t2_src vss V=bit2*v(vdd,vss)
-Bt3 t3_src vss V=bit3*v(vdd,vss)
-Bt4 t4_src vss V=bit4*v(vdd,vss)
-Rt0 t0_src t0 1k
-Rt1 t1_src t1 1k
-Rt2 t2_src t2 1k
-Rt3 t3_src t3 1k
-Rt4 t4_src t4 1k
+* Each bit is a Norton source, 1 kOhm at bit times the supply. A voltage
+* source in series with 1 kOhm gave ngspice a branch current of a few fA to
+* converge, which stopped transients in power-down with 'timestep too small'.
+Gt0 vss t0 vdd vss {bit0/1k}
+Gt1 vss t1 vdd vss {bit1/1k}
+Gt2 vss t2 vdd vss {bit2/1k}
+Gt3 vss t3 vdd vss {bit3/1k}
+Gt4 vss t4 vdd vss {bit4/1k}
+Rt0 t0 vss 1k
+Rt1 t1 vss 1k
+Rt2 t2 vss 1k
+Rt3 t3 vss 1k
+Rt4 t4 vss 1k
 
 * ELECTRODES
 * 10 kOhm in series with 1 nF, and 10 GOhm of charge-transfer resistance

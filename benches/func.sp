@@ -9,6 +9,11 @@ Cload out vss 1p
 * 100 uV at 1 kHz from 150 us after enable
 Vsig sig vss dc 0 sin(0 100u 1e3 160u)
 
+* Transients run at abstol 1e-13. At 1e-15 the branch currents of the
+* sources in power-down, a few fA, did not converge and stopped the run with
+* 'timestep too small'. 0.1 pA is far below every current this deck measures.
+.option abstol=1e-13
+
 .control
 save out sig
 tran 2u 6.2m 2.1m

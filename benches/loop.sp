@@ -29,10 +29,6 @@ Iprobe_gain vss out dc 0 ac 0
 
 Vsig sig vss dc 0
 
-* The extracted preamplifier's first operating point fell back to a transient one
-* without it. 1e15 Ohm from every node is five decades above the GOhm nodes.
-.option rshunt=1e15
-
 .control
 .include benches/released_op.inc
 

@@ -6,7 +6,14 @@ ARELA channel supply current and power
 Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel
 Cload out vss 1p
 
-Vsig sig vss 0
+* No signal. A resistor, not a 0 V source, so that the electrode carries no
+* branch current for ngspice to converge in power-down.
+Rsig sig vss 1
+
+* Transients run at abstol 1e-13. At 1e-15 the branch currents of the
+* sources in power-down, a few fA, did not converge and stopped the run with
+* 'timestep too small'. 0.1 pA is far below every current this deck measures.
+.option abstol=1e-13
 
 .control
 save vdd vss i(vdd)

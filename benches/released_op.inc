@@ -17,7 +17,6 @@ let start_mirror = v(xdut.xgain.xamp.mirror)
 let start_tail = v(xdut.xgain.xamp.tail)
 let start_gp = v(xdut.xpre.gp)
 let start_gn = v(xdut.xpre.gn)
-let start_pre = v(xdut.pre)
 alterparam start_gate_n = $&start_gate_n
 alterparam start_gate_p = $&start_gate_p
 alterparam start_out = $&start_out
@@ -27,7 +26,6 @@ alterparam start_mirror = $&start_mirror
 alterparam start_tail = $&start_tail
 alterparam start_gp = $&start_gp
 alterparam start_gn = $&start_gn
-alterparam start_pre = $&start_pre
 alterparam settle_dc = 0
 reset
 op

@@ -10,6 +10,11 @@ Cload out vss 1p
 * high-pass time constants, so that any slow rectified shift has built up.
 Vsig sig vss dc 0 sin(0 0.4m 1e3 160u)
 
+* Transients run at abstol 1e-13. At 1e-15 the branch currents of the
+* sources in power-down, a few fA, did not converge and stopped the run with
+* 'timestep too small'. 0.1 pA is far below every current this deck measures.
+.option abstol=1e-13
+
 .control
 save out
 tran 2u 21.2m 17.1m

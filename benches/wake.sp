@@ -46,6 +46,9 @@ alterparam settle_dc = 0
 alterparam en_dc = 0
 alterparam shift = 0
 reset
+* The transient runs at abstol 1e-13, as the other transient decks do: at
+* 1e-15 the sources' fA branch currents in power-down did not converge.
+option abstol=1e-13
 save out vref xdut.pre xdut.xpre.gp xdut.xpre.gn
 tran 0.2u 261u
 meas tran out_150u find v(out) at=151u

@@ -183,8 +183,8 @@ The first landing was read by a reviewer who had not built it, with one full sig
    * - V7
      - Input impedance is not stated. 42 pF is 3.8 MOhm at 1 kHz.
      - minor
-     - Goes into the datasheet, which is not written yet.
-     - The datasheet's input table.
+     - The datasheet states it: about 42 pF from each input to the preamplifier's virtual ground, 3.8 MOhm at 1 kHz, and the electrode that every figure assumes.
+     - The datasheet's input section.
    * - V8
      - Device comments in the netlists told what had been tried before.
      - minor

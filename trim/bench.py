@@ -24,9 +24,6 @@ DECK = """ARELA trim measurement
 Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel
 Cload out vss 1p
 Vsig sig vss dc 0 ac 1
-* The extracted preamplifier's first operating point fell back to a transient one
-* without it. 1e15 Ohm from every node is five decades above the GOhm nodes.
-.option rshunt=1e15
 .control
 set num_threads=1
 .include {root}/benches/released_op.inc
