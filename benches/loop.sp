@@ -29,6 +29,12 @@ Iprobe_gain vss out dc 0 ac 0
 
 Vsig sig vss dc 0
 
+* 1e15 Ohm from every node to ground, five decades above the GOhm input
+* nodes and a few fA at most. Without it the internal nodes of the rhigh chain
+* of R2 made the matrix singular in some operating points on the extracted
+* preamplifier.
+.option rshunt=1e15
+
 .control
 .include benches/released_op.inc
 

@@ -9,6 +9,12 @@ ARELA channel wake-up from power-down
 Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel
 Cload out vss 1p
 
+* 1e15 Ohm from every node to ground, five decades above the GOhm input
+* nodes and a few fA at most. Without it the internal nodes of the rhigh chain
+* of R2 made the matrix singular in some operating points on the extracted
+* preamplifier.
+.option rshunt=1e15
+
 * Charge left on the two Cin at release, as a voltage: the inverting side's
 * minus the non-inverting side's. A probe only, it loads nothing.
 Brelease release 0 V=v(xdut.xpre.gn)-v(inp)-v(xdut.xpre.gp)+v(inr)

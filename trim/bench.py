@@ -24,6 +24,11 @@ DECK = """ARELA trim measurement
 Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel
 Cload out vss 1p
 Vsig sig vss dc 0 ac 1
+* 1e15 Ohm from every node to ground, five decades above the GOhm input
+* nodes and a few fA at most. Without it the internal nodes of the rhigh chain
+* of R2 made the matrix singular in some operating points on the extracted
+* preamplifier.
+.option rshunt=1e15
 .control
 set num_threads=1
 .include {root}/benches/released_op.inc
