@@ -66,7 +66,7 @@ With these the operating point no longer depends on the path. pre lies within 0.
 Wake-up transients that stop
 ----------------------------
 
-In the sign-off run of commit 8aa1314, two of the 120 wake samples (tt sample 5, ss_cold sample 27) stopped with 'timestep too small' at vss in the wake-up transient. A few others spent up to 24 min in that transient, where most take one or two minutes. The transients run with vss tied to the simulator's ground through the 1 Ohm of the shift's Norton source. With a 0 V source in its place every transient failed, and with vss as the simulator's ground itself the func run passed, so the bench's vss node is the first suspect. This is not mended yet, and wake_step stands in signoff/pending for these two samples.
+In the sign-off run of commit 8aa1314, two of the 120 wake samples (tt sample 5, ss_cold sample 27) stopped with 'timestep too small' at vss in the wake-up transient. A few others spent up to 24 min in that transient, where most take one or two minutes. The transients run with vss tied to the simulator's ground through the 1 Ohm of the shift's Norton source. With a 0 V source in its place every transient failed, and with vss as the simulator's ground itself the func run passed, so the bench's vss node was the first suspect. The cause turned out to be the convergence of fA branch currents in power-down (see the channel benches on the extracted preamplifier, below), and the wake transient now runs at abstol 1e-13 with the trim bits as Norton sources.
 
 Pseudo-resistor length
 ----------------------
@@ -266,6 +266,8 @@ The preamplifier (arela_preamp) is drawn by layout/arela_preamp.py with the kit'
 
 ``signoff run signoff/arela_preamp.toml`` passes drc, lvs and pex, with the preamplifier's gain at 1 kHz through the electrodes at 39.74 to 39.76 dB over the three corners (extracted). The kit's own KLayout LVS deck runs from ``make test``. The planted fault tests/faults/cin_unit_open.patch, which leaves one Cin unit's top plate unconnected, is caught by both LVS runs.
 
+The first circuit fault gave the inverting side a second Cf unit in cells/arela_preamp.sp. With the preamplifier simulated from its layout, that slip in the schematic alone would be caught by LVS and never reach the gain row, so the fault now shortens the gain stage's R2 chain by one rhigh unit (tests/faults/gain_r2_unit_short.patch, 19.1 dB in place of 20 dB), a block that is still simulated as a schematic, and row gain_1k must catch it.
+
 The extracted netlist carries 9.05 pF of wiring capacitance. Most of it belongs to the capacitor plates (gn 0.68 pF, gp 0.64 pF, inp 0.71 pF, inr 0.69 pF) and to ipr (0.77 pF, of which 0.61 pF is to vdd). The coupling from gn to fb is 11.8 fF, about 3 % of Cf. The channel's estimated wire loads on pre, ipre and ipr were removed, since these nets run between the preamplifier and one neighbour and the extraction now carries their wiring. The loads on en, enb, vref, igain and out stay.
 
 Extracted against schematic, from ``signoff sim signoff/arela.toml ac --corner CORNER`` and ``signoff sim signoff/arela.toml noise --corner CORNER`` on 2026-12-23. The extracted columns are from the layout of commit e477ec6, with the shorted dummies reordered (next note). The schematic columns are from the same benches with ``--schematic`` on commit e3b917f, which still had the three loads, and were not rerun.
@@ -367,7 +369,7 @@ Each bench was run alone with ``signoff sim signoff/arela.toml BENCH --corner CO
 
 The loop bench's first settle-closed operating point fell back to a transient one on the extracted preamplifier, and the trim bench's did at code 8. The loop deck now sets ``rshunt=1e15``, which puts 1e15 Ohm from every node to ground, five decades above the GOhm input nodes. With it every operating point of the loop bench converged. The trim deck sets the same option. Its run at tt then passed code 8 and converged in its first nine solutions, but had not ended when this was recorded, so trim has no figure on the extracted preamplifier yet.
 
-The three transients that start from an operating point in power-down stop at once, while start, which ramps the supply from zero, runs. The schematic's power bench still passes (8.738 uW and 2.615 nA, ``--schematic``), so the extracted netlist tips a marginal case. Copies of the power deck were run by hand for the first microsecond. These did not help: reltol 1e-4, abstol 1e-14 or 1e-13 (which moves the failure to vss), a 1 uOhm shift resistor, 1 mOhm in place of the 1 kOhm control resistors, and the extracted netlist without its wiring capacitors, without junction areas or with pre_layout=1. Two changes passed the first microsecond. With vss as the simulator's own ground the 500 us power run did not end in 10 min, and with rshunt=1e15 it did not end in 15 min, where the schematic takes about 1.5 min. Both point to the 1 Ohm tie of vss that the wake samples already stop at (wake-up transients that stop, above). This is not mended, and power, func and thd give no figures on the extracted preamplifier.
+The three transients that start from an operating point in power-down stop at once, while start, which ramps the supply from zero, runs. The schematic's power bench still passes (8.738 uW and 2.615 nA, ``--schematic``), so the extracted netlist tips a marginal case. Copies of the power deck were run by hand for the first microsecond. These did not help: reltol 1e-4, abstol 1e-14 or 1e-13 (which moves the failure to vss), a 1 uOhm shift resistor, 1 mOhm in place of the 1 kOhm control resistors, and the extracted netlist without its wiring capacitors, without junction areas or with pre_layout=1. Two changes passed the first microsecond. With vss as the simulator's own ground the 500 us power run did not end in 10 min, and with rshunt=1e15 it did not end in 15 min, where the schematic takes about 1.5 min. Both point to the 1 Ohm tie of vss that the wake samples already stop at (wake-up transients that stop, above). The cause was the convergence test on branch currents, not vss itself. Each trim bit was a voltage source in series with 1 kOhm, and in power-down the branch current of that source is a few fA of gate current, which Newton had to resolve to abstol (1e-15 A) through the jitter of the node voltages. The bits are now Norton sources (a current bit times vdd over 1 kOhm, into 1 kOhm), with no branch current to converge. The failure then moved to the electrode's source (vsig#branch), so the transient decks run at abstol 1e-13, which is 0.1 pA against the nA and uA that they measure, and the power bench ties sig to vss through 1 Ohm in place of its 0 V source. With both, the power run at tt ended in 35 s with 2.583 nA and 8.738 uW, against 2.615 nA and 8.738 uW on the schematic, and func and thd gave 59.64 dB and 0.245 % (``signoff sim signoff/arela.toml BENCH --corner tt``, extracted, 2026-12-23). The 1 Ohm tie of vss stays.
 
 Operating points on the extracted preamplifier
 ----------------------------------------------
@@ -381,9 +383,11 @@ ngspice writes its convergence notes to stderr and its results to stdout, so the
 
 - The nodesets' defaults were {vdd/2} above the simulator's ground. With vss shifted vdd/2 below it, that is the top rail, so the first operating point started every gain-stage node and both gate lines at vdd. The defaults are now mid-supply above vss, wherever vss is placed.
 - The released state was continued from the settle-closed one by Newton alone, while every later analysis (.ac, .noise, .tran) solves its own operating point from the nodesets. The two paths could end apart or one of them fail. benches/released_op.inc now resets the circuit with the settle-closed values as nodesets and solves the released state from them, as every later analysis does, and the decks no longer repeat the op after it.
-- gn, gp and pre had no nodeset. They now start at mid-supply for the first operating point and at their settle-closed levels for the released one, which is a few mV from the released solution.
+- gn and gp had no nodeset. They now start at mid-supply for the first operating point and at their settle-closed levels for the released one, which is a few mV from the released solution. A nodeset on pre was tried too and dropped, because the loop bench breaks the channel at pre and has no node of that name.
 
-With these the trim decks that had failed (tt code 12, ss_cold codes 8 and 12) converged by hand, and both wake samples at tt gave their figures (``signoff sim signoff/arela.toml wake --corner tt --samples 2 -j 2``, extracted, baseline error 66.3 and 79.8 mV, step error 0.07 and 0.16 dB). The gain at ss_cold is the same 59.635 dB as before the change (ac bench, extracted).
+Even so, the released state of wake sample 2 at tt and the trim search at ss_cold (27 C, code 24) stopped once more with a singular matrix at the internal nodes of the rhigh units of R2. The loop, wake and trim decks (and the model bench's trim, which uses the same deck) now set rshunt=1e15, which puts 1e15 Ohm from every node to ground, five decades above the GOhm input nodes and a few fA at most. The power bench runs without it, because with it its 100 us power-down transient ran for over 6 min instead of 35 s.
+
+With the first three changes the trim decks that had failed (tt code 12, ss_cold codes 8 and 12) converged by hand. With rshunt as well both wake samples at tt gave their figures (``signoff sim signoff/arela.toml wake --corner tt --samples 2 -j 2``, extracted, baseline error 69.2 and 79.6 mV, step error 0.06 and 0.18 dB), and the model bench at ss_cold gave model_lpf 1.18 % with the transistors trimmed to code 14. The gain at ss_cold is the same 59.635 dB as before the change (ac bench, extracted).
 
 Model noise lost in .noise
 --------------------------
