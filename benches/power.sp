@@ -10,10 +10,11 @@ Cload out vss 1p
 * branch current for ngspice to converge in power-down.
 Rsig sig vss 1
 
-* Transients run at abstol 1e-13. At 1e-15 the branch currents of the
-* sources in power-down, a few fA, did not converge and stopped the run with
-* 'timestep too small'. 0.1 pA is far below every current this deck measures.
-.option abstol=1e-13
+* abstol 1e-12. At 1e-15 the branch currents of the sources in power-down,
+* a few fA, did not converge and stopped the run with 'timestep too small',
+* and at 1e-13 the supply's branch still did so at ss_cold. 1 pA is 0.3 % of
+* the least power-down current, 0.29 nA at ss_cold.
+.option abstol=1e-12
 
 .control
 save vdd vss i(vdd)

@@ -369,7 +369,7 @@ Each bench was run alone with ``signoff sim signoff/arela.toml BENCH --corner CO
 
 The loop bench's first settle-closed operating point fell back to a transient one on the extracted preamplifier, and the trim bench's did at code 8. The loop deck now sets ``rshunt=1e15``, which puts 1e15 Ohm from every node to ground, five decades above the GOhm input nodes. With it every operating point of the loop bench converged. The trim deck sets the same option. Its run at tt then passed code 8 and converged in its first nine solutions, but had not ended when this was recorded, so trim has no figure on the extracted preamplifier yet.
 
-The three transients that start from an operating point in power-down stop at once, while start, which ramps the supply from zero, runs. The schematic's power bench still passes (8.738 uW and 2.615 nA, ``--schematic``), so the extracted netlist tips a marginal case. Copies of the power deck were run by hand for the first microsecond. These did not help: reltol 1e-4, abstol 1e-14 or 1e-13 (which moves the failure to vss), a 1 uOhm shift resistor, 1 mOhm in place of the 1 kOhm control resistors, and the extracted netlist without its wiring capacitors, without junction areas or with pre_layout=1. Two changes passed the first microsecond. With vss as the simulator's own ground the 500 us power run did not end in 10 min, and with rshunt=1e15 it did not end in 15 min, where the schematic takes about 1.5 min. Both point to the 1 Ohm tie of vss that the wake samples already stop at (wake-up transients that stop, above). The cause was the convergence test on branch currents, not vss itself. Each trim bit was a voltage source in series with 1 kOhm, and in power-down the branch current of that source is a few fA of gate current, which Newton had to resolve to abstol (1e-15 A) through the jitter of the node voltages. The bits are now Norton sources (a current bit times vdd over 1 kOhm, into 1 kOhm), with no branch current to converge. The failure then moved to the electrode's source (vsig#branch), so the transient decks run at abstol 1e-13, which is 0.1 pA against the nA and uA that they measure, and the power bench ties sig to vss through 1 Ohm in place of its 0 V source. With both, the power run at tt ended in 35 s with 2.583 nA and 8.738 uW, against 2.615 nA and 8.738 uW on the schematic, and func and thd gave 59.64 dB and 0.245 % (``signoff sim signoff/arela.toml BENCH --corner tt``, extracted, 2026-12-23). The 1 Ohm tie of vss stays.
+The three transients that start from an operating point in power-down stop at once, while start, which ramps the supply from zero, runs. The schematic's power bench still passes (8.738 uW and 2.615 nA, ``--schematic``), so the extracted netlist tips a marginal case. Copies of the power deck were run by hand for the first microsecond. These did not help: reltol 1e-4, abstol 1e-14 or 1e-13 (which moves the failure to vss), a 1 uOhm shift resistor, 1 mOhm in place of the 1 kOhm control resistors, and the extracted netlist without its wiring capacitors, without junction areas or with pre_layout=1. Two changes passed the first microsecond. With vss as the simulator's own ground the 500 us power run did not end in 10 min, and with rshunt=1e15 it did not end in 15 min, where the schematic takes about 1.5 min. Both point to the 1 Ohm tie of vss that the wake samples already stop at (wake-up transients that stop, above). The cause was the convergence test on branch currents, not vss itself. Each trim bit was a voltage source in series with 1 kOhm, and in power-down the branch current of that source is a few fA of gate current, which Newton had to resolve to abstol (1e-15 A) through the jitter of the node voltages. The bits are now Norton sources (a current bit times vdd over 1 kOhm, into 1 kOhm), with no branch current to converge. The failure then moved to the electrode's source (vsig#branch), so the transient decks run at abstol 1e-13, which is 0.1 pA against the nA and uA that they measure, and the power bench ties sig to vss through 1 Ohm in place of its 0 V source. At ss_cold the power bench then stopped at the supply's own branch (0.29 nA in power-down), and it runs at abstol 1e-12, 0.3 % of that current, which gave 0.287 nA by hand where the two mismatch samples gave 0.293 and 0.288 nA at 1e-13. With both, the power run at tt ended in 35 s with 2.583 nA and 8.738 uW, against 2.615 nA and 8.738 uW on the schematic, and func and thd gave 59.64 dB and 0.245 % (``signoff sim signoff/arela.toml BENCH --corner tt``, extracted, 2026-12-23). The 1 Ohm tie of vss stays.
 
 Operating points on the extracted preamplifier
 ----------------------------------------------
@@ -385,7 +385,7 @@ ngspice writes its convergence notes to stderr and its results to stdout, so the
 - The released state was continued from the settle-closed one by Newton alone, while every later analysis (.ac, .noise, .tran) solves its own operating point from the nodesets. The two paths could end apart or one of them fail. benches/released_op.inc now resets the circuit with the settle-closed values as nodesets and solves the released state from them, as every later analysis does, and the decks no longer repeat the op after it.
 - gn and gp had no nodeset. They now start at mid-supply for the first operating point and at their settle-closed levels for the released one, which is a few mV from the released solution. A nodeset on pre was tried too and dropped, because the loop bench breaks the channel at pre and has no node of that name.
 
-Even so, the released state of wake sample 2 at tt and the trim search at ss_cold (27 C, code 24) stopped once more with a singular matrix at the internal nodes of the rhigh units of R2. The loop, wake and trim decks (and the model bench's trim, which uses the same deck) now set rshunt=1e15, which puts 1e15 Ohm from every node to ground, five decades above the GOhm input nodes and a few fA at most. The power bench runs without it, because with it its 100 us power-down transient ran for over 6 min instead of 35 s.
+Even so, the released state of wake sample 2 at tt and the trim search at ss_cold (27 C, code 24) stopped once more with a singular matrix at the internal nodes of the rhigh units of R2. The loop, wake and trim decks (and the model bench's trim, which uses the same deck) now set rshunt=1e15, which puts 1e15 Ohm from every node to ground, five decades above the GOhm input nodes and a few fA at most. The power bench runs without it, because with it its 100 us power-down transient ran for over 6 min instead of 35 s. The trim deck tries three starts in turn (rshunt 1e15, none, rshunt 1e14) and takes the first whose operating points all converge, because at ss_cold code 8 the first two both lost the released state and the third converged.
 
 With the first three changes the trim decks that had failed (tt code 12, ss_cold codes 8 and 12) converged by hand. With rshunt as well both wake samples at tt gave their figures (``signoff sim signoff/arela.toml wake --corner tt --samples 2 -j 2``, extracted, baseline error 69.2 and 79.6 mV, step error 0.06 and 0.18 dB), and the model bench at ss_cold gave model_lpf 1.18 % with the transistors trimmed to code 14. The gain at ss_cold is the same 59.635 dB as before the change (ac bench, extracted).
 

@@ -24,11 +24,7 @@ DECK = """ARELA trim measurement
 Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel
 Cload out vss 1p
 Vsig sig vss dc 0 ac 1
-* 1e15 Ohm from every node to ground, five decades above the GOhm input
-* nodes and a few fA at most. Without it the internal nodes of the rhigh chain
-* of R2 made the matrix singular in some operating points on the extracted
-* preamplifier.
-.option rshunt=1e15
+{start}
 .control
 set num_threads=1
 .include {root}/benches/released_op.inc
@@ -39,6 +35,15 @@ echo "trim_run_done = 1"
 .endc
 .end
 """
+
+# STARTS OF THE OPERATING POINT
+# Tried in turn until ngspice solves every operating point of the deck
+# without its transient fallback. rshunt puts that resistance from every node
+# to ground, five or four decades above the GOhm input nodes (a few fA). On
+# the extracted preamplifier one start or another lost a state of the channel
+# at a few codes, with a singular matrix at the internal nodes of R2's rhigh
+# units, while the solutions that converge agree.
+STARTS = [".option rshunt=1e15", "", ".option rshunt=1e14"]
 
 RATIO_SWEEP = "lin 14 1e3 7.5e3"
 CORNER_SWEEP = "dec 100 1e3 100e3"
@@ -61,17 +66,21 @@ class Channel:
         name = f"{self.prefix}_{self.runs:02d}"
         data = self.folder / f"{name}.txt"
         temp = f".temp {self.temp}" if self.temp is not None else ""
-        deck = self.deck.format(header=self.header, netlist=self.netlist, root=self.root,
-                                code=code, sweep=sweep, data=data.name, temp=temp)
-        (self.folder / f"{name}.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
-                                capture_output=True, text=True, timeout=600)
-        log = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if result.returncode != 0 or "trim_run_done = 1" not in log or re.search(r"(?im)^\s*error", log):
-            raise search.TrimError(f"ngspice failed in {name} (code {code})")
-        if "Transient op started" in log:
-            raise search.TrimError(f"the operating point did not converge in {name} (code {code})")
+        for attempt, start in enumerate(STARTS):
+            deck = self.deck.format(header=self.header, netlist=self.netlist, root=self.root, code=code,
+                                    sweep=sweep, data=data.name, temp=temp, start=start)
+            run = name if attempt == 0 else f"{name}_start{attempt + 1}"
+            (self.folder / f"{run}.sp").write_text(deck)
+            result = subprocess.run(["ngspice", "-b", f"{run}.sp"], cwd=self.folder,
+                                    capture_output=True, text=True, timeout=600)
+            log = result.stdout + result.stderr
+            (self.folder / f"{run}.log").write_text(log)
+            if result.returncode != 0 or "trim_run_done = 1" not in log or re.search(r"(?im)^\s*error", log):
+                raise search.TrimError(f"ngspice failed in {run} (code {code})")
+            if "Transient op started" not in log:
+                break
+        else:
+            raise search.TrimError(f"the operating point did not converge in {name} (code {code}) from any start")
         rows = []
         for line in data.read_text().split("\n"):
             fields = line.split()
