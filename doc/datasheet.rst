@@ -99,6 +99,8 @@ The wake rows are also run over 40 fixed-seed mismatch samples at each corner, a
 Electrical characteristics
 --------------------------
 
+The table and the plots below were made by ``make datasheet`` from the clean-clone sign-off run of commit 9734a5d (2026-12-23), whose folder the table and the plots call build/signoff/arela.
+
 .. include:: electrical.rst
 
 The plots below are made by ``make datasheet`` from the same run folder as the table, and each names its run at its foot.
@@ -161,7 +163,7 @@ The sequence is that of the wake bench:
 
 The release freezes the noise on each Cin at the instant the switches open, and the channel's gain of 1000 carries it to out. ngspice's devices are silent in transient, so the wake bench estimates this term from a .noise run with settle held closed and adds three sigma of it to the measured baseline error. It is an estimate from .noise and not a transient result. The bench prints it as wake.release_sigma_mv:
 
-- 21.9 mVrms at out at tt, extracted preamplifier, one mismatch sample (``signoff sim signoff/arela.toml wake --corner tt --samples 2 -j 1``, 2026-12-23, commit f2f86f8). The other sample gave no value, because its operating point fell back to a transient one (design notes, operating points on the extracted preamplifier).
+- 21.6 to 22.2 mVrms at out at tt, 18.6 to 19.2 mVrms at ss_cold and 24.4 to 25.1 mVrms at ff_hot, 40 mismatch samples each (wake bench, the clean-clone sign-off run of 9734a5d, extracted preamplifier).
 - 18.8 to 25.7 mVrms over 118 samples at the three corners, schematic (clean-clone sign-off run of commit 8aa1314).
 
 Production trim
@@ -189,12 +191,12 @@ The preamplifier (arela_preamp) is drawn with the kit's PCells and measures 418 
 .. figure:: arela_preamp_layout.png
    :width: 60 %
 
-   arela_preamp as drawn by ``make layout`` (layout/arela_preamp.py), at commit f2f86f8.
+   arela_preamp as drawn by ``make layout`` (layout/arela_preamp.py), at commit 9734a5d.
 
 Rows not met
 ------------
 
-These rows are not met. Their best figures are those recorded in signoff/pending. On the extracted preamplifier the trim rows (lpf_trimmed, lpf_drift) also give no value at tt and ss_cold, because the trim search loses its operating point there (design notes, operating points on the extracted preamplifier). They are not yet in signoff/pending.
+These rows are not met. Their figures are those of the clean-clone sign-off run of 9734a5d (2026-12-23) on the extracted preamplifier, as recorded in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -204,14 +206,11 @@ These rows are not met. Their best figures are those recorded in signoff/pending
      - Figure
      - Run
    * - wake_baseline
-     - 57 to 150 mV over 118 samples against 50 mV. Three times 18.8 to 25.7 mVrms of release noise, plus 0 to 73 mV measured. The release term needs a design change (design review, S1).
-     - wake bench, clean-clone sign-off run of commit 8aa1314, schematic
+     - 66.3 to 113.2 mV at tt, 56.8 to 81.4 mV at ss_cold and 73.3 to 137.7 mV at ff_hot, 40 samples each, against 50 mV. Three times 18.6 to 25.1 mVrms of release noise, plus 0 to 62.7 mV measured. Out of reach in this architecture after three recorded attempts (design notes, release noise attempts).
+     - wake bench, the clean-clone sign-off run of 9734a5d, extracted
    * - wake_step
-     - met in 118 of 120 samples (0.01 to 0.89 dB against 1 dB, worst at ss_cold). tt sample 5 and ss_cold sample 27 stop with 'timestep too small' in the wake-up transient.
-     - wake bench, same run, schematic
-   * - thd (stretch)
-     - 2.85 % at ss_cold against 1 %, 0.37 % at ff_hot. At ss_cold the output still drifts after the release and clips.
-     - thd bench, same run, schematic
+     - 0.49 to 1.22 dB at ff_hot against 1 dB, 4 of 40 samples above it. tt gives 0.02 to 0.37 dB and ss_cold 0.005 to 0.27 dB. Not investigated yet (design notes, wake step at ff_hot on the extracted preamplifier).
+     - wake bench, the clean-clone sign-off run of 9734a5d, extracted
    * - hpf_70c (stretch)
-     - 43 to 94 Hz at 70 C against 1 Hz, out of reach with thin-oxide input devices and the wake baseline row (design review, R3)
-     - ac bench, same run, schematic
+     - 49.1 to 57.6 Hz at 70 C against 1 Hz. Out of reach with thin-oxide input devices and the wake baseline row (design review, R3).
+     - ac bench, the clean-clone sign-off run of 9734a5d, extracted

@@ -402,3 +402,8 @@ Wake bench run time
 The clean-clone run of 8aa1314 spent most of its 72 minutes in the wake bench, and some samples took over 20 minutes. A hand run of tt sample 1 of the wake deck (extracted preamplifier, 2026-12-23) took 4523 time points for its 270 us transient, and 1794 of them fell in the 10 us of power-down before the enable edge, where nothing moves. The steps there were a few nanoseconds long, driven by picoampere residues of the power-down operating point (the tail node of the bias mirror, the DAC switch gates and vss jittered at 1e-12 V). The transient starts from that operating point, so a shorter power-down interval changes nothing physical. The enable edge is now at 1 us, and the run took 2551 points and 133 s instead of 274 s, with out at 150 us and 250 us after the edge within 27 uV and 61 uV of the 10 us run (the step within 0.01 dB).
 
 A longer print step (0.5 us, which is also the largest time step) was tried too. It cut the run to 1763 points but moved the 100 uV step at out by 1.9 % (0.17 dB), so the step stays at 0.2 us. A looser charge tolerance (chgtol 1e-16) saved only 10 % of the points and was not kept.
+
+Wake step at ff_hot on the extracted preamplifier
+-------------------------------------------------
+
+In the clean-clone sign-off run of 9734a5d, the first on the extracted preamplifier with all 120 wake samples converged, the wake step error at ff_hot is 0.49 to 1.22 dB over 40 samples, against the 1 dB limit, where tt gives 0.02 to 0.37 dB and ss_cold 0.005 to 0.27 dB. On the schematic at bfbc923 it was 0.04 to 0.13 dB at ff_hot over two samples. The step is out at 250 us minus out at 150 us, so any drift of the baseline after the release adds to it. At ff_hot the measured baseline error reaches 62.7 mV in the same run. The first suspect is the junction area that the extraction gives each input node (13.3 um2, see the layout note). Its leakage at 70 C is equal on gn and gp now, but the two nodes recover through different capacitances (Cf on gn, Cin and Cf on gp), so equal currents move pre after the release. This is not investigated yet, and wake_step stands in signoff/pending.

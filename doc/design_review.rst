@@ -153,7 +153,7 @@ The first landing was read by a reviewer who had not built it, with one full sig
    * - V1
      - No operating point at ss_cold for ac, noise, trim and start, none for the loop bench at any corner, and none in 32 of 120 wake samples. Converged solutions depended on the solver's path by several mV at pre.
      - serious
-     - The released state is continued from the settle-closed one (benches/released_op.inc), vss sits vdd/2 below the simulator's ground for every operating point, and itl1 is 10000. No tolerance was loosened. pre now agrees with a 1.5 s transient within a fraction of a mV (design notes, operating point of the channel).
+     - The released state is continued from the settle-closed one (benches/released_op.inc), vss sits vdd/2 below the simulator's ground for every operating point, and itl1 is 10000. No tolerance was loosened. pre now agrees with a 1.5 s transient within a fraction of a mV (design notes, operating point of the channel). On the extracted preamplifier the nodesets' defaults were moved to mid-supply above the shifted vss, gn and gp got nodesets, the released state is solved afresh from the settle-closed nodesets, the loop, wake and trim decks set rshunt=1e15, and the trim deck tries three starts in turn (design notes, operating points on the extracted preamplifier).
      - Every bench at every corner and sample of the sign-off run, with the post scripts refusing a transient fallback. The ac bench prints pre and out against vref.
    * - V2
      - The release freezes at least kT/C on each 42 pF input, 42 mV at out at three sigma, and the OTA follower adds to it. The release term alone is 19 to 26 mVrms at out.

@@ -47,17 +47,117 @@ The noise terms are fitted only by the model sweep, from a .noise run of the pre
 Model row
 ---------
 
-Each corner was run alone, one after the other, as::
+The figures are those of the model bench in the clean-clone sign-off run of commit 9734a5d (2026-12-23). The transistor figures are from the extracted preamplifier with the gain stage and bias block as schematics.
 
-    signoff sim signoff/arela.toml model --corner tt --out /tmp/mod/tt
+.. list-table::
+   :header-rows: 1
 
-and the same for ss_cold and ff_hot, on commit @COMMIT@ (2026-12-23). The transistor figures are from the schematic netlists.
-
-@ROWTABLE@
+   * - Corner
+     - Transistors' code
+     - Transistors' corner (kHz)
+     - Model at that code (kHz)
+     - lpf_err_pct
+     - Model's own code
+     - Model's trimmed corner (kHz)
+   * - tt
+     - 14
+     - 7.2751
+     - 7.1809
+     - 1.294
+     - 15
+     - 7.4159
+   * - ss_cold
+     - 14
+     - 7.2692
+     - 7.184
+     - 1.172
+     - 15
+     - 7.4166
+   * - ff_hot
+     - 16
+     - 7.4557
+     - 7.3344
+     - 1.627
+     - 16
+     - 7.3344
 
 Fitted parameters of the same runs:
 
-@PARAMTABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - cin_pf
+     - 42.457
+     - 46.564
+     - 38.294
+   * - cf_ff
+     - 418.68
+     - 458.47
+     - 378.89
+   * - gain_preamp
+     - 101.41
+     - 101.56
+     - 101.07
+   * - r_pseudo_gohm
+     - 8.8496
+     - 7.2894
+     - 7.0936
+   * - f_high_pass_hz
+     - 42.955
+     - 47.623
+     - 59.216
+   * - f_preamp_khz
+     - 70.189
+     - 70.458
+     - 67.037
+   * - r2_over_r1
+     - 8.9815
+     - 8.9862
+     - 8.9726
+   * - a_open
+     - 4718.1
+     - 7381.4
+     - 1837.5
+   * - gbw_ref_khz
+     - 75.36
+     - 75.824
+     - 70.977
+   * - gbw_exponent
+     - 1.0233
+     - 1.013
+     - 1.0434
+   * - dac_unit_na
+     - 15.937
+     - 15.85
+     - 16.095
+   * - dac_fit_err_pct
+     - 1.4612
+     - 1.461
+     - 2.1778
+   * - headroom_low_v
+     - 0.015125
+     - 0.013312
+     - 0.020643
+   * - headroom_high_v
+     - 0.014707
+     - 0.0092809
+     - 0.027941
+   * - i_preamp_ua
+     - 4.6727
+     - 4.6192
+     - 4.6938
+   * - i_gain_fixed_ua
+     - 0.0011137
+     - 0.0012497
+     - 0.00099614
+   * - i_gain_ratio
+     - 1.6009
+     - 1.598
+     - 1.6034
 
 Model sweep
 -----------
@@ -68,9 +168,227 @@ Model sweep
 - the gain and the input-referred noise from 0.1 Hz to 100 kHz at code 16, with noiseless electrodes as in the channel's noise figure (written to response.csv);
 - a 1 s transient from power-down at code 16, with a 100 uV step 150 us after the enable edge.
 
-The figures below come from the model, fitted to schematic block runs, in one run of ``make model-sweep`` on commit @SWEEPCOMMIT@ (2026-12-23). Every corner ran to the end with no failed simulation. It took 2 min 33 s in all.
+The figures below come from the model, fitted to schematic block runs, in one run of ``make model-sweep`` on commit 9734a5d (2026-12-23). Every corner ran to the end with no failed simulation. It took 5 min 47 s in all, on cores shared with a sign-off run.
 
-@SWEEPTABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - lpf_khz_c00
+     - 3.9392
+     - 3.9635
+     - 3.7473
+   * - lpf_khz_c08
+     - 5.7914
+     - 5.8058
+     - 5.5298
+   * - lpf_khz_c16
+     - 7.6868
+     - 7.6835
+     - 7.3723
+   * - lpf_khz_c24
+     - 9.5911
+     - 9.5645
+     - 9.2351
+   * - lpf_khz_c31
+     - 11.252
+     - 11.201
+     - 10.867
+   * - model_code
+     - 15
+     - 15
+     - 16
+   * - lpf_step_min_pct
+     - 2.149
+     - 2.122
+     - 2.189
+   * - lpf_step_max_pct
+     - 5.763
+     - 5.706
+     - 5.789
+   * - gain_0p1hz_db
+     - 7.2674
+     - 6.193
+     - 4.409
+   * - noise_0p1hz_nv
+     - 4.5425e+05
+     - 2.3063e+05
+     - 6.8944e+05
+   * - gain_1hz_db
+     - 27.257
+     - 26.182
+     - 24.4
+   * - noise_1hz_nv
+     - 25484
+     - 15894
+     - 41526
+   * - gain_10hz_db
+     - 47.029
+     - 46.003
+     - 44.281
+   * - noise_10hz_nv
+     - 2418
+     - 1732.7
+     - 3878.8
+   * - gain_100hz_db
+     - 59.178
+     - 58.971
+     - 58.582
+   * - noise_100hz_nv
+     - 369.96
+     - 328.4
+     - 484.48
+   * - gain_1khz_db
+     - 59.83
+     - 59.802
+     - 59.804
+   * - noise_1khz_nv
+     - 106.86
+     - 103.06
+     - 117.29
+   * - gain_10khz_db
+     - 55.495
+     - 55.463
+     - 55.227
+   * - noise_10khz_nv
+     - 56.479
+     - 52.857
+     - 62.942
+   * - gain_100khz_db
+     - 33.875
+     - 33.719
+     - 33.403
+   * - noise_100khz_nv
+     - 50.586
+     - 46.693
+     - 57.111
+   * - vn_uvrms
+     - 8.656
+     - 7.824
+     - 9.879
+   * - noise_white
+     - 2.099e-15
+     - 1.743e-15
+     - 2.743e-15
+   * - noise_flicker
+     - 7.79e-12
+     - 7.595e-12
+     - 8.542e-12
+   * - pseudo_white
+     - 2.587e-09
+     - 8.86e-10
+     - 3.855e-09
+   * - pseudo_flicker
+     - 8.416e-10
+     - 1.26e-10
+     - 9.391e-10
+   * - noise_fit_err_pct
+     - 1.7
+     - 2.58
+     - 1.04
+   * - wake_150us_mv
+     - 4.6085e-10
+     - 3.4368e-09
+     - 7.6994e-10
+   * - wake_250us_mv
+     - -97.562
+     - -97.054
+     - -96.522
+   * - wake_1ms_mv
+     - -79.218
+     - -76.753
+     - -72.587
+   * - wake_10ms_mv
+     - -6.9931
+     - -4.9617
+     - -2.5004
+   * - wake_100ms_mv
+     - -0.0014503
+     - -0.0014027
+     - -0.00094271
+   * - wake_1s_mv
+     - -0.0013303
+     - -0.001287
+     - -0.00086437
+   * - peak_mv
+     - 97.572
+     - 97.055
+     - 96.532
+   * - step_err_db
+     - -0.04483
+     - -0.06172
+     - -0.1119
+   * - cin_pf
+     - 41.532
+     - 45.638
+     - 37.367
+   * - cf_ff
+     - 401.15
+     - 440.95
+     - 361.34
+   * - gain_preamp
+     - 103.53
+     - 103.5
+     - 103.41
+   * - r_pseudo_gohm
+     - 9.2424
+     - 7.4516
+     - 7.3939
+   * - f_high_pass_hz
+     - 42.927
+     - 48.437
+     - 59.57
+   * - f_preamp_khz
+     - 92.499
+     - 91.058
+     - 90.259
+   * - r2_over_r1
+     - 8.9815
+     - 8.9862
+     - 8.9726
+   * - a_open
+     - 4718.1
+     - 7381.4
+     - 1837.5
+   * - gbw_ref_khz
+     - 75.36
+     - 75.824
+     - 70.977
+   * - gbw_exponent
+     - 1.0233
+     - 1.013
+     - 1.0434
+   * - dac_unit_na
+     - 15.937
+     - 15.85
+     - 16.095
+   * - dac_fit_err_pct
+     - 1.4612
+     - 1.461
+     - 2.1778
+   * - headroom_low_v
+     - 0.015125
+     - 0.013312
+     - 0.020643
+   * - headroom_high_v
+     - 0.014707
+     - 0.0092809
+     - 0.027941
+   * - i_preamp_ua
+     - 4.6727
+     - 4.6192
+     - 4.6939
+   * - i_gain_fixed_ua
+     - 0.0011137
+     - 0.0012497
+     - 0.00099614
+   * - i_gain_ratio
+     - 1.6009
+     - 1.598
+     - 1.6034
 
 Limits of the model
 -------------------
