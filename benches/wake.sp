@@ -2,8 +2,8 @@ ARELA channel wake-up from power-down
 .include cells/arela_channel.sp
 .include benches/channel_tb.inc
 * The transient starts from the power-down operating point, so 1 us before
-* the enable edge is enough. With 10 us, ngspice spent half of each run in
-* nanosecond steps on picoampere residues of that operating point.
+* the enable edge is enough. With 10 us, 40 % of the time points of a run
+* fell there, in nanosecond steps on picoampere residues of that operating point.
 .param en_timed=1 ramp=0 code=16 t_en=1u t_edge=20n t_settle=100u iref=1u shift=1
 
 Xdut inp inr out vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel

@@ -225,8 +225,9 @@ def kit_cells(build):
     target = build / "kit_cells.gds"
     request.write_text(json.dumps([[key, pcell, params] for key, (pcell, params) in specs.items()]))
     environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                               "ihp-sg13g2", "libs.tech", "klayout")
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("arela_preamp: PDK_ROOT is not set")
+    environment["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
     subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "kit_cells.py"),
                     "-rd", f"specs={request}", "-rd", f"out={target}"],
                    check=True, env=environment)

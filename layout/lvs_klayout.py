@@ -16,7 +16,10 @@ def main():
     parser.add_argument("--out", type=Path, required=True)
     arguments = parser.parse_args()
 
-    deck = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
+    if "PDK_ROOT" not in os.environ:
+        print("lvs-klayout: PDK_ROOT is not set", file=sys.stderr)
+        return 1
+    deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
     missing = [str(path) for path in (arguments.gds, deck) if not path.exists()]
     if missing:
         print(f"lvs-klayout: missing {', '.join(missing)}", file=sys.stderr)

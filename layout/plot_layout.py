@@ -5,8 +5,7 @@ import pya
 
 view = pya.LayoutView()
 view.load_layout(gds)  # noqa: F821, set by -rd
-properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
-                          "klayout", "tech", "sg13g2.lyp")
+properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()

@@ -42,7 +42,8 @@ echo "trim_run_done = 1"
 # to ground, five or four decades above the GOhm input nodes (a few fA). On
 # the extracted preamplifier one start or another lost a state of the channel
 # at a few codes, with a singular matrix at the internal nodes of R2's rhigh
-# units, while the solutions that converge agree.
+# units. Whether two starts that both converge give the same figures has not
+# been compared.
 STARTS = [".option rshunt=1e15", "", ".option rshunt=1e14"]
 
 RATIO_SWEEP = "lin 14 1e3 7.5e3"
