@@ -18,6 +18,10 @@ Cload out vss 1p
 
 Vsig sig vss 0
 
+* 1e15 Ohm from every node to ground, as in the wake, loop and trim decks: without it
+* the released state at tt lost its operating point on the extracted preamplifier.
+.option rshunt=1e15
+
 .control
 set num_threads=1
 .include {root}/benches/released_op.inc

@@ -276,6 +276,11 @@ def figures_wake(folder):
         "release_sigma_mv": release * 1e3,
         "step_err_db": step_error,
         "step_mv": step * 1e3,
+        # gate lines of the pseudo-resistors at 250 us against their enabled operating point
+        "gate_n_err_mv": (need(values, "gate_n_250u") - need(values, "vref_250u")
+                          - need(values, "gate_n_op")) * 1e3,
+        "gate_p_err_mv": (need(values, "gate_p_250u") - need(values, "vref_250u")
+                          - need(values, "gate_p_op")) * 1e3,
     }
 
 

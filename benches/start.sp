@@ -10,6 +10,11 @@ Cload out vss 1p
 
 Vsig sig vss 0
 
+* 1e15 Ohm from every node to ground, as in the wake, loop and trim decks: five decades
+* above the GOhm input nodes. Without it the released state at tt lost its operating
+* point on the extracted preamplifier once the replica drain switch was removed.
+.option rshunt=1e15
+
 .control
 * operating point with the supply, en and iref at their final levels
 alterparam supply_dc = 1

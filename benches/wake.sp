@@ -31,6 +31,11 @@ alterparam en_dc = 1
 .include benches/released_op.inc
 let out_op = v(out) - v(vss)
 set out_op = "$&out_op"
+* pseudo-resistor gate lines against vref, to which the wake-up must settle
+let gate_n_op = v(xdut.xpre.vgn) - v(vref)
+let gate_p_op = v(xdut.xpre.vgp) - v(vref)
+set gate_n_op = "$&gate_n_op"
+set gate_p_op = "$&gate_p_op"
 ac lin 1 1e3 1e3
 let gain_1k = vm(out)
 let phase_1k_deg = 180 / pi * vp(out)
@@ -55,7 +60,7 @@ reset
 * The transient runs at abstol 1e-13, as the other transient decks do: at
 * 1e-15 the sources' fA branch currents in power-down did not converge.
 option abstol=1e-13
-save out vref xdut.pre xdut.xpre.gp xdut.xpre.gn
+save out vref xdut.pre xdut.xpre.gp xdut.xpre.gn xdut.xpre.vgn xdut.xpre.vgp
 tran 0.2u 261u
 meas tran out_150u find v(out) at=151u
 meas tran out_250u find v(out) at=251u
@@ -63,6 +68,9 @@ meas tran gp_down find v(xdut.xpre.gp) at=0.9u
 meas tran gn_down find v(xdut.xpre.gn) at=0.9u
 meas tran pre_down find v(xdut.pre) at=0.9u
 meas tran vref_down find v(vref) at=0.9u
+meas tran gate_n_250u find v(xdut.xpre.vgn) at=251u
+meas tran gate_p_250u find v(xdut.xpre.vgp) at=251u
+meas tran vref_250u find v(vref) at=251u
 let gp_down_mv = 1e3 * (gp_down - vref_down)
 let gn_down_mv = 1e3 * (gn_down - vref_down)
 let pre_down_mv = 1e3 * (pre_down - vref_down)
@@ -70,9 +78,11 @@ print gp_down_mv gn_down_mv pre_down_mv
 let out_op = $out_op
 let gain_1k = $gain_1k
 let phase_1k_deg = $phase_1k_deg
+let gate_n_op = $gate_n_op
+let gate_p_op = $gate_p_op
 let step_v = 100e-6
 let release_band_low = 50
-print out_op out_150u out_250u gain_1k phase_1k_deg step_v release_band_low > wake_values.txt
+print out_op out_150u out_250u gain_1k phase_1k_deg step_v release_band_low gate_n_op gate_p_op gate_n_250u gate_p_250u vref_250u > wake_values.txt
 
 * OUTPUT TRACE
 * Resampled on the 0.2 us grid after every measurement, to keep the file small.

@@ -110,8 +110,10 @@ XMRT4 srp ipr rt3 vdd sg13_lv_pmos w=2u l=120u ng=1
 * pseudo-resistor needs its gate below vref at ff_hot and a diode replica cannot go there.
 * The replicas are made of the pseudo-resistor's own 1u/46u unit, so that the
 * high-pass corner follows the replica current over process. The unit count sets it.
-XMRN rd vgn srn vss sg13_lv_nmos w=48u l=46u ng=48       $ 48 pseudo-resistor units
-XMRD rd enb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1        $ cuts the replica's leakage in power-down
+* The NMOS replica's drain is on vdd. A power-down switch there stepped by the supply at the
+* enable edge and coupled into srn through the routing, and srn at 90 pA took milliseconds
+* to come back. In power-down the off stack under srn already stops the replica's current.
+XMRN vdd vgn srn vss sg13_lv_nmos w=48u l=46u ng=48       $ 48 pseudo-resistor units
 XMRP vss vgp srp vdd sg13_lv_pmos w=48u l=46u ng=48
 
 * GATE FOLLOWERS

@@ -39,7 +39,7 @@ Preamplifier
 - A diode-connected replica cannot set the NMOS pseudo-resistor gate, which must sit about 0.1 V below vref at ff_hot. Each replica is a source follower whose source a 5 nA servo holds at vref.
 - At ff_hot nA NMOS diodes sat below 2 UT and off NMOS clamps leaked 0.5 to 2.6 nA into the servo nodes. The NMOS units became 0.15u/10u and the clamps on vgn and div were removed.
 - The PMOS servo output started at vss after power-down and held the PMOS pseudo-resistors fully on for about 250 us. It is now parked at vref in power-down.
-- The replica drew 100 nA in power-down at ff_hot. A PMOS switch on the replica drain cuts it.
+- The replica drew 100 nA in power-down at ff_hot, through a sink that has since been replaced by an eight-device stack that is off in power-down. A PMOS switch on the replica drain cut it then, and was removed later (wake step at ff_hot on the extracted preamplifier).
 - The replica's R times I depends on its VDS, and the PMOS replica read about 40 % high at ff_hot. The finger counts (41 NMOS, 67 PMOS) were set against the simulated high-pass corners instead.
 
 Operating point of the channel
@@ -59,7 +59,7 @@ Three changes to the benches, none to a tolerance, made every run of the sign-of
 
 - benches/released_op.inc solves the settle-closed state first, records the pseudo-resistor gate lines and the gain-stage nodes as nodesets for any later reset, and then opens the settle source with alter, so that Newton starts the released state from the settle-closed solution.
 - For an operating point the circuit's ground vss sits vdd/2 below the simulator's ground (benches/channel_tb.inc), so vref and the input nodes are near 0 V and the relative tolerance resolves them to microvolts. The offset is a Norton source, because a voltage source there, even at 0 V, made every transient stop with "timestep too small". Transients run with the offset at zero, because the same tolerance near 0 V makes their steps very short.
-- itl1 is 10000. Some released solutions need more than 3000 Newton iterations.
+- itl1 was 10000, because some released solutions continued from the settle-closed one needed more than 3000 Newton iterations. Since the released state is solved afresh from nodesets it is 3000, the least at which every run of the sign-off converged (wake bench run time).
 
 With these the operating point no longer depends on the path. pre lies within 0.4 mV of vref at tt, ss_cold and ff_hot and at every trim code, and the two drops agree within 0.35 mV (ac bench, schematic). Against the long transient, out agrees within a few mV. The drops themselves read 72 mV and 83 mV against the transient's 68 mV and 81 mV, a common error that cancels at pre. We keep the recipe because it was checked on every bench and sample of the sign-off, but it rests on Newton's path. A DC solution that is well conditioned in the circuit itself needs pseudo-resistors that carry the gate current in their linear region, which the present leakage and high-pass corner rule out.
 
@@ -385,7 +385,7 @@ ngspice writes its convergence notes to stderr and its results to stdout, so the
 - The released state was continued from the settle-closed one by Newton alone, while every later analysis (.ac, .noise, .tran) solves its own operating point from the nodesets. The two paths could end apart or one of them fail. benches/released_op.inc now resets the circuit with the settle-closed values as nodesets and solves the released state from them, as every later analysis does, and the decks no longer repeat the op after it.
 - gn and gp had no nodeset. They now start at mid-supply for the first operating point and at their settle-closed levels for the released one, which is a few mV from the released solution. A nodeset on pre was tried too and dropped, because the loop bench breaks the channel at pre and has no node of that name.
 
-Even so, the released state of wake sample 2 at tt and the trim search at ss_cold (27 C, code 24) stopped once more with a singular matrix at the internal nodes of the rhigh units of R2. The loop, wake and trim decks (and the model bench's trim, which uses the same deck) now set rshunt=1e15, which puts 1e15 Ohm from every node to ground, five decades above the GOhm input nodes and a few fA at most. The power bench runs without it, because with it its 100 us power-down transient ran for over 6 min instead of 35 s. The trim deck tries three starts in turn (rshunt 1e15, none, rshunt 1e14) and takes the first whose operating points all converge, because at ss_cold code 8 the first two both lost the released state and the third converged.
+Even so, the released state of wake sample 2 at tt and the trim search at ss_cold (27 C, code 24) stopped once more with a singular matrix at the internal nodes of the rhigh units of R2. The loop, wake and trim decks (and the model bench's trim, which uses the same deck) now set rshunt=1e15, which puts 1e15 Ohm from every node to ground, five decades above the GOhm input nodes and a few fA at most. The power bench runs without it, because with it its 100 us power-down transient ran for over 6 min instead of 35 s. After the replica drain switch was removed (wake step at ff_hot on the extracted preamplifier), the released state at tt lost its operating point in the ac, noise and start decks with itl1 at 1000 and at 10000 alike, and they set rshunt=1e15 as well, as does the op bench; with it they converge at every corner, and noise at ss_cold and ff_hot moved by less than 0.01 % (7.8957 and 9.6915 uVrms without it, 7.8958 and 9.6912 uVrms with it). The trim deck tries three starts in turn (rshunt 1e15, none, rshunt 1e14) and takes the first whose operating points all converge, because at ss_cold code 8 the first two both lost the released state and the third converged.
 
 With the first three changes the trim decks that had failed (tt code 12, ss_cold codes 8 and 12) converged by hand. With rshunt as well both wake samples at tt gave their figures (``signoff sim signoff/arela.toml wake --corner tt --samples 2 -j 2``, extracted, baseline error 69.2 and 79.6 mV, step error 0.06 and 0.18 dB), and the model bench at ss_cold gave model_lpf 1.18 % with the transistors trimmed to code 14. The gain at ss_cold is the same 59.635 dB as before the change (ac bench, extracted).
 
@@ -403,7 +403,69 @@ The clean-clone run of 8aa1314 spent most of its 72 minutes in the wake bench, a
 
 A longer print step (0.5 us, which is also the largest time step) was tried too. It cut the run to 1763 points but moved the 100 uV step at out by 1.9 % (0.17 dB), so the step stays at 0.2 us. A looser charge tolerance (chgtol 1e-16) saved only 10 % of the points and was not kept.
 
+After that change a wake sample still took about 85 s at ff_hot on two cores, and the transient only 7 s of it. Each of its five operating points spent about 15 s before ngspice's dynamic gmin stepping began and about 0.3 s in it: the direct Newton solve from the nodesets fails, and with itl1 at 10000 it failed only after 10000 iterations. itl1 also bounds each gmin step. Three settings were each run as a whole ``signoff run signoff/arela.toml --only spec`` on 2026-12-24, on the cells and benches of the commit that brought this note:
+
+- itl1 1000: 618 s instead of 3238 s, but the gmin stepping of ss_cold sample 5 of the wake bench failed and ngspice fell back to a transient operating point, which the benches refuse. By hand that sample failed at 2000 and converged at 3000 and 10000.
+- noopiter (no direct solve, gmin stepping first) with itl1 10000: 634 s, and the operating point was lost in func and thd at ss_cold, the loop bench at tt and three wake samples, so the direct solve helps there. By hand ss_cold sample 5 took 47 s instead of 119 s with it.
+- itl1 3000: 949 s, and every run of every bench converged.
+
+itl1 is now 3000 in signoff/arela.toml. It rests on Newton's path as before: a later change to the circuit can need more, and then a run fails plainly.
+
 Wake step at ff_hot on the extracted preamplifier
 -------------------------------------------------
 
-In the clean-clone sign-off run of 9734a5d, the first on the extracted preamplifier with all 120 wake samples converged, the wake step error at ff_hot is 0.49 to 1.22 dB over 40 samples, against the 1 dB limit, where tt gives 0.02 to 0.37 dB and ss_cold 0.005 to 0.27 dB. On the schematic at bfbc923 it was 0.04 to 0.13 dB at ff_hot over two samples. The step is out at 250 us minus out at 150 us, so any drift of the baseline after the release adds to it. At ff_hot the measured baseline error reaches 62.7 mV in the same run. The first suspect is the junction area that the extraction gives each input node (13.3 um2, see the layout note). Its leakage at 70 C is equal on gn and gp now, but the two nodes recover through different capacitances (Cf on gn, Cin and Cf on gp), so equal currents move pre after the release. This is not investigated yet, and wake_step stands in signoff/pending.
+In the clean-clone sign-off run of 9734a5d, the first on the extracted preamplifier with all 120 wake samples converged, the wake step error at ff_hot was 0.49 to 1.22 dB over 40 samples, against the 1 dB limit, where tt gave 0.02 to 0.37 dB and ss_cold 0.005 to 0.27 dB. The schematic gives 0.02 to 0.07 dB at ff_hot (``signoff sim`` of the wake bench with the layout key taken out of a copy of signoff/arela.toml, two samples, 2026-12-24).
+
+The first suspect, leakage on the input nodes, was wrong: equal currents into gn and gp cancel at pre, and gn and gp moved by less than 0.1 mV in the window. We reran sample 1 of each corner by hand (the run.sp of ``signoff sim signoff/arela.toml wake --corner C --samples 2``, with the transient extended to 0.6 ms and 1 ms and the servo nodes saved). The cause is the bias of the pseudo-resistors' gate lines, vgn and vgp, which had not settled when the step came:
+
+- After the enable edge the two replica servos slew. The servo outputs on and op move at about 2.5 mV/us (5 nA into the 2 pF compensation capacitors), and the gate lines at about 2 mV/us (the 10 nA follower currents into about 5 pF of replica gate). vgp starts at vdd and must fall 0.7 to 0.8 V; vgn starts near 0.22 V and must rise about 0.33 V.
+- The replica sources srn and srp carry 90 pA. In the extracted netlist srn carries 486 fF of wiring (327 fF of it to the replica's drain strap rd, which runs beside it over six rows of 380 um), against about 0.1 pF on the schematic. Its time constant, C times n UT over 90 pA, is about 0.3 ms, below the servo's unity-gain frequency, so the loop overshoots.
+- The power-down switch on the replica's drain turned on at the enable edge and stepped rd from near vss to vdd. Through the 327 fF it lifted srn by 0.35 V at tt and 0.5 V at ss_cold, above vref, and srn can come down only at 90 pA. The NMOS servo then sat at its lower rail with vgn at its lowest level for more than 1 ms. At ff_hot the kick was 75 mV and the loop overshot instead: vgn reached 0.655 V at 250 us against 0.545 V at the operating point, so the NMOS pseudo-resistors conducted far more than designed, the high-pass corner rose for the length of the window and the step drooped.
+
+So the passing figures at tt and ss_cold came from a servo stuck at a rail, and the miss at ff_hot from an overshoot. Four attempts, each run as ``signoff sim signoff/arela.toml wake --corner tt,ss_cold,ff_hot --samples 2`` on the extracted preamplifier after ``make layout`` and ``signoff extract``, 2026-12-24 (step error in dB, samples 1 and 2):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Change
+     - tt
+     - ss_cold
+     - ff_hot
+     - kept
+   * - none (9734a5d, 40 samples of the clean-clone run)
+     - 0.02 to 0.37
+     - 0.005 to 0.27
+     - 0.49 to 1.22
+     -
+   * - 1: replica drain on vdd, power-down switch removed
+     - 0.69, 1.26
+     - 1.29, 1.94
+     - 0.69, 0.77
+     - yes
+   * - 2: as 1, and vgp parked at vref in power-down instead of vdd
+     - 1.34, 1.99
+     - not run
+     - 1.19, 1.46
+     - no
+   * - 3: as 1, and srn and srp routed with two spare tracks on each side
+     - 0.49, 0.62
+     - 0.63, 0.66
+     - 0.17, 0.41
+     - yes
+   * - 4: as 3, and follower currents four times larger (40 nA)
+     - 15.3, 16.1
+     - 12.2, 14.4
+     - 7.3, 6.1
+     - no
+
+Attempt 1 takes away the kick. The power-down current stays at 28.4 nA at ff_hot (power bench, schematic), because in power-down the off eight-device stack under srn already stops the replica's current; the switch dated from a sink that no longer exists. Without the kick the NMOS servo no longer sits at its rail, and its slew now crosses the window at tt and ss_cold. Attempt 2 brings vgp to its final level sooner, and the PMOS pseudo-resistors overshoot into the window. Attempt 3 halves the replica sources' wiring (486 fF to 239 fF on srn, 476 fF to 232 fF on srp) and gives the smallest worst case of the four. Attempt 4 makes the gate lines follow their servos closely, and both loops then overshoot inside the window with the pseudo-resistors far on.
+
+Attempts 1 and 3 are kept, as they remove a layout-borne kick and half of a GOhm node's wiring, not because of the window. Over 40 samples at each corner (``signoff run signoff/arela.toml --only spec`` on the cells of the commit that brought this note, 2026-12-24) attempt 3 gives 0.48 to 0.98 dB at tt, 0.63 to 1.15 dB at ss_cold (9 of 40 above 1 dB) and 0.17 to 0.77 dB at ff_hot. Its worst case, 1.15 dB, is below the 1.22 dB of 9734a5d, but more samples miss, now at ss_cold, so the row stays in signoff/pending. The wake bench now prints gate_n_err_mv and gate_p_err_mv, the gate lines at 250 us against their enabled operating point. In the same run they are 35 to 86 mV and 187 to 524 mV over the three corners: the bias has not settled in the window at any corner, which the next section takes up.
+
+Settling of the pseudo-resistor bias after wake-up
+--------------------------------------------------
+
+The hand runs above, extended to 1 ms with attempt 3, show the gate-line bias settling about 1 ms after the enable edge at tt, ss_cold and ff_hot. The PMOS servo winds up: op runs to vss while vgp is still slewing down at 10 nA, and vgp then overshoots 0.2 to 0.3 V below its operating point between 400 and 600 us. The PMOS pseudo-resistors conduct hard for that time, and the output loses the 100 uV step: out goes from about -80 mV to -10 mV against vref between 400 and 600 us at all three corners. On 9734a5d the same happens at ff_hot (out from -65 mV to -9 mV between 500 and 600 us). At tt and ss_cold its 0.6 ms runs ended with the NMOS servo still at its rail and vgp still moving (0.28 V at tt against 0.39 V at the operating point, 0.58 V at ss_cold against 0.25 V), so the bias had not settled there either. The rows look only at 150 and 250 us and do not see it.
+
+The limit is the replica current. Each replica source node settles with C times n UT over 90 pA: about 45 us with the schematic's 0.1 pF and 100 to 300 us with the extracted wiring. A stable servo around it has to be slower than that, so from a cold power-down the bias cannot settle within 150 us in this form, and faster slewing (attempt 4) only moves the overshoot into the window. Remedies need a change to the plan: keep the pseudo-resistor bias alive in power-down (its servos, followers, replicas and divider draw about 35 nA, but they are mirrored from the 100 nA of ipr, which the bias block stops in power-down, so this needs a scaled reference within the 100 nA limit), or a replica at a larger current that still tracks the pseudo-resistor over the corners. Neither was made in this landing. The finding stands in signoff/pending and in the design review (second landing, W1).

@@ -153,7 +153,7 @@ The first landing was read by a reviewer who had not built it, with one full sig
    * - V1
      - No operating point at ss_cold for ac, noise, trim and start, none for the loop bench at any corner, and none in 32 of 120 wake samples. Converged solutions depended on the solver's path by several mV at pre.
      - serious
-     - The released state is continued from the settle-closed one (benches/released_op.inc), vss sits vdd/2 below the simulator's ground for every operating point, and itl1 is 10000. No tolerance was loosened. pre now agrees with a 1.5 s transient within a fraction of a mV (design notes, operating point of the channel). On the extracted preamplifier the nodesets' defaults were moved to mid-supply above the shifted vss, gn and gp got nodesets, the released state is solved afresh from the settle-closed nodesets, the loop, wake and trim decks set rshunt=1e15, and the trim deck tries three starts in turn (design notes, operating points on the extracted preamplifier).
+     - The released state is continued from the settle-closed one (benches/released_op.inc), vss sits vdd/2 below the simulator's ground for every operating point, and itl1 was 10000 (3000 since the released state is solved afresh from nodesets). No tolerance was loosened. pre now agrees with a 1.5 s transient within a fraction of a mV (design notes, operating point of the channel). On the extracted preamplifier the nodesets' defaults were moved to mid-supply above the shifted vss, gn and gp got nodesets, the released state is solved afresh from the settle-closed nodesets, the loop, wake and trim decks set rshunt=1e15 (and the ac, noise, start and op decks too, once the replica drain switch was removed), and the trim deck tries three starts in turn (design notes, operating points on the extracted preamplifier).
      - Every bench at every corner and sample of the sign-off run, with the post scripts refusing a transient fallback. The ac bench prints pre and out against vref.
    * - V2
      - The release freezes at least kT/C on each 42 pF input, 42 mV at out at three sigma, and the OTA follower adds to it. The release term alone is 19 to 26 mVrms at out.
@@ -173,8 +173,8 @@ The first landing was read by a reviewer who had not built it, with one full sig
    * - V5
      - The op bench never ran in CI, so the drops, gate currents and offsets were not in the sign-off log.
      - moderate
-     - The ac bench prints them.
-     - ac bench figures at every corner in the sign-off log.
+     - The ac bench prints the drops and offsets. The op bench, which also prints the input pair's gate currents and the input common mode, now runs at every corner under the project's own row out_offset (out against vref within the 100 mV offset budget at out of the architecture).
+     - ac and op bench figures at every corner in the sign-off log, row out_offset.
    * - V6
      - The input nodes fell to ground in power-down, and every wake-up slewed 42 pF through the electrode.
      - moderate
@@ -190,3 +190,33 @@ The first landing was read by a reviewer who had not built it, with one full sig
      - minor
      - The comments now give the reason for a size, and the history is in the design notes.
      - Reading cells/ at the next review.
+
+Findings of the second landing
+------------------------------
+
+These were found while tracing the wake step at ff_hot on the extracted preamplifier (design notes, wake step at ff_hot on the extracted preamplifier), not by an outside reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The pseudo-resistor gate-line bias settles about 1 ms after the enable edge, not within the 150 us wake-up. The PMOS servo winds up, vgp overshoots 0.2 to 0.3 V below its operating point between 400 and 600 us, and the output loses a 100 uV step there at tt, ss_cold and ff_hot (hand runs of the wake deck extended to 1 ms, extracted preamplifier). The wake rows measure at 150 and 250 us only.
+     - serious
+     - None in this landing. Each replica source settles with C n UT over 90 pA (100 to 300 us with the extracted wiring), so a stable servo cannot settle from a cold power-down in 150 us. Four attempts are recorded; the remedies (bias kept alive in power-down from a scaled reference, or a replica at a larger current that still tracks) change the plan.
+     - wake.gate_n_err_mv and wake.gate_p_err_mv at every corner and sample; the row wake_bias_settling in signoff/pending.
+   * - W2
+     - The replica drain's power-down switch stepped rd to vdd at the enable edge, and 327 fF of routing beside srn lifted srn above vref by up to 0.5 V. The NMOS servo then sat at its rail for over 1 ms at tt and ss_cold.
+     - moderate
+     - The switch is removed and the replica drain is on vdd; the off stack under srn stops the replica's current in power-down. srn and srp are routed with spare tracks, which halves their wiring capacitance.
+     - Row power_down; wake.gate_n_err_mv.
+   * - W3
+     - The op bench was run by no row, so signoff skipped it and its gate currents were not in the sign-off log. On the extracted preamplifier it also lost its operating point at tt.
+     - minor
+     - The project's own row out_offset runs it at every corner, and it sets rshunt=1e15 as the other decks on the extracted preamplifier do.
+     - Row out_offset.

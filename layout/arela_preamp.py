@@ -59,7 +59,6 @@ MOS = [
     ("MI1Q",   "p", "nor",    "enb",    "vdd",    "vdd",   1.2,   0.5,   1,  "feedback_p"),
     ("MI2P",   "p", "s",      "sb",     "vdd",    "vdd",   0.6,   0.5,   1,  "feedback_p"),
     ("MFN",    "p", "vss",    "on",     "vgn",    "vdd",   2.0,   2.0,   1,  "feedback_p"),
-    ("MRD",    "p", "rd",     "enb",    "vdd",    "vdd",   1.0,   0.5,   1,  "feedback_p"),
     ("MK1",    "p", "ipr",    "en",     "vdd",    "vdd",   0.15,  2.0,   1,  "feedback_p"),
     ("MK2",    "p", "vgp",    "en",     "vdd",    "vdd",   0.15,  2.0,   1,  "feedback_p"),
     ("MK3",    "p", "op",     "en",     "vref",   "vdd",   0.15,  2.0,   1,  "feedback_p"),
@@ -107,7 +106,7 @@ MOS += stack("MRV", "n", "rdiv", "rdiv", "vss", 8, 0.15, 120.0,
              ["stack_n1"] * 3 + ["stack_n2"] * 3 + ["stack_n3"] * 2)
 MOS += stack("MRS", "n", "srn", "rdiv", "vss", 8, 0.15, 120.0,
              ["stack_n4"] * 3 + ["stack_n5"] * 3 + ["stack_n6"] * 2)
-MOS += pieces("MRN", "n", "rd", "vgn", "srn", 48, 46.0, [f"replica_n{index}" for index in range(1, 7)])
+MOS += pieces("MRN", "n", "vdd", "vgn", "srn", 48, 46.0, [f"replica_n{index}" for index in range(1, 7)])
 MOS += pieces("MRP", "p", "vss", "vgp", "srp", 48, 46.0, [f"replica_p{index}" for index in range(1, 7)])
 
 # name, top plate, bottom plate, w, l, row
@@ -158,7 +157,8 @@ TRACK = 0.6              # pitch of Metal2 tracks and Metal3 trunks
 DEVICE_GAP = 1.0
 WELL_GAP = 3.0
 UNIT_PITCH = 19.0
-SENSITIVE = {"gn", "gp"}
+# Input nodes and replica sources (GOhm nodes at 90 pA) get spare tracks around them
+SENSITIVE = {"gn", "gp", "srn", "srp"}
 GUARD_TRACKS = 2
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -593,7 +593,8 @@ def draw(output, png):
 
 
 def assign_tracks(nets, start):
-    # The input nodes see every neighbour as feedback capacitance, so they get spare tracks around them
+    # The input nodes see every neighbour as feedback capacitance, and the replica sources
+    # settle at 90 pA, so both get spare tracks around them
     positions = {}
     position = start
     previous = None

@@ -172,7 +172,9 @@ def wake_files(folder, step_mv, baseline_mv=10.0, phase=180.0, noise=1e-9):
     out_op, out_150 = 0.6, 0.6 + baseline_mv * 1e-3
     (folder / "wake_values.txt").write_text(
         f"out_op = {out_op}\nout_150u = {out_150}\nout_250u = {out_150 + step_mv * 1e-3}\n"
-        f"gain_1k = 1000\nphase_1k_deg = {phase}\nstep_v = 1e-4\nrelease_band_low = 50\n")
+        f"gain_1k = 1000\nphase_1k_deg = {phase}\nstep_v = 1e-4\nrelease_band_low = 50\n"
+        f"gate_n_op = -0.03\ngate_p_op = -0.2\ngate_n_250u = 0.575\ngate_p_250u = 0.38\n"
+        f"vref_250u = 0.6\n")
 
 
 def test_wake_known_answer(tmp_path):
@@ -182,6 +184,17 @@ def test_wake_known_answer(tmp_path):
     assert figures["release_sigma_mv"] == pytest.approx(sigma * 1e3, rel=0.01)
     assert figures["baseline_err_mv"] == pytest.approx(10 + 3 * sigma * 1e3, rel=0.01)
     assert figures["step_err_db"] == pytest.approx(0.5, abs=0.01)
+    assert figures["gate_n_err_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert figures["gate_p_err_mv"] == pytest.approx(-20.0, abs=1e-6)
+
+
+def test_wake_without_gate_lines_fails(tmp_path):
+    wake_files(tmp_path, step_mv=-100)
+    values = tmp_path / "wake_values.txt"
+    values.write_text("".join(line for line in values.read_text().splitlines(True)
+                              if not line.startswith("gate_p_250u")))
+    with pytest.raises(post.MeasureError):
+        post.figures_wake(tmp_path)
 
 
 def test_wake_wrong_sign_is_a_miss(tmp_path):
