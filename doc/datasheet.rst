@@ -3,7 +3,7 @@ ARELA neural recording channel
 
 ARELA is a duty-cycled recording channel for one electrode pair of a multielectrode sensor chip. It is a hard macro on IHP SG13G2 built from sg13_lv devices, with 60 dB of midband gain, a low-pass corner trimmed to 7.5 kHz in production and a wake-up from power-down in 150 us. It records extracellular potentials of microvolts to millivolts.
 
-A capacitively coupled preamplifier gives 40 dB and a non-inverting gain stage another 20 dB. The preamplifier's feedback pseudo-resistors set a high-pass corner of some tens of hertz, and a complementary settle switch across each of them resets the input nodes at every wake-up, so the channel records 150 us after enable instead of seconds later. The gain stage's bandwidth is the low-pass corner. It follows the bias current of a 5-bit trim DAC.
+A capacitively coupled preamplifier gives 40 dB and a non-inverting gain stage another 20 dB. The preamplifier's feedback pseudo-resistors set a high-pass corner of some tens of hertz, and a complementary settle switch across each of them resets the input nodes at every wake-up, so the channel records 150 us after enable instead of seconds later. The bias of the pseudo-resistors' gates still takes about 1 ms to settle, which leaves that aim unmet in full (see Wake-up). The gain stage's bandwidth is the low-pass corner. It follows the bias current of a 5-bit trim DAC.
 
 Block diagram
 -------------
@@ -99,7 +99,7 @@ The wake rows are also run over 40 fixed-seed mismatch samples at each corner, a
 Electrical characteristics
 --------------------------
 
-The table and the plots below were made by ``make datasheet`` from the clean-clone sign-off run of commit 9734a5d (2026-12-23), whose folder the table and the plots call build/signoff/arela.
+The table and the plots below were made by ``make datasheet`` from the clean-clone sign-off run of commit f44245f (2026-12-24), whose folder the table and the plots call build/signoff/arela.
 
 .. include:: electrical.rst
 
@@ -153,7 +153,7 @@ The sequence is that of the wake bench:
    * - 0
      - en rises (20 ns edge), iref turns on within 1 us, settle rises with en
    * - 0 to 100 us
-     - settle high, the OTA follows through the closed switches and the bias settles
+     - settle high, the OTA follows through the closed switches and the OTA's and gain stage's bias settles. The pseudo-resistors' gate-line bias does not settle in this time (see below).
    * - 100 us
      - settle falls and the pseudo-resistors take over
    * - 150 us
@@ -161,9 +161,11 @@ The sequence is that of the wake bench:
    * - 150 to 250 us
      - a 100 uV input step at 150 us must give, 100 us later, an output step within 1 dB of the .ac gain
 
+The pseudo-resistors' gate-line bias (the replica servos that set vgn and vgp) settles only about 1 ms after the enable edge. At 250 us the gate lines are still 35 to 86 mV (vgn) and 187 to 524 mV (vgp) from their enabled operating point over 40 samples at each corner (wake.gate_n_err_mv and wake.gate_p_err_mv, clean-clone sign-off run of f44245f, extracted preamplifier). In hand runs of the wake deck extended to 1 ms, vgp overshoots between 400 and 600 us, the PMOS pseudo-resistors conduct hard and the output loses a 100 uV step, at tt, ss_cold and ff_hot. Until the bias has settled the high-pass corner is not the one in the table, so the channel does not yet meet its 150 us wake-up in full (design notes, settling of the pseudo-resistor bias after wake-up; design review, W1).
+
 The release freezes the noise on each Cin at the instant the switches open, and the channel's gain of 1000 carries it to out. ngspice's devices are silent in transient, so the wake bench estimates this term from a .noise run with settle held closed and adds three sigma of it to the measured baseline error. It is an estimate from .noise and not a transient result. The bench prints it as wake.release_sigma_mv:
 
-- 21.6 to 22.2 mVrms at out at tt, 18.6 to 19.2 mVrms at ss_cold and 24.4 to 25.1 mVrms at ff_hot, 40 mismatch samples each (wake bench, the clean-clone sign-off run of 9734a5d, extracted preamplifier).
+- 21.5 to 22.2 mVrms at out at tt, 18.6 to 19.2 mVrms at ss_cold and 24.3 to 25.1 mVrms at ff_hot, 40 mismatch samples each (wake bench, the clean-clone sign-off run of f44245f, extracted preamplifier).
 - 18.8 to 25.7 mVrms over 118 samples at the three corners, schematic (clean-clone sign-off run of commit 8aa1314).
 
 Production trim
@@ -186,17 +188,17 @@ model/arela_channel.va is a continuous-time Verilog-A model of the whole channel
 Layout
 ------
 
-The preamplifier (arela_preamp) is drawn with the kit's PCells and measures 418 um by 749 um, 313,150 um2 in signoff's figure (design notes, layout). The Cin and Cf arrays take the lower part, a common-centroid grid of cap_cmim units with a ring of dummies, and the transistor rows sit above them with the common-centroid input pair at the bottom. The gain stage and the bias block are not drawn yet, and are simulated as schematics with estimated wire loads.
+The preamplifier (arela_preamp) is drawn with the kit's PCells and measures 420 um by 767 um, 321,810 um2 in signoff's figure (design notes, layout; the spare tracks around the replica sources added 17 um of height). The Cin and Cf arrays take the lower part, a common-centroid grid of cap_cmim units with a ring of dummies, and the transistor rows sit above them with the common-centroid input pair at the bottom. The gain stage and the bias block are not drawn yet, and are simulated as schematics with estimated wire loads.
 
 .. figure:: arela_preamp_layout.png
    :width: 60 %
 
-   arela_preamp as drawn by ``make layout`` (layout/arela_preamp.py), at commit 9734a5d.
+   arela_preamp as drawn by ``make layout`` (layout/arela_preamp.py), at commit f44245f.
 
 Rows not met
 ------------
 
-These rows are not met. Their figures are those of the clean-clone sign-off run of 9734a5d (2026-12-23) on the extracted preamplifier, as recorded in signoff/pending.
+These rows are not met. Their figures are those of the clean-clone sign-off run of f44245f (2026-12-24) on the extracted preamplifier, as recorded in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -206,11 +208,13 @@ These rows are not met. Their figures are those of the clean-clone sign-off run 
      - Figure
      - Run
    * - wake_baseline
-     - 66.3 to 113.2 mV at tt, 56.8 to 81.4 mV at ss_cold and 73.3 to 137.7 mV at ff_hot, 40 samples each, against 50 mV. Three times 18.6 to 25.1 mVrms of release noise, plus 0 to 62.7 mV measured. Out of reach in this architecture after three recorded attempts (design notes, release noise attempts).
-     - wake bench, the clean-clone sign-off run of 9734a5d, extracted
+     - 66.7 to 111.0 mV at tt, 56.6 to 82.1 mV at ss_cold and 75.1 to 121.9 mV at ff_hot, 40 samples each, against 50 mV. Three times 18.6 to 25.1 mVrms of release noise, plus 0.2 to 48.6 mV measured. Out of reach in this architecture after three recorded attempts (design notes, release noise attempts).
+     - wake bench, the clean-clone sign-off run of f44245f, extracted
    * - wake_step
-     - 0.49 to 1.22 dB at ff_hot against 1 dB, 4 of 40 samples above it. tt gives 0.02 to 0.37 dB and ss_cold 0.005 to 0.27 dB. Not investigated yet (design notes, wake step at ff_hot on the extracted preamplifier).
-     - wake bench, the clean-clone sign-off run of 9734a5d, extracted
+     - 0.63 to 1.15 dB at ss_cold against 1 dB, 9 of 40 samples above it. tt gives 0.48 to 0.98 dB and ff_hot 0.17 to 0.77 dB. The gate-line bias has not settled when the step comes; four attempts are recorded (design notes, wake step at ff_hot on the extracted preamplifier).
+     - wake bench, the clean-clone sign-off run of f44245f, extracted
    * - hpf_70c (stretch)
-     - 49.1 to 57.6 Hz at 70 C against 1 Hz. Out of reach with thin-oxide input devices and the wake baseline row (design review, R3).
-     - ac bench, the clean-clone sign-off run of 9734a5d, extracted
+     - 49.2 to 57.7 Hz at 70 C against 1 Hz. Out of reach with thin-oxide input devices and the wake baseline row (design review, R3).
+     - ac bench, the clean-clone sign-off run of f44245f, extracted
+
+The gate-line bias settling (above, and the project's row wake_bias_settling in signoff/pending) is not a row of the specification, but it leaves the 150 us wake-up unmet in full.

@@ -255,7 +255,7 @@ Met at tt: gain 59.82 dB (ac), active power 8.74 uW, power-down current 2.6 nA, 
 Layout
 ------
 
-The preamplifier (arela_preamp) is drawn by layout/arela_preamp.py with the kit's own PCells, placed in rows and joined by straight routes. It measures 418 um by 749 um (313,150 um2 in signoff's figure).
+The preamplifier (arela_preamp) is drawn by layout/arela_preamp.py with the kit's own PCells, placed in rows and joined by straight routes. It measures 420 um by 767 um (321,810 um2 in signoff's figure; 418 um by 749 um before the replica sources got spare tracks).
 
 - The Cin and Cf arrays sit at the bottom, a grid of 18 by 16 cap_cmim units of 16.3 um at a 19 um pitch. The two sides take whole columns in the pattern ABBA, so each side's centroid lies on the array's centre line. Each side has 106 Cin units and one Cf unit, which sits in the top row in that side's column nearest the centre. Five spare units per side, at the outer ends of the top row, are dummies. A ring of dummy units surrounds the array, with the dummies' plates tied to vss.
 - The top plates (gn, gp) run up each column on TopMetal2 to a bus above the array, and the bottom plates (inp, inr) leave downwards on Metal4 to Metal3 buses below it.

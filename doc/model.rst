@@ -47,7 +47,7 @@ The noise terms are fitted only by the model sweep, from a .noise run of the pre
 Model row
 ---------
 
-The figures are those of the model bench in the clean-clone sign-off run of commit 9734a5d (2026-12-23). The transistor figures are from the extracted preamplifier with the gain stage and bias block as schematics.
+The figures are those of the model bench in the clean-clone sign-off run of commit f44245f (2026-12-24). The transistor figures are from the extracted preamplifier with the gain stage and bias block as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -61,25 +61,25 @@ The figures are those of the model bench in the clean-clone sign-off run of comm
      - Model's trimmed corner (kHz)
    * - tt
      - 14
-     - 7.2751
-     - 7.1809
-     - 1.294
+     - 7.275
+     - 7.1821
+     - 1.276
      - 15
-     - 7.4159
+     - 7.4172
    * - ss_cold
      - 14
      - 7.2692
-     - 7.184
-     - 1.172
+     - 7.1839
+     - 1.174
      - 15
      - 7.4166
    * - ff_hot
      - 16
      - 7.4557
-     - 7.3344
-     - 1.627
+     - 7.3325
+     - 1.652
      - 16
-     - 7.3344
+     - 7.3325
 
 Fitted parameters of the same runs:
 
@@ -91,29 +91,29 @@ Fitted parameters of the same runs:
      - ss_cold
      - ff_hot
    * - cin_pf
-     - 42.457
+     - 42.46
      - 46.564
-     - 38.294
+     - 38.291
    * - cf_ff
-     - 418.68
+     - 418.67
      - 458.47
-     - 378.89
+     - 378.9
    * - gain_preamp
-     - 101.41
+     - 101.42
      - 101.56
-     - 101.07
+     - 101.06
    * - r_pseudo_gohm
-     - 8.8496
-     - 7.2894
-     - 7.0936
+     - 8.4362
+     - 7.3079
+     - 7.3872
    * - f_high_pass_hz
-     - 42.955
-     - 47.623
-     - 59.216
+     - 45.061
+     - 47.502
+     - 56.861
    * - f_preamp_khz
-     - 70.189
-     - 70.458
-     - 67.037
+     - 70.183
+     - 70.453
+     - 67.047
    * - r2_over_r1
      - 8.9815
      - 8.9862
@@ -149,7 +149,7 @@ Fitted parameters of the same runs:
    * - i_preamp_ua
      - 4.6727
      - 4.6192
-     - 4.6938
+     - 4.6936
    * - i_gain_fixed_ua
      - 0.0011137
      - 0.0012497
