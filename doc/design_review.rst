@@ -211,7 +211,7 @@ These were found while tracing the wake step at ff_hot on the extracted preampli
      - None in this landing. Each replica source settles with C n UT over 90 pA (100 to 300 us with the extracted wiring), so a stable servo cannot settle from a cold power-down in 150 us. Four attempts are recorded; the remedies (bias kept alive in power-down from a scaled reference, or a replica at a larger current that still tracks) change the plan.
      - wake.gate_n_err_mv and wake.gate_p_err_mv at every corner and sample; the row wake_bias_settling in signoff/pending.
    * - W2
-     - The replica drain's power-down switch stepped rd to vdd at the enable edge, and 327 fF of routing beside srn lifted srn above vref by up to 0.5 V. The NMOS servo then sat at its rail for over 1 ms at tt and ss_cold.
+     - The replica drain's power-down switch stepped rd to vdd at the enable edge, and 327 fF of routing beside srn lifted srn by up to 0.5 V, to as much as 0.17 V above vref. The NMOS servo then sat at its rail for over 1 ms at tt and ss_cold.
      - moderate
      - The switch is removed and the replica drain is on vdd; the off stack under srn stops the replica's current in power-down. srn and srp are routed with spare tracks, which halves their wiring capacitance.
      - Row power_down; wake.gate_n_err_mv.
