@@ -58,7 +58,7 @@ The bench configuration also runs ``benches/post.py check`` after each run, whic
 Results
 -------
 
-Every figure below is a schematic figure (cells/\*.sp, with the junction areas that the PDK's MOS subcircuit computes). The block benches use the preamplifier's schematic, not its extracted layout, which only the channel benches use. The tables come from one run of ``make crossings`` on 2026-12-24 on the cells of the commit that brought this text (after the replicas were made of the pseudo-resistor's own unit and the replica drain's power-down switch was removed), which took 34 s of wall time for the 27 runs. The bias and gain-stage figures are identical to those of the first run at f2ef46b; the preamplifier's changed with its replicas.
+Every figure below is a schematic figure (cells/\*.sp, with the junction areas that the PDK's MOS subcircuit computes). The block benches use the preamplifier's schematic, not its extracted layout, which only the channel benches use. The tables come from one run of ``make crossings`` on 2026-12-24 on the cells of f44245f (after the replicas were made of the pseudo-resistor's own unit and the replica drain's power-down switch was removed), which took 34 s of wall time for the 27 runs. The bias and gain-stage figures are identical to those of the first run at f2ef46b; the preamplifier's changed with its replicas.
 
 No run failed. Every operating point converged, each with dynamic gmin stepping, and no log shows the transient fallback. A figure given as two values joined by ``..`` is the least and greatest of a measure that the bench prints once per trim current.
 

@@ -153,7 +153,7 @@ The sequence is that of the wake bench:
    * - 0
      - en rises (20 ns edge), iref turns on within 1 us, settle rises with en
    * - 0 to 100 us
-     - settle high, the OTA follows through the closed switches and the OTA's and gain stage's bias settles. The pseudo-resistors' gate-line bias does not settle in this time (see below).
+     - settle high, the OTA follows through the closed switches. The pseudo-resistors' gate-line bias does not settle in this time (see below).
    * - 100 us
      - settle falls and the pseudo-resistors take over
    * - 150 us

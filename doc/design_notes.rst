@@ -403,7 +403,7 @@ The clean-clone run of 8aa1314 spent most of its 72 minutes in the wake bench, a
 
 A longer print step (0.5 us, which is also the largest time step) was tried too. It cut the run to 1763 points but moved the 100 uV step at out by 1.9 % (0.17 dB), so the step stays at 0.2 us. A looser charge tolerance (chgtol 1e-16) saved only 10 % of the points and was not kept.
 
-After that change a wake sample still took about 85 s at ff_hot on two cores, and the transient only 7 s of it. Each of its five operating points spent about 15 s before ngspice's dynamic gmin stepping began and about 0.3 s in it: the direct Newton solve from the nodesets fails, and with itl1 at 10000 it failed only after 10000 iterations. itl1 also bounds each gmin step. Three settings were each run as a whole ``signoff run signoff/arela.toml --only spec`` on 2026-12-24, on the cells and benches of the commit that brought this note:
+After that change a wake sample still took about 85 s at ff_hot on two cores, and the transient only 7 s of it. Each of its five operating points spent about 15 s before ngspice's dynamic gmin stepping began and about 0.3 s in it: the direct Newton solve from the nodesets fails, and with itl1 at 10000 it failed only after 10000 iterations. itl1 also bounds each gmin step. Three settings were each run as a whole ``signoff run signoff/arela.toml --only spec`` on 2026-12-24, on the cells and benches of f44245f with only itl1 changed (the first of them also before the ac, noise and start decks had rshunt):
 
 - itl1 1000: 618 s instead of 3238 s, but the gmin stepping of ss_cold sample 5 of the wake bench failed and ngspice fell back to a transient operating point, which the benches refuse. By hand that sample failed at 2000 and converged at 3000 and 10000.
 - noopiter (no direct solve, gmin stepping first) with itl1 10000: 634 s, and the operating point was lost in func and thd at ss_cold, the loop bench at tt and three wake samples, so the direct solve helps there. By hand ss_cold sample 5 took 47 s instead of 119 s with it.
@@ -419,8 +419,8 @@ In the clean-clone sign-off run of 9734a5d, the first on the extracted preamplif
 The first suspect, leakage on the input nodes, was wrong: equal currents into gn and gp cancel at pre, and gn and gp moved by less than 0.1 mV in the window. We reran sample 1 of each corner by hand (the run.sp of ``signoff sim signoff/arela.toml wake --corner C --samples 2``, with the transient extended to 0.6 ms and 1 ms and the servo nodes saved). The cause is the bias of the pseudo-resistors' gate lines, vgn and vgp, which had not settled when the step came:
 
 - After the enable edge the two replica servos slew. The servo outputs on and op move at about 2.5 mV/us (5 nA into the 2 pF compensation capacitors), and the gate lines at about 2 mV/us (the 10 nA follower currents into about 5 pF of replica gate). vgp starts at vdd and must fall 0.7 to 0.8 V; vgn starts near 0.22 V and must rise about 0.33 V.
-- The replica sources srn and srp carry 90 pA. In the extracted netlist srn carries 486 fF of wiring (327 fF of it to the replica's drain strap rd, which runs beside it over six rows of 380 um), against about 0.1 pF on the schematic. Its time constant, C times n UT over 90 pA, is about 0.3 ms, below the servo's unity-gain frequency, so the loop overshoots.
-- The power-down switch on the replica's drain turned on at the enable edge and stepped rd from near vss to vdd. Through the 327 fF it lifted srn by 0.35 V at tt and 0.5 V at ss_cold, above vref, and srn can come down only at 90 pA. The NMOS servo then sat at its lower rail with vgn at its lowest level for more than 1 ms. At ff_hot the kick was 75 mV and the loop overshot instead: vgn reached 0.655 V at 250 us against 0.545 V at the operating point, so the NMOS pseudo-resistors conducted far more than designed, the high-pass corner rose for the length of the window and the step drooped.
+- The replica sources srn and srp carry 90 pA. In the extracted netlist srn carries 486 fF of wiring (327 fF of it to the replica's drain strap rd, which runs beside it over six rows of 380 um), against about 0.1 pF on the schematic. Its time constant, C times n UT over 90 pA, is about 0.2 to 0.3 ms, below the servo's unity-gain frequency, so the loop overshoots.
+- The power-down switch on the replica's drain turned on at the enable edge and stepped rd from near vss to vdd. Through the 327 fF it lifted srn by 0.35 V at tt and 0.5 V at ss_cold, to 0.09 V and 0.17 V above vref, and srn can come down only at 90 pA. The NMOS servo then sat at its lower rail with vgn at its lowest level for more than 1 ms. At ff_hot the kick was 75 mV and the loop overshot instead: vgn reached 0.655 V at 250 us against 0.545 V at the operating point, so the NMOS pseudo-resistors conducted far more than designed, the high-pass corner rose for the length of the window and the step drooped.
 
 So the passing figures at tt and ss_cold came from a servo stuck at a rail, and the miss at ff_hot from an overshoot. Four attempts, each run as ``signoff sim signoff/arela.toml wake --corner tt,ss_cold,ff_hot --samples 2`` on the extracted preamplifier after ``make layout`` and ``signoff extract``, 2026-12-24 (step error in dB, samples 1 and 2):
 
@@ -461,7 +461,7 @@ So the passing figures at tt and ss_cold came from a servo stuck at a rail, and 
 
 Attempt 1 takes away the kick. The power-down current stays at 28.4 nA at ff_hot (power bench, schematic), because in power-down the off eight-device stack under srn already stops the replica's current; the switch dated from a sink that no longer exists. Without the kick the NMOS servo no longer sits at its rail, and its slew now crosses the window at tt and ss_cold. Attempt 2 brings vgp to its final level sooner, and the PMOS pseudo-resistors overshoot into the window. Attempt 3 halves the replica sources' wiring (486 fF to 239 fF on srn, 476 fF to 232 fF on srp) and gives the smallest worst case of the four. Attempt 4 makes the gate lines follow their servos closely, and both loops then overshoot inside the window with the pseudo-resistors far on.
 
-Attempts 1 and 3 are kept, as they remove a layout-borne kick and half of a GOhm node's wiring, not because of the window. Over 40 samples at each corner (``signoff run signoff/arela.toml --only spec`` on the cells of the commit that brought this note, 2026-12-24) attempt 3 gives 0.48 to 0.98 dB at tt, 0.63 to 1.15 dB at ss_cold (9 of 40 above 1 dB) and 0.17 to 0.77 dB at ff_hot. Its worst case, 1.15 dB, is below the 1.22 dB of 9734a5d, but more samples miss, now at ss_cold, so the row stays in signoff/pending. The wake bench now prints gate_n_err_mv and gate_p_err_mv, the gate lines at 250 us against their enabled operating point. In the same run they are 35 to 86 mV and 187 to 524 mV over the three corners: the bias has not settled in the window at any corner, which the next section takes up.
+Attempts 1 and 3 are kept, as they remove a layout-borne kick and half of a GOhm node's wiring, not because of the window. Over 40 samples at each corner (``signoff run signoff/arela.toml --only spec`` on the cells of f44245f, 2026-12-24, and the same figures in the clean-clone sign-off run of f44245f) attempt 3 gives 0.48 to 0.98 dB at tt, 0.63 to 1.15 dB at ss_cold (9 of 40 above 1 dB) and 0.17 to 0.77 dB at ff_hot. Its worst case, 1.15 dB, is below the 1.22 dB of 9734a5d, but more samples miss, now at ss_cold, so the row stays in signoff/pending. The wake bench now prints gate_n_err_mv and gate_p_err_mv, the gate lines at 250 us against their enabled operating point. In the same run they are 35 to 86 mV and 187 to 524 mV over the three corners: the bias has not settled in the window at any corner, which the next section takes up.
 
 Settling of the pseudo-resistor bias after wake-up
 --------------------------------------------------

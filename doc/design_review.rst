@@ -173,7 +173,7 @@ The first landing was read by a reviewer who had not built it, with one full sig
    * - V5
      - The op bench never ran in CI, so the drops, gate currents and offsets were not in the sign-off log.
      - moderate
-     - The ac bench prints the drops and offsets. The op bench, which also prints the input pair's gate currents and the input common mode, now runs at every corner under the project's own row out_offset (out against vref within the 100 mV offset budget at out of the architecture).
+     - The ac bench prints the drops and offsets. The op bench, which also prints the input pair's gate currents and the input common mode, now runs at every corner under the project's own row out_offset, which holds the nominal device's out offset to the architecture's 100 mV budget at out. That budget is a three-sigma one over mismatch, which the row does not test.
      - ac and op bench figures at every corner in the sign-off log, row out_offset.
    * - V6
      - The input nodes fell to ground in power-down, and every wake-up slewed 42 pF through the electrode.
