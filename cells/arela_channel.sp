@@ -4,7 +4,7 @@
 
 * BLOCKS
 Xbias iref en enb t0 t1 t2 t3 t4 ipre ipr igain vdd vss arela_bias
-Xpre inp inr pre pre vref ipre ipr settle en enb vdd vss arela_preamp
+Xpre inp inr pre pre vref ipre ipr settle en enb servo_n servo_n servo_p servo_p vdd vss arela_preamp
 Xgain pre out out vref igain en enb vdd vss arela_gain
 
 * WIRE LOADS

@@ -1,10 +1,12 @@
 * The far end of the feedback network is a port of its own (fb), joined to out
-* one level up, so that a loop bench can break the loop there. The pseudo-resistor
-* gate lines vgn and vgp and the replica divider rdiv are nets of this level, so that the benches find them
-* by the same name in the schematic and in the flat extracted netlist.
-.subckt arela_preamp inp inr out fb vref ib ipr settle en enb vdd vss
+* one level up, so that a loop bench can break the loop there. Each replica servo's
+* output (servo_n, servo_p) and its follower's gate (follow_n, follow_p) are ports
+* for the same reason. The pseudo-resistor gate lines vgn and vgp and the replica
+* current diode rdiv are nets of this level, so that the benches find them by the same
+* name in the schematic and in the flat extracted netlist.
+.subckt arela_preamp inp inr out fb vref ib ipr settle en enb servo_n follow_n servo_p follow_p vdd vss
 XOTA gp gn out ib en enb vdd vss arela_ota
-XNET inp inr gp gn fb vref ipr vgn vgp rdiv settle en enb vdd vss arela_preamp_net
+XNET inp inr gp gn fb vref ipr vgn vgp rdiv settle en enb servo_n follow_n servo_p follow_p vdd vss arela_preamp_net
 
 * OUTPUT PARK SWITCH
 * With the settle switches held closed in power-down, pre parked at vref keeps
@@ -14,7 +16,7 @@ XMPKP out en vref vdd sg13_lv_pmos w=1u l=0.5u ng=1
 .ends
 
 * Everything around the OTA.
-.subckt arela_preamp_net inp inr gp gn fbk vref ipr vgn vgp rdiv settle en enb vdd vss
+.subckt arela_preamp_net inp inr gp gn fbk vref ipr vgn vgp rdiv settle en enb servo_n follow_n servo_p follow_p vdd vss
 
 * INPUT CAPACITORS
 * 106 units, so that the gain is 40 dB with the 1 nF electrode in series.
@@ -65,85 +67,77 @@ XMI2N s sb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 XMI2P s sb vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
 
 * IPR MIRRORS
-* ipr (100 nA) feeds 5 nA units. NMOS units are 0.15u/10u so that the diode keeps
-* some VGS at ff_hot.
-XMR0 ipr ipr vdd vdd sg13_lv_pmos w=40u l=10u ng=20         $ 20 units of 2u/10u, 100 nA
-XMR1 tailn ipr vdd vdd sg13_lv_pmos w=2u l=10u ng=1         $ 5 nA servo tails
-XMR2 tailp ipr vdd vdd sg13_lv_pmos w=2u l=10u ng=1
-XMR3 div ipr vdd vdd sg13_lv_pmos w=2u l=10u ng=1
-XMR4 div div vss vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMR5 vgn ipr vdd vdd sg13_lv_pmos w=4u l=10u ng=2         $ 10 nA follower currents
-XMR6 vgp div vss vss sg13_lv_nmos w=0.3u l=10u ng=2
+* ipr (100 nA) feeds 5 nA units of 2u/10u. The follower biases are short devices at
+* about 0.5 uA, where the ratio need not be exact, each behind a minimum-length switch
+* because a 50 um wide device leaks over 100 nA at ff_hot with its gate at the rail.
+XMR0 ipr ipr vdd vdd sg13_lv_pmos w=40u l=10u ng=20         $ 20 units, 100 nA
+XMR1 tailn ipr vdd vdd sg13_lv_pmos w=8u l=10u ng=4         $ 20 nA servo tails
+XMR2 tailp ipr vdd vdd sg13_lv_pmos w=8u l=10u ng=4
+XMR3 div ipr vdd vdd sg13_lv_pmos w=8u l=10u ng=4
+XMR4 div div vss vss sg13_lv_nmos w=2u l=2u ng=1
+XMR5 vgn ipr followsn vdd sg13_lv_pmos w=50u l=2u ng=10    $ about 0.5 uA, slews 31 pF of gate line
+XMS5 followsn enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMR6 vgp div followsp vss sg13_lv_nmos w=50u l=2u ng=10
+XMS6 followsp en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * REPLICA CURRENTS
-* About 90 pA each, from PMOS stacks 48 units long, which divide by 48 in weak
-* inversion at every corner. The NMOS sink is a 1:1 mirror of one such stack into
-* stacks of equal NMOS units. An NMOS divider from the 5 nA diode worked in moderate
-* inversion and moved the current by 60 % over the corners.
-XMRU1 ru1 ipr vdd vdd sg13_lv_pmos w=2u l=120u ng=1  $ four 2u/120u, 48 units of XMR0
-XMRU2 ru2 ipr ru1 vdd sg13_lv_pmos w=2u l=120u ng=1
-XMRU3 ru3 ipr ru2 vdd sg13_lv_pmos w=2u l=120u ng=1
-XMRU4 rdiv ipr ru3 vdd sg13_lv_pmos w=2u l=120u ng=1
-XMRV1 rv1 rdiv vss vss sg13_lv_nmos w=0.15u l=120u ng=1  $ diode, eight 0.15u/120u
-XMRV2 rv2 rdiv rv1 vss sg13_lv_nmos w=0.15u l=120u ng=1
-XMRV3 rv3 rdiv rv2 vss sg13_lv_nmos w=0.15u l=120u ng=1
-XMRV4 rv4 rdiv rv3 vss sg13_lv_nmos w=0.15u l=120u ng=1
-XMRV5 rv5 rdiv rv4 vss sg13_lv_nmos w=0.15u l=120u ng=1
-XMRV6 rv6 rdiv rv5 vss sg13_lv_nmos w=0.15u l=120u ng=1
-XMRV7 rv7 rdiv rv6 vss sg13_lv_nmos w=0.15u l=120u ng=1
-XMRV8 rdiv rdiv rv7 vss sg13_lv_nmos w=0.15u l=120u ng=1
-XMRS1 rs1 rdiv vss vss sg13_lv_nmos w=0.15u l=120u ng=1  $ sink, as the diode
-XMRS2 rs2 rdiv rs1 vss sg13_lv_nmos w=0.15u l=120u ng=1
-XMRS3 rs3 rdiv rs2 vss sg13_lv_nmos w=0.15u l=120u ng=1
-XMRS4 rs4 rdiv rs3 vss sg13_lv_nmos w=0.15u l=120u ng=1
-XMRS5 rs5 rdiv rs4 vss sg13_lv_nmos w=0.15u l=120u ng=1
-XMRS6 rs6 rdiv rs5 vss sg13_lv_nmos w=0.15u l=120u ng=1
-XMRS7 rs7 rdiv rs6 vss sg13_lv_nmos w=0.15u l=120u ng=1
-XMRS8 srn rdiv rs7 vss sg13_lv_nmos w=0.15u l=120u ng=1
-XMRT1 rt1 ipr vdd vdd sg13_lv_pmos w=2u l=120u ng=1  $ as XMRU
-XMRT2 rt2 ipr rt1 vdd sg13_lv_pmos w=2u l=120u ng=1
-XMRT3 rt3 ipr rt2 vdd sg13_lv_pmos w=2u l=120u ng=1
-XMRT4 srp ipr rt3 vdd sg13_lv_pmos w=2u l=120u ng=1
+* 0.9 nA each, 1.875 pA for each of the 480 pseudo-resistor units. Five units in series
+* divide a 4.5 nA unit by five at every corner. The NMOS sink mirrors one unit into a
+* stack of five. Its units are 0.3u/60u so that the diode keeps some VGS at ff_hot, which
+* holds the two replica currents within 1 % of each other over the corners.
+XMRU1 rdiv ipr vdd vdd sg13_lv_pmos w=1.8u l=10u ng=1
+XMRV1 rdiv rdiv vss vss sg13_lv_nmos w=0.3u l=60u ng=1
+XMRS1 rs1 rdiv vss vss sg13_lv_nmos w=0.3u l=60u ng=1
+XMRS2 rs2 rdiv rs1 vss sg13_lv_nmos w=0.3u l=60u ng=1
+XMRS3 rs3 rdiv rs2 vss sg13_lv_nmos w=0.3u l=60u ng=1
+XMRS4 rs4 rdiv rs3 vss sg13_lv_nmos w=0.3u l=60u ng=1
+XMRS5 srn rdiv rs4 vss sg13_lv_nmos w=0.3u l=60u ng=1
+XMRT1 rt1 ipr vdd vdd sg13_lv_pmos w=1.8u l=10u ng=1
+XMRT2 rt2 ipr rt1 vdd sg13_lv_pmos w=1.8u l=10u ng=1
+XMRT3 rt3 ipr rt2 vdd sg13_lv_pmos w=1.8u l=10u ng=1
+XMRT4 rt4 ipr rt3 vdd sg13_lv_pmos w=1.8u l=10u ng=1
+XMRT5 srp ipr rt4 vdd sg13_lv_pmos w=1.8u l=10u ng=1
 
 * PSEUDO-RESISTOR REPLICAS
 * Each replica is a source follower whose source is servoed to vref, because the NMOS
 * pseudo-resistor needs its gate below vref at ff_hot and a diode replica cannot go there.
-* The replicas are made of the pseudo-resistor's own 1u/46u unit, so that the
-* high-pass corner follows the replica current over process. The unit count sets it.
-* The NMOS replica's drain is on vdd. A power-down switch there stepped by the supply at the
-* enable edge and coupled into srn through the routing, and srn at 90 pA took milliseconds
-* to come back. In power-down the off stack under srn already stops the replica's current.
-XMRN vdd vgn srn vss sg13_lv_nmos w=48u l=46u ng=48       $ 48 pseudo-resistor units
-XMRP vss vgp srp vdd sg13_lv_pmos w=48u l=46u ng=48
+* The replicas are 480 of the pseudo-resistor's own 1u/46u unit, so that they track it over
+* process. A wider finger does not: a 10u/46u NMOS finger carries 11 to 47 times a 1u one.
+* The source node carries about 0.3 pF of its own diffusion at 0.9 nA, a pole near 15 kHz.
+XMRN vdd vgn srn vss sg13_lv_nmos w=480u l=46u ng=480
+XMRP vss vgp srp vdd sg13_lv_pmos w=480u l=46u ng=480
 
 * GATE FOLLOWERS
-* The servo outputs drive the pseudo-resistor gates through followers. A stiff gate node
-* is needed for the operating point to converge, and the followers sit inside the loop.
-XMFN vss on vgn vdd sg13_lv_pmos w=2u l=2u ng=1
-XMFP vdd op vgp vss sg13_lv_nmos w=2u l=2u ng=1
-XCCN on vss cap_cmim w=36u l=36u
-XCCP op vss cap_cmim w=36u l=36u
+* The gate lines carry 29 pF (vgn) and 39 pF (vgp) of replica gate. A gate line slews at
+* its follower's bias current, so the followers run at about 0.5 uA.
+XMFN vss follow_n vgn vgn sg13_lv_pmos w=20u l=1u ng=4      $ own well, so that follow_n stays above 0.2 V at ss_cold
+XMFP vdd follow_p vgp vss sg13_lv_nmos w=10u l=1u ng=2
 
 * SERVO AMPLIFIERS
-* The NMOS loads are long so that their diode keeps 4 UT at ff_hot and their drain
-* resistance keeps the systematic offset near 4 mV.
-XMAN1 an1 vref tailn tailn sg13_lv_pmos w=4u l=2u ng=1
-XMAN2 on srn tailn tailn sg13_lv_pmos w=4u l=2u ng=1
-XMAN3 an1 an1 vss vss sg13_lv_nmos w=0.3u l=80u ng=1
-XMAN4 on an1 vss vss sg13_lv_nmos w=0.3u l=80u ng=1
-XMAP1 ap1 vref tailp tailp sg13_lv_pmos w=4u l=2u ng=1
-XMAP2 op srp tailp tailp sg13_lv_pmos w=4u l=2u ng=1
-XMAP3 ap1 ap1 vss vss sg13_lv_nmos w=0.3u l=80u ng=1
-XMAP4 op ap1 vss vss sg13_lv_nmos w=0.3u l=80u ng=1
+* The loop is compensated at the servo output. The replica source is the second pole.
+XCCN servo_n vss cap_cmim w=42u l=42u
+XCCP servo_p vss cap_cmim w=42u l=42u
+XMAN1 an1 vref tailn tailn sg13_lv_pmos w=4u l=4u ng=1
+XMAN2 servo_n srn tailn tailn sg13_lv_pmos w=4u l=4u ng=1
+XMAN3 an1 an1 vss vss sg13_lv_nmos w=0.5u l=40u ng=1
+XMAN4 servo_n an1 vss vss sg13_lv_nmos w=0.5u l=40u ng=1
+XMAP1 ap1 vref tailp tailp sg13_lv_pmos w=4u l=4u ng=1
+XMAP2 servo_p srp tailp tailp sg13_lv_pmos w=4u l=4u ng=1
+XMAP3 ap1 ap1 vss vss sg13_lv_nmos w=0.5u l=40u ng=1
+XMAP4 servo_p ap1 vss vss sg13_lv_nmos w=0.5u l=40u ng=1
 
 * POWER-DOWN CLAMPS
+* servo_n starts from vss and servo_p from vref, each below or above its final level
+* on the side that its follower drives hard. The servo clamps are long stacks, because a
+* 2 um clamp leaked 1.2 nA into the 10 nA servo branch at ff_hot.
 XMK1 ipr en vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
 XMK2 vgp en vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-* op is parked at vref, close to its final level, because the servo needs about 250 us to
-* slew it from vss and the PMOS pseudo-resistors sit fully on meanwhile.
-XMK3 op en vref vdd sg13_lv_pmos w=0.15u l=2u ng=1
-* vgn and div get no clamp. An off NMOS leaks nA at ff_hot, which would pull the servo
-* output and the div diode, and both nodes fall to vss by themselves once ipr stops.
+XMK3 servo_p en clamp_p vdd sg13_lv_pmos w=0.15u l=10u ng=1
+XMK4 clamp_p en vref vdd sg13_lv_pmos w=0.15u l=10u ng=1
+XMK5 servo_n enb clamp_n vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMK6 clamp_n enb vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+* vgn and div get no clamp. An off NMOS leaks nA at ff_hot, and both nodes fall to vss
+* by themselves once ipr stops.
 .ends
 
 .subckt arela_cap8 top bottom

@@ -44,7 +44,7 @@ Rgain_load gain_load igain 1k
 * PREAMPLIFIER DRIVEN AT ITS PINS
 Vsig inp 0 dc {{vdd/2}} ac 1
 Vquiet inr 0 dc {{vdd/2}}
-Xpre inp inr pre pre vref ipre ipr settle en enb vdd_pre 0 arela_preamp
+Xpre inp inr pre pre vref ipre ipr settle en enb servo_n servo_n servo_p servo_p vdd_pre 0 arela_preamp
 Cload pre 0 100f
 
 .control

@@ -54,7 +54,7 @@ Re_ref 0 ref 10k noisy=0
 Ce_ref ref inr 1n
 Rct_ref ref inr 10G noisy=0
 
-Xpre inp inr pre pre vref ipre ipr settle en enb vdd_pre 0 arela_preamp
+Xpre inp inr pre pre vref ipre ipr settle en enb servo_n servo_n servo_p servo_p vdd_pre 0 arela_preamp
 Cload pre 0 100f
 
 .control

@@ -26,7 +26,7 @@ Rcr er inr 10g
 * The preamplifier is rebuilt from its two halves. Vinj and Iinj sit between the OTA
 * output and the feedback node, which carries the gain stage's load.
 XOTA gp gn ota ib en enb vdd 0 arela_ota
-XNET inp inr gp gn pre vref ipr vgn vgp settle en enb vdd 0 arela_preamp_net
+XNET inp inr gp gn pre vref ipr vgn vgp rdiv settle en enb servo_n servo_n servo_p servo_p vdd 0 arela_preamp_net
 Vinj ota pre dc 0 ac 0
 Iinj 0 ota dc 0 ac 0
 Cload pre 0 100f

@@ -23,7 +23,7 @@ Rer sig er 10k noisy=0
 Cer er inr 1n
 Rcr er inr 10g noisy=0
 
-XDUT inp inr pre pre vref ib ipr settle en enb vdd 0 arela_preamp
+XDUT inp inr pre pre vref ib ipr settle en enb servo_n servo_n servo_p servo_p vdd 0 arela_preamp
 Cload pre 0 100f
 
 .control

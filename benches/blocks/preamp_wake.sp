@@ -24,7 +24,7 @@ Rer 0 er 10k
 Cer er inr 1n
 Rcr er inr 10g
 
-XDUT inp inr pre pre vref ib ipr settle en enb vdd 0 arela_preamp
+XDUT inp inr pre pre vref ib ipr settle en enb servo_n servo_n servo_p servo_p vdd 0 arela_preamp
 Cload pre 0 100f
 
 .control
