@@ -215,10 +215,14 @@ def figures_loop(folder):
         ratio = return_ratio(voltage[:, 1] + 1j * voltage[:, 2], current[:, 1] + 1j * current[:, 2])
         margins[name], crossover = phase_margin(voltage[:, 0], ratio)
         figures[f"crossover_{name}_khz"] = crossover / 1e3
-    if "pre" not in margins or not any(name.startswith("gain") for name in margins):
-        raise MeasureError("loop data of the preamplifier or the gain stage missing")
+    missing = [name for name in ("pre", "servo_n", "servo_p") if name not in margins]
+    if missing or not any(name.startswith("gain") for name in margins):
+        raise MeasureError(f"loop data missing: {', '.join(missing) or 'gain stage'}")
     figures["pm_pre_deg"] = margins["pre"]
     figures["pm_gain_deg"] = min(value for name, value in margins.items() if name.startswith("gain"))
+    figures["pm_servo_n_deg"] = margins["servo_n"]
+    figures["pm_servo_p_deg"] = margins["servo_p"]
+    figures["pm_servo_deg"] = min(margins["servo_n"], margins["servo_p"])
     return figures
 
 

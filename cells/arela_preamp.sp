@@ -81,29 +81,29 @@ XMR6 vgp div followsp vss sg13_lv_nmos w=50u l=2u ng=10
 XMS6 followsp en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * REPLICA CURRENTS
-* 0.9 nA each, 1.875 pA for each of the 480 pseudo-resistor units. Five units in series
-* divide a 4.5 nA unit by five at every corner. The NMOS sink mirrors one unit into a
+* 0.72 nA each, 1.5 pA for each of the 480 pseudo-resistor units. Five units in series
+* divide a 3.6 nA unit by five at every corner. The NMOS sink mirrors one unit into a
 * stack of five. Its units are 0.3u/60u so that the diode keeps some VGS at ff_hot, which
 * holds the two replica currents within 1 % of each other over the corners.
-XMRU1 rdiv ipr vdd vdd sg13_lv_pmos w=1.8u l=10u ng=1
+XMRU1 rdiv ipr vdd vdd sg13_lv_pmos w=1.43u l=10u ng=1
 XMRV1 rdiv rdiv vss vss sg13_lv_nmos w=0.3u l=60u ng=1
 XMRS1 rs1 rdiv vss vss sg13_lv_nmos w=0.3u l=60u ng=1
 XMRS2 rs2 rdiv rs1 vss sg13_lv_nmos w=0.3u l=60u ng=1
 XMRS3 rs3 rdiv rs2 vss sg13_lv_nmos w=0.3u l=60u ng=1
 XMRS4 rs4 rdiv rs3 vss sg13_lv_nmos w=0.3u l=60u ng=1
 XMRS5 srn rdiv rs4 vss sg13_lv_nmos w=0.3u l=60u ng=1
-XMRT1 rt1 ipr vdd vdd sg13_lv_pmos w=1.8u l=10u ng=1
-XMRT2 rt2 ipr rt1 vdd sg13_lv_pmos w=1.8u l=10u ng=1
-XMRT3 rt3 ipr rt2 vdd sg13_lv_pmos w=1.8u l=10u ng=1
-XMRT4 rt4 ipr rt3 vdd sg13_lv_pmos w=1.8u l=10u ng=1
-XMRT5 srp ipr rt4 vdd sg13_lv_pmos w=1.8u l=10u ng=1
+XMRT1 rt1 ipr vdd vdd sg13_lv_pmos w=1.43u l=10u ng=1
+XMRT2 rt2 ipr rt1 vdd sg13_lv_pmos w=1.43u l=10u ng=1
+XMRT3 rt3 ipr rt2 vdd sg13_lv_pmos w=1.43u l=10u ng=1
+XMRT4 rt4 ipr rt3 vdd sg13_lv_pmos w=1.43u l=10u ng=1
+XMRT5 srp ipr rt4 vdd sg13_lv_pmos w=1.43u l=10u ng=1
 
 * PSEUDO-RESISTOR REPLICAS
 * Each replica is a source follower whose source is servoed to vref, because the NMOS
 * pseudo-resistor needs its gate below vref at ff_hot and a diode replica cannot go there.
 * The replicas are 480 of the pseudo-resistor's own 1u/46u unit, so that they track it over
 * process. A wider finger does not: a 10u/46u NMOS finger carries 11 to 47 times a 1u one.
-* The source node carries about 0.3 pF of its own diffusion at 0.9 nA, a pole near 15 kHz.
+* The source node carries about 0.3 pF of its own diffusion at 0.75 nA, a pole near 13 kHz.
 XMRN vdd vgn srn vss sg13_lv_nmos w=480u l=46u ng=480
 XMRP vss vgp srp vdd sg13_lv_pmos w=480u l=46u ng=480
 
@@ -128,14 +128,13 @@ XMAP4 servo_p ap1 vss vss sg13_lv_nmos w=0.5u l=40u ng=1
 
 * POWER-DOWN CLAMPS
 * servo_n starts from vss and servo_p from vref, each below or above its final level
-* on the side that its follower drives hard. The servo clamps are long stacks, because a
-* 2 um clamp leaked 1.2 nA into the 10 nA servo branch at ff_hot.
+* on the side that its follower drives hard. The servo clamps are 20 um long, because a
+* 2 um clamp leaked 1.2 nA into the 10 nA servo branch at ff_hot. A stack of two would
+* leak less, but its floating middle node cost the operating point at ss_cold.
 XMK1 ipr en vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
 XMK2 vgp en vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-XMK3 servo_p en clamp_p vdd sg13_lv_pmos w=0.15u l=10u ng=1
-XMK4 clamp_p en vref vdd sg13_lv_pmos w=0.15u l=10u ng=1
-XMK5 servo_n enb clamp_n vss sg13_lv_nmos w=0.15u l=10u ng=1
-XMK6 clamp_n enb vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMK3 servo_p en vref vdd sg13_lv_pmos w=0.15u l=20u ng=1
+XMK4 servo_n enb vss vss sg13_lv_nmos w=0.15u l=20u ng=1
 * vgn and div get no clamp. An off NMOS leaks nA at ff_hot, and both nodes fall to vss
 * by themselves once ipr stops.
 .ends

@@ -107,13 +107,38 @@ def test_loop_figures_take_worst_gain_code(tmp_path, order):
     write_loop(tmp_path, "pre", [100])
     write_loop(tmp_path, "gain0", [100, order[0]])
     write_loop(tmp_path, "gain31", [100, order[1]])
+    write_loop(tmp_path, "servo_n", [100])
+    write_loop(tmp_path, "servo_p", [100])
     figures = post.figures_loop(tmp_path)
     assert figures["pm_pre_deg"] == pytest.approx(90, abs=1)
     assert figures["pm_gain_deg"] < 30
 
 
+@pytest.mark.parametrize("order", [(2e4, 1e6), (1e6, 2e4)])
+def test_loop_figures_take_worst_servo(tmp_path, order):
+    write_loop(tmp_path, "pre", [100])
+    write_loop(tmp_path, "gain0", [100])
+    write_loop(tmp_path, "servo_n", [100, order[0]])
+    write_loop(tmp_path, "servo_p", [100, order[1]])
+    figures = post.figures_loop(tmp_path)
+    assert figures["pm_gain_deg"] == pytest.approx(90, abs=1)
+    assert figures["pm_servo_deg"] < 30
+    assert figures["pm_servo_deg"] == min(figures["pm_servo_n_deg"], figures["pm_servo_p_deg"])
+    assert max(figures["pm_servo_n_deg"], figures["pm_servo_p_deg"]) > 60
+
+
 def test_loop_figures_missing_gain_fails(tmp_path):
     write_loop(tmp_path, "pre", [100])
+    write_loop(tmp_path, "servo_n", [100])
+    write_loop(tmp_path, "servo_p", [100])
+    with pytest.raises(post.MeasureError):
+        post.figures_loop(tmp_path)
+
+
+def test_loop_figures_missing_servo_fails(tmp_path):
+    write_loop(tmp_path, "pre", [100])
+    write_loop(tmp_path, "gain0", [100])
+    write_loop(tmp_path, "servo_n", [100])
     with pytest.raises(post.MeasureError):
         post.figures_loop(tmp_path)
 
