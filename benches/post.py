@@ -253,12 +253,29 @@ def figures_start(folder):
     return {"settle_us": settle * 1e6}
 
 
+def signed_gain(values):
+    """The .ac gain at 1 kHz with the sign of its phase, as an output step sees it."""
+    gain = need(values, "gain_1k")
+    return gain * math.copysign(1, math.cos(math.radians(need(values, "phase_1k_deg"))))
+
+
+def step_error_db(step, expected):
+    """Output step against its prediction in dB; a step of the wrong sign is a miss."""
+    ratio = step / expected
+    return abs(20 * math.log10(ratio)) if ratio > 0 else 99.0
+
+
+def gate_error_mv(values, line, time):
+    """A pseudo-resistor gate line against vref at time, less its enabled operating point."""
+    return (need(values, f"gate_{line}_{time}") - need(values, f"vref_{time}")
+            - need(values, f"gate_{line}_op")) * 1e3
+
+
 def figures_wake(folder):
     check_operating_point(folder)
     values = read_values(folder / "wake_values.txt")
     spectrum = read_columns(folder / "wake_release_noise.txt", 2)
     gain = need(values, "gain_1k")
-    signed_gain = gain * math.copysign(1, math.cos(math.radians(need(values, "phase_1k_deg"))))
     low = need(values, "release_band_low")
     keep = spectrum[:, 0] >= low
     if keep.sum() < 2:
@@ -266,26 +283,43 @@ def figures_wake(folder):
     frequency, density = spectrum[keep, 0], spectrum[keep, 1]
     release = math.sqrt(numpy.trapezoid(density ** 2, frequency)) * gain
     baseline = abs(need(values, "out_150u") - need(values, "out_op"))
-    expected = need(values, "step_v") * signed_gain
+    expected = need(values, "step_v") * signed_gain(values)
     step = need(values, "out_250u") - need(values, "out_150u")
-    ratio = step / expected
-    step_error = abs(20 * math.log10(ratio)) if ratio > 0 else 99.0
+    gate_n_150 = gate_error_mv(values, "n", "150u")
+    gate_p_150 = gate_error_mv(values, "p", "150u")
     return {
         "baseline_err_mv": (baseline + 3 * release) * 1e3,
         "baseline_det_mv": baseline * 1e3,
         "release_sigma_mv": release * 1e3,
-        "step_err_db": step_error,
+        "step_err_db": step_error_db(step, expected),
         "step_mv": step * 1e3,
-        # gate lines of the pseudo-resistors at 250 us against their enabled operating point
-        "gate_n_err_mv": (need(values, "gate_n_250u") - need(values, "vref_250u")
-                          - need(values, "gate_n_op")) * 1e3,
-        "gate_p_err_mv": (need(values, "gate_p_250u") - need(values, "vref_250u")
-                          - need(values, "gate_p_op")) * 1e3,
+        "gate_n_150_mv": gate_n_150,
+        "gate_p_150_mv": gate_p_150,
+        "gate_err_mv": max(abs(gate_n_150), abs(gate_p_150)),
+        "gate_n_err_mv": gate_error_mv(values, "n", "250u"),
+        "gate_p_err_mv": gate_error_mv(values, "p", "250u"),
     }
 
 
+WINDOW_STEPS_US = (150, 400, 700, 1000)   # input steps after the enable edge
+
+
+def figures_wake_window(folder):
+    check_operating_point(folder)
+    values = read_values(folder / "wake_window_values.txt")
+    expected = need(values, "step_v") * signed_gain(values)
+    figures = {}
+    for start in WINDOW_STEPS_US:
+        step = need(values, f"out_{start + 100}u") - need(values, f"out_{start}u")
+        figures[f"step_{start}_err_db"] = step_error_db(step, expected)
+        figures[f"step_{start}_mv"] = step * 1e3
+    figures["window_err_db"] = max(figures[f"step_{start}_err_db"] for start in WINDOW_STEPS_US)
+    return figures
+
+
 BENCHES = {"check": figures_check, "noise": figures_noise, "loop": figures_loop, "func": figures_func,
-           "thd": figures_thd, "start": figures_start, "wake": figures_wake}
+           "thd": figures_thd, "start": figures_start, "wake": figures_wake,
+           "wake_window": figures_wake_window}
 
 
 def main(argv=None):

@@ -68,6 +68,9 @@ meas tran gp_down find v(xdut.xpre.gp) at=0.9u
 meas tran gn_down find v(xdut.xpre.gn) at=0.9u
 meas tran pre_down find v(xdut.pre) at=0.9u
 meas tran vref_down find v(vref) at=0.9u
+meas tran gate_n_150u find v(xdut.xpre.vgn) at=151u
+meas tran gate_p_150u find v(xdut.xpre.vgp) at=151u
+meas tran vref_150u find v(vref) at=151u
 meas tran gate_n_250u find v(xdut.xpre.vgn) at=251u
 meas tran gate_p_250u find v(xdut.xpre.vgp) at=251u
 meas tran vref_250u find v(vref) at=251u
@@ -82,7 +85,7 @@ let gate_n_op = $gate_n_op
 let gate_p_op = $gate_p_op
 let step_v = 100e-6
 let release_band_low = 50
-print out_op out_150u out_250u gain_1k phase_1k_deg step_v release_band_low gate_n_op gate_p_op gate_n_250u gate_p_250u vref_250u > wake_values.txt
+print out_op out_150u out_250u gain_1k phase_1k_deg step_v release_band_low gate_n_op gate_p_op gate_n_150u gate_p_150u vref_150u gate_n_250u gate_p_250u vref_250u > wake_values.txt
 
 * OUTPUT TRACE
 * Resampled on the 0.2 us grid after every measurement, to keep the file small.

@@ -165,16 +165,24 @@ def test_func_gain_known(tmp_path):
     assert post.figures_func(tmp_path)["gain_db"] == pytest.approx(60.0, abs=0.01)
 
 
-def wake_files(folder, step_mv, baseline_mv=10.0, phase=180.0, noise=1e-9):
+def wake_files(folder, step_mv, baseline_mv=10.0, phase=180.0, noise=1e-9, gate_150_mv=(2.0, -3.0)):
     write_log(folder)
     frequency = numpy.logspace(1, 8, 200)
     write_columns(folder / "wake_release_noise.txt", frequency, numpy.full(200, noise))
     out_op, out_150 = 0.6, 0.6 + baseline_mv * 1e-3
+    gate_n_150 = 0.598 - 0.03 + gate_150_mv[0] * 1e-3
+    gate_p_150 = 0.598 - 0.2 + gate_150_mv[1] * 1e-3
     (folder / "wake_values.txt").write_text(
         f"out_op = {out_op}\nout_150u = {out_150}\nout_250u = {out_150 + step_mv * 1e-3}\n"
         f"gain_1k = 1000\nphase_1k_deg = {phase}\nstep_v = 1e-4\nrelease_band_low = 50\n"
-        f"gate_n_op = -0.03\ngate_p_op = -0.2\ngate_n_250u = 0.575\ngate_p_250u = 0.38\n"
-        f"vref_250u = 0.6\n")
+        f"gate_n_op = -0.03\ngate_p_op = -0.2\n"
+        f"gate_n_150u = {gate_n_150}\ngate_p_150u = {gate_p_150}\nvref_150u = 0.598\n"
+        f"gate_n_250u = 0.575\ngate_p_250u = 0.38\nvref_250u = 0.6\n")
+
+
+def drop_line(path, name):
+    path.write_text("".join(line for line in path.read_text().splitlines(True)
+                            if not line.startswith(name + " ")))
 
 
 def test_wake_known_answer(tmp_path):
@@ -188,13 +196,22 @@ def test_wake_known_answer(tmp_path):
     assert figures["gate_p_err_mv"] == pytest.approx(-20.0, abs=1e-6)
 
 
-def test_wake_without_gate_lines_fails(tmp_path):
+@pytest.mark.parametrize("name", ["gate_p_250u", "gate_n_150u", "vref_150u"])
+def test_wake_without_gate_lines_fails(tmp_path, name):
     wake_files(tmp_path, step_mv=-100)
-    values = tmp_path / "wake_values.txt"
-    values.write_text("".join(line for line in values.read_text().splitlines(True)
-                              if not line.startswith("gate_p_250u")))
+    drop_line(tmp_path / "wake_values.txt", name)
     with pytest.raises(post.MeasureError):
         post.figures_wake(tmp_path)
+
+
+@pytest.mark.parametrize("gate_150_mv", [(4.0, -7.5), (-7.5, 4.0)])
+def test_wake_gate_error_takes_larger_line(tmp_path, gate_150_mv):
+    wake_files(tmp_path, step_mv=-100, gate_150_mv=gate_150_mv)
+    figures = post.figures_wake(tmp_path)
+    assert figures["gate_n_150_mv"] == pytest.approx(gate_150_mv[0], abs=1e-6)
+    assert figures["gate_p_150_mv"] == pytest.approx(gate_150_mv[1], abs=1e-6)
+    assert figures["gate_err_mv"] == pytest.approx(7.5, abs=1e-6)
+    assert figures["gate_n_err_mv"] == pytest.approx(5.0, abs=1e-6)
 
 
 def test_wake_wrong_sign_is_a_miss(tmp_path):
@@ -205,6 +222,86 @@ def test_wake_wrong_sign_is_a_miss(tmp_path):
 def test_wake_baseline_is_a_magnitude(tmp_path):
     wake_files(tmp_path, step_mv=-100, baseline_mv=-20, noise=0.0)
     assert post.figures_wake(tmp_path)["baseline_err_mv"] == pytest.approx(20, rel=1e-6)
+
+
+# WAKE WINDOW
+
+WINDOW_STEPS = (150, 400, 700, 1000)
+
+
+def window_files(folder, errors_db, phase=180.0, gain=1000.0):
+    """Output steps errors_db below the prediction, on a baseline that drifts between steps."""
+    write_log(folder)
+    sign = -1 if phase == 180.0 else 1
+    lines = ["out_op = 0.6", f"gain_1k = {gain}", f"phase_1k_deg = {phase}", "step_v = 1e-4"]
+    for index, (start, error) in enumerate(zip(WINDOW_STEPS, errors_db)):
+        before = 0.62 - 0.03 * index
+        step = sign * 1e-4 * gain * 10 ** (-error / 20)
+        lines += [f"out_{start}u = {before}", f"out_{start + 100}u = {before + step}"]
+    (folder / "wake_window_values.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_window_known_answer(tmp_path):
+    window_files(tmp_path, [0.2, 0.5, 1.5, 0.8])
+    figures = post.figures_wake_window(tmp_path)
+    for start, error in zip(WINDOW_STEPS, [0.2, 0.5, 1.5, 0.8]):
+        assert figures[f"step_{start}_err_db"] == pytest.approx(error, abs=1e-6)
+    assert figures["step_150_mv"] == pytest.approx(-100 * 10 ** (-0.2 / 20), rel=1e-6)
+    assert figures["window_err_db"] == pytest.approx(1.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("worst", range(4))
+def test_window_takes_worst_step(tmp_path, worst):
+    errors = [0.3, 0.1, 0.4, 0.2]
+    errors[worst] = 2.5
+    window_files(tmp_path, errors)
+    assert post.figures_wake_window(tmp_path)["window_err_db"] == pytest.approx(2.5, abs=1e-6)
+
+
+def test_window_non_inverting_gain(tmp_path):
+    window_files(tmp_path, [0.1, 0.1, 0.1, 0.3], phase=-4.0)
+    assert post.figures_wake_window(tmp_path)["window_err_db"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_window_double_step_is_six_db(tmp_path):
+    window_files(tmp_path, [0.0, 0.0, -20 * math.log10(2), 0.0])
+    assert post.figures_wake_window(tmp_path)["step_700_err_db"] == pytest.approx(6.02, abs=0.01)
+
+
+def test_window_wrong_sign_is_a_miss(tmp_path):
+    window_files(tmp_path, [0.1, 0.1, 0.1, 0.1])
+    values = tmp_path / "wake_window_values.txt"
+    text = values.read_text()
+    text = text.replace("out_400u = ", "out_500u_swap = ").replace("out_500u = ", "out_400u = ")
+    values.write_text(text.replace("out_500u_swap = ", "out_500u = "))
+    figures = post.figures_wake_window(tmp_path)
+    assert figures["step_400_err_db"] == 99.0
+    assert figures["step_150_err_db"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["window_err_db"] == 99.0
+
+
+@pytest.mark.parametrize("name", ["out_800u", "out_1000u", "gain_1k", "phase_1k_deg", "step_v"])
+def test_window_missing_value_fails(tmp_path, name):
+    window_files(tmp_path, [0.1, 0.1, 0.1, 0.1])
+    drop_line(tmp_path / "wake_window_values.txt", name)
+    with pytest.raises(post.MeasureError):
+        post.figures_wake_window(tmp_path)
+
+
+def test_window_garbled_or_missing_file_fails(tmp_path):
+    window_files(tmp_path, [0.1, 0.1, 0.1, 0.1])
+    values = tmp_path / "wake_window_values.txt"
+    values.write_text(values.read_text().replace("out_1100u = ", "out_1100u = 0.4.1"))
+    assert post.main(["wake_window", "--folder", str(tmp_path)]) == 1
+    values.unlink()
+    assert post.main(["wake_window", "--folder", str(tmp_path)]) == 1
+
+
+def test_window_transient_operating_point_fails(tmp_path):
+    window_files(tmp_path, [0.1, 0.1, 0.1, 0.1])
+    write_log(tmp_path, "Note: Transient op started\n")
+    with pytest.raises(post.MeasureError):
+        post.figures_wake_window(tmp_path)
 
 
 def test_noise_figures_known(tmp_path, monkeypatch):
