@@ -411,6 +411,8 @@ After that change a wake sample still took about 85 s at ff_hot on two cores, an
 
 itl1 is now 3000 in signoff/arela.toml. It rests on Newton's path as before: a later change to the circuit can need more, and then a run fails plainly.
 
+The wake window bench (benches/wake_window.sp) runs one nominal wake-up a corner, with a 1.11 ms transient at the wake bench's 0.2 us print step and no .noise. A run took 38 s at tt, 41 s at ss_cold and 38 s at ff_hot (5876 to 5951 time points), and the three corners took 80 s of wall time with the extraction (``signoff sim signoff/arela.toml wake_window --corner tt,ss_cold,ff_hot -j 2``, 2026-12-24, with other simulations sharing the cores).
+
 Wake step at ff_hot on the extracted preamplifier
 -------------------------------------------------
 
