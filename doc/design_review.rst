@@ -208,8 +208,8 @@ These were found while tracing the wake step at ff_hot on the extracted preampli
    * - W1
      - The pseudo-resistor gate-line bias settles about 1 ms after the enable edge, not within the 150 us wake-up. The PMOS servo winds up, vgp overshoots 0.2 to 0.3 V below its operating point between 400 and 600 us, and the output loses a 100 uV step there at tt, ss_cold and ff_hot (hand runs of the wake deck extended to 1 ms, extracted preamplifier). The wake rows measure at 150 and 250 us only.
      - serious
-     - None in this landing. Each replica source settles with C n UT over 90 pA (100 to 300 us with the extracted wiring), so a stable servo cannot settle from a cold power-down in 150 us. Four attempts are recorded; the remedies (bias kept alive in power-down from a scaled reference, or a replica at a larger current that still tracks) change the plan.
-     - wake.gate_n_err_mv and wake.gate_p_err_mv at every corner and sample; the row wake_bias_settling in signoff/pending.
+     - The plan was revised (wake-up revision, below). Each replica is now 480 of the pseudo-resistor's 1u/46u units at 0.72 nA, with its sink and its servo's input beside it, the servos are compensated at their outputs and the followers run at about 0.5 uA.
+     - Rows wake_bias (gate lines at 150 us, 40 samples at every corner), wake_window (steps up to 1.1 ms) and stability_servo.
    * - W2
      - The replica drain's power-down switch stepped rd to vdd at the enable edge, and 327 fF of routing beside srn lifted srn by up to 0.5 V, to as much as 0.17 V above vref. The NMOS servo then sat at its rail for over 1 ms at tt and ss_cold.
      - moderate
@@ -220,3 +220,48 @@ These were found while tracing the wake step at ff_hot on the extracted preampli
      - minor
      - The project's own row out_offset runs it at every corner, and it sets rshunt=1e15 as the other decks on the extracted preamplifier do.
      - Row out_offset.
+
+Review of the wake-up revision
+------------------------------
+
+The revision of the plan that follows W1 (the pseudo-resistor bias settled inside the settle phase, and a release that keeps the OTA's autozero) had one reviewer, who received the specification and the plan only. Cases X1 to X5 are the reviewer's. X6 came from a common-mode run of the landed channel. X1, X2, X3 and X5 concern the release and are taken up with the two-step release, so their rows name the runs that will cover them and say that those runs are not made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - X1
+     - A passive reset with pre clamped to vref takes the OTA out of the reset loop. After release pre steps by about 107 times the OTA's offset, so 0.3 mV of offset puts out about 320 mV from its operating point at 150 us.
+     - serious
+     - The passive reset is dropped. The OTA stays in the reset loop and the inverting side is released in two steps through a bandwidth-limiting path.
+     - Row wake_baseline over 40 samples at every corner, once the two-step release is built. Not covered yet.
+   * - X2
+     - At the kT/C floor the release term needs more than k = 2 to fit 30 mV at three sigma (31.4 mV at 27 C and 33.6 mV at 70 C at k = 2), and the abrupt follower reset would need k above 6.3.
+     - serious
+     - The two-step release, whose term is set by the OTA's input noise below the release path's corner. k is set from the ff_hot figure of the release that is kept.
+     - wake.release_sigma_mv at every corner and sample, and the short release bench at ff_hot for each candidate, once the two-step release is built. Not covered yet.
+   * - X3
+     - Scaling the input network by k costs gain through the electrode's 1 nF (0.71 dB at k = 2, 1.04 dB at k = 3) and cuts the preamplifier's bandwidth by a third at k = 2.
+     - serious from k = 3
+     - The Cin unit count is recentred on 60 dB at the chosen k and the OTA's current follows its load.
+     - Row gain_1k on the extracted layout and the preamplifier's crossover in the loop bench, once k is chosen. Not covered yet.
+   * - X4
+     - A short replica at 5 to 10 nA moves the resistance by about 20 % between the supply corners through DIBL, and a bias kept alive in power-down needs a local reference within 16 % of ipr.
+     - serious
+     - Each replica keeps the 46 um length and is ten times wider, as 480 fingers of exactly the pseudo-resistor's 1 um width (a 10 um wide finger conducts 11 to 47 times a 1 um one, so wide fingers do not track). Its source carries about 0.3 pF of its own diffusion, not the 30 to 100 fF of the plan, so the second pole of the servo loop sits near 13 kHz and the loops cross over at 13 to 14 kHz.
+     - Rows wake_bias, wake_window and stability_servo, ac.hpf_hz at every corner, and make crossings.
+   * - X5
+     - A clamp on pre released with the settle switches injects without a counterpart, and each 0.1 fC left on the inverting node moves out by 2.5 mV.
+     - moderate
+     - No clamp on pre is released at the settle edge. Any later switch on pre or an input node opens after the settle switches.
+     - wake.baseline_det_mv over 40 samples at every corner, once the two-step release is built. Not covered yet.
+   * - X6
+     - Both electrodes driven alike through 10 kOhm and 1 nF give out at +0.7 dB at tt on the extracted preamplifier, against -21.9 dB on the schematic, so the common-mode rejection at 1 kHz is about 59 dB. About 40 fF of unbalanced wiring on gn or gp against the 400 fF Cf is enough.
+     - moderate
+     - The layout gives gn and gp the same parasitic capacitance to every other net.
+     - Row cmrr (the project's own, at least 70 dB at every corner).
