@@ -471,3 +471,40 @@ Settling of the pseudo-resistor bias after wake-up
 The hand runs above, extended to 1 ms with attempt 3, show the gate-line bias settling about 1 ms after the enable edge at tt, ss_cold and ff_hot. The PMOS servo winds up: op runs to vss while vgp is still slewing down at 10 nA, and vgp then overshoots 0.2 to 0.3 V below its operating point between 400 and 600 us. The PMOS pseudo-resistors conduct hard for that time, and the output loses the 100 uV step: out goes from about -80 mV to -10 mV against vref between 400 and 600 us at all three corners. On 9734a5d the same happens at ff_hot (out from -65 mV to -9 mV between 500 and 600 us). At tt and ss_cold its 0.6 ms runs ended with the NMOS servo still at its rail and vgp still moving (0.28 V at tt against 0.39 V at the operating point, 0.58 V at ss_cold against 0.25 V), so the bias had not settled there either. The rows look only at 150 and 250 us and do not see it.
 
 The limit is the replica current. Each replica source node settles with C times n UT over 90 pA: about 45 us with the schematic's 0.1 pF and 100 to 300 us with the extracted wiring. A stable servo around it has to be slower than that, so from a cold power-down the bias cannot settle within 150 us in this form, and faster slewing (attempt 4) only moves the overshoot into the window. Remedies need a change to the plan: keep the pseudo-resistor bias alive in power-down (its servos, followers, replicas and divider draw about 35 nA, but they are mirrored from the 100 nA of ipr, which the bias block stops in power-down, so this needs a scaled reference within the 100 nA limit), or a replica at a larger current that still tracks the pseudo-resistor over the corners. Neither was made in this landing. The finding stands in signoff/pending and in the design review (second landing, W1).
+
+Pseudo-resistor bias inside the settle phase
+--------------------------------------------
+
+The gate lines now settle within the settle phase. Each replica is 480 of the pseudo-resistor's own 1u/46u units at 0.72 nA (1.5 pA a unit), its servo is compensated at its output, and each gate line is driven by a follower at about 0.5 uA.
+
+- The replica keeps the pseudo-resistor's finger as well as its length. A single 10u/46u NMOS finger carried 32, 47 and 11 times a 1u/46u one at tt, ss_cold and ff_hot (the unit's current near 1.9 pA, scratch DC sweep of the kit's models), where ten 1 um fingers carry 10.00 times at every corner. So the replica is 480 unit fingers and not 48 wide ones.
+- The replica's source carries about 0.3 pF of its own diffusion at 0.9 nA (0.31 pF for the NMOS, 0.36 pF for the PMOS, from a scratch .ac of the device alone), not the 30 to 100 fF that the plan assumed. Its pole, I/(C UT), sits near 13 kHz with the wiring, and it is the loop's second pole. Each servo is compensated by 2.65 pF at its output and crosses over at 12.6 to 14 kHz with 68 to 78 degrees of phase margin (loop bench on the schematic, three corners).
+- The gate lines carry 29 pF (vgn) and 39 pF (vgp) of replica gate. They start from their power-down levels (vgn near vss, vgp at vdd), which is the direction in which each follower only sources its bias current, so the followers run at about 0.5 uA from short mirrors behind minimum-length switches. Without the switches the 50 um wide mirrors leaked 380 nA at ff_hot in power-down.
+- The servo outputs start from vss (servo_n) and vref (servo_p), on the side of their final level from which the follower drives hard.
+- The replica currents come from five 1.43u/10u units in series off ipr. The NMOS sink mirrors one such unit into five 0.3u/60u units in series. With 1u/10u NMOS units the sink was 20 % high at ff_hot, because the diode sat at 60 mV of VGS, and with 0.3u/60u units the two replica currents agree within 1 % at every corner. The first sink, a stack of 1u/20u units off a 1 nA diode with 160 um2 of gate, added a 45 us tail to the settling.
+
+Attempts on a scratch bench of the bias section alone (ideal ipr, the pseudo-resistors as loads, 100 fF of wiring on each replica source), with the gate lines' error at 150 us after the enable edge:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Change
+     - vgn error (mV)
+     - vgp error (mV)
+   * - replicas of 480 units, servo tails 20 nA with 4u/4u NMOS loads, followers at 0.2 uA (NMOS) and 0.1 uA (PMOS)
+     - 0.1 to 0.9
+     - 410 to 620
+   * - followers at 0.5 uA and 1 uA, servo_p parked at vref, 0.5u/20u NMOS loads
+     - 0.8 to 2.0
+     - 0.1 to 0.2
+   * - replica sink from a 5 nA diode instead of a 1 nA one
+     - under 0.01
+     - 0.1 to 0.2
+   * - no lead resistor in series with the compensation capacitor
+     - under 0.1
+     - under 0.2
+
+The 4u/4u NMOS loads of the first try sat at 11 mV of VGS at ff_hot, where they no longer mirror, and the servo was 58 mV off. The loads are 0.5u/40u. A 2 um long clamp on servo_n leaked 1.2 nA into the 10 nA branch at ff_hot (4 mV of servo offset). A stack of two long clamps leaked less, but the operating point of wake sample 1 at ss_cold failed with it on the schematic and converged once the stack was a single 0.15u/20u device, so the floating middle node of the stack was the cause.
+
+On the schematic of the channel (``signoff sim signoff/arela.toml BENCH --corner tt,ss_cold,ff_hot --schematic``, two wake samples a corner), the gate lines are within 0.15 mV of their operating point at 150 us, the wake step error is 0.003 to 0.19 dB, the high-pass corner is 44.5, 44.7 and 59.4 Hz at 0.75 nA, and the power-down current is 57.9 nA at ff_hot against 28 nA before. The replica current was then lowered to 0.72 nA, which put the block bench's high-pass corner (preamp_ac) at 44.3 to 60.2 Hz over the corners and crossings before the change. The extracted figures are in the results.
