@@ -255,20 +255,20 @@ Met at tt: gain 59.82 dB (ac), active power 8.74 uW, power-down current 2.6 nA, 
 Layout
 ------
 
-The preamplifier (arela_preamp) is drawn by layout/arela_preamp.py with the kit's own PCells, placed in rows and joined by straight routes. It measures 420 um by 767 um (321,810 um2 in signoff's figure; 418 um by 749 um before the replica sources got spare tracks).
+The preamplifier (arela_preamp) is drawn by layout/arela_preamp.py with the kit's own PCells, placed in rows and joined by straight routes. It measures 418 um by 771 um (322,730 um2 in signoff's figure; 420 um by 767 um before the common-mode balance, and 418 um by 749 um before the replica sources got spare tracks).
 
-- The Cin and Cf arrays sit at the bottom, a grid of 18 by 16 cap_cmim units of 16.3 um at a 19 um pitch. The two sides take whole columns in the pattern ABBA, so each side's centroid lies on the array's centre line. Each side has 106 Cin units and one Cf unit, which sits in the top row in that side's column nearest the centre. Five spare units per side, at the outer ends of the top row, are dummies. A ring of dummy units surrounds the array, with the dummies' plates tied to vss.
-- The top plates (gn, gp) run up each column on TopMetal2 to a bus above the array, and the bottom plates (inp, inr) leave downwards on Metal4 to Metal3 buses below it.
+- The Cin and Cf arrays sit at the bottom, a grid of 18 by 16 cap_cmim units of 16.3 um at a 19 um pitch. The two sides take whole columns in the pattern ABBA BAAB, so each side's centroid lies on the array's centre line and the gp half is the mirror image of the gn half. Each side has 106 Cin units and one Cf unit, which sits in the top row in that side's column nearest the centre, so the two Cf units are neighbours. Five spare units per side, at the outer ends of the top row, are dummies. A ring of dummy units surrounds the array, with the dummies' plates tied to vss.
+- The top plates (gn, gp) run up each column on TopMetal2 to a bus above the array, and the bottom plates (inp, inr) leave downwards on Metal4 to Metal3 buses below it. Above the array lie, from the ring upwards, the Cf lines (fb, vref) on Metal4 under a TopMetal1 band tied to the ring, the gn bus, the gp bus and a TopMetal1 vss shield, 2 um apart. Every column strip runs up to the gp bus, and each Cf unit rises to its line on the side facing the centre.
 - The transistor rows sit above the array: the input pair, the rest of the OTA, the feedback rows with the pseudo-resistors, settle switches and their dummies for both sides, then the replicas, the mirrors and servos, the replica current stacks and the follower capacitors. Each row has its own gate and drain channels of Metal2 tracks, and every net leaves on a Metal3 trunk at the right-hand side, where the ports are labelled.
-- The input pair is one row of 16 fingers of 9u/2u in the order ABBA, with a dummy finger at each end. gn and gp get two empty tracks on each side in every channel, to keep their coupling to other nets small.
+- The input pair is one row of 16 fingers of 9u/2u in the order ABBA, with a dummy finger at each end. In every channel that carries gn or gp, both run side by side between two vss shield tracks, and their trunks lie between two vss trunks.
 - A 48-finger replica of 1u/46u units would be 2.2 mm long. Each replica is split into six parallel pieces of eight fingers, one row each, which both LVS decks merge back into one device. The 120 um current stacks (four PMOS and eight NMOS units each) take three units a row.
 - Every NMOS row has its own substrate tap, every PMOS bulk its own n-well and tap, and a substrate ring tied to vss surrounds the rows.
 
-``signoff run signoff/arela_preamp.toml`` passes drc, lvs and pex, with the preamplifier's gain at 1 kHz through the electrodes at 39.74 to 39.76 dB over the three corners (extracted). The kit's own KLayout LVS deck runs from ``make test``. The planted fault tests/faults/cin_unit_open.patch, which leaves one Cin unit's top plate unconnected, is caught by both LVS runs.
+``signoff run signoff/arela_preamp.toml`` passes drc, lvs and pex, with the preamplifier's gain at 1 kHz through the electrodes at 39.90 to 39.96 dB over the three corners (extracted). The kit's own KLayout LVS deck runs from ``make test``. The planted fault tests/faults/cin_unit_open.patch, which leaves one Cin unit's top plate unconnected, is caught by both LVS runs.
 
 The first circuit fault gave the inverting side a second Cf unit in cells/arela_preamp.sp. With the preamplifier simulated from its layout, that slip in the schematic alone would be caught by LVS and never reach the gain row, so the fault now shortens the gain stage's R2 chain by one rhigh unit (tests/faults/gain_r2_unit_short.patch, 19.1 dB in place of 20 dB), a block that is still simulated as a schematic, and row gain_1k must catch it.
 
-The extracted netlist carries 9.05 pF of wiring capacitance. Most of it belongs to the capacitor plates (gn 0.68 pF, gp 0.64 pF, inp 0.71 pF, inr 0.69 pF) and to ipr (0.77 pF, of which 0.61 pF is to vdd). The coupling from gn to fb is 11.8 fF, about 3 % of Cf. The channel's estimated wire loads on pre, ipre and ipr were removed, since these nets run between the preamplifier and one neighbour and the extraction now carries their wiring. The loads on en, enb, vref, igain and out stay.
+The extracted netlist carries 8.83 pF of wiring capacitance. Most of it belongs to the capacitor plates (gn 0.76 pF, gp 0.76 pF, of which 0.21 pF lies between the two, inp 0.72 pF, inr 0.72 pF) and to ipr (0.78 pF, of which 0.61 pF is to vdd). The coupling from gn to fb is 2.5 fF, under 1 % of Cf. The channel's estimated wire loads on pre, ipre and ipr were removed, since these nets run between the preamplifier and one neighbour and the extraction now carries their wiring. The loads on en, enb, vref, igain and out stay.
 
 Extracted against schematic, from ``signoff sim signoff/arela.toml ac --corner CORNER`` and ``signoff sim signoff/arela.toml noise --corner CORNER`` on 2026-12-23. The extracted columns are from the layout of commit e477ec6, with the shorted dummies reordered (next note). The schematic columns are from the same benches with ``--schematic`` on commit e3b917f, which still had the three loads, and were not rerun.
 
@@ -307,7 +307,7 @@ Each input node carries two shorted dummies, an NMOS on sb and a PMOS on s, with
 
 We confirmed the cause with a scratch copy of the extracted netlist in which those two areas were set to zero, run through the ac bench at ff_hot. It gave 0.19 mV at pre.
 
-ext2spice's device order follows a hash of each device's position, so the layout cannot state it. With the dummies placed between the pseudo-resistors and the settle switches in both feedback rows, the NMOS dummy is picked on both nets, and gn and gp now carry the same devices with the same junction areas, device by device. The 13.28 um2 junction is not drawn and stays in the netlist on both sides, where its leakage adds equally to both drops. The pick must be checked in build/extracted/arela_preamp.spice after any change to the feedback rows.
+ext2spice's device order follows a hash of each device's position, so the layout cannot state it. With the dummies placed between the pseudo-resistors and the settle switches in both feedback rows, the NMOS dummy is picked on both nets, and gn and gp now carry the same devices with the same junction areas, device by device. The junction (13.28 um2 then, 13.12 um2 since the common-mode balance) is not drawn and stays in the netlist on both sides, where its leakage adds equally to both drops. The pick must be checked in build/extracted/arela_preamp.spice after any change to the feedback rows.
 
 Extracted preamplifier at ff_hot and 70 C, from ``signoff sim signoff/arela.toml ac --corner ff_hot`` on 2026-12-23, before on commit f2f86f8 and after with the rows reordered:
 
@@ -336,6 +336,145 @@ Extracted preamplifier at ff_hot and 70 C, from ``signoff sim signoff/arela.toml
 At 70 C the offset at pre is now 0.15 mV for tt, 0.003 mV for ss and 0.19 mV for ff (the ac bench's 70 C runs of the same three corners, extracted).
 
 ``signoff run signoff/arela_preamp.toml`` still passes drc, lvs, pex and faults after the change, with gain_1k at 39.737 to 39.76 dB over the three corners (extracted).
+
+Common-mode rejection of the extracted preamplifier
+---------------------------------------------------
+
+A 1 kHz tone on both electrodes, each through its own 10 kOhm and 1 nF, reached out at +0.7 dB at tt on the extracted preamplifier, against -21.9 dB on the schematic. In a capacitive-feedback stage the common-mode gain at out is about ten times the difference between the wiring capacitance of gn and of gp over Cf, counting every net but the two inputs and the other input node, so 4 fF of imbalance costs 20 dB. The extracted netlist gave gn 41.8 fF more than gp, and 38 fF of it came from the array (a clipped extraction of the array alone). With columns in the order ABBA both edge columns were gn's, and their top plates faced the vss ring, which gp's never did. The rest came from the gn bus lying closer to the ring than the gp bus, from fb running beside the gn bus and the gn tracks, and from whatever nets the sorted track order put next to gn and gp in the row channels (db next to gn and tail next to gp in the pair row).
+
+The layout now gives gn and gp the same surroundings by construction:
+
+- The columns follow ABBA BAAB, which keeps both centroids on the centre line and makes the gp half of the array the mirror image of the gn half. Each side has one edge column and its Cf unit next to the centre, and each Cf unit rises on the side facing the centre.
+- Above the array the Cf lines lie under a TopMetal1 band tied to the ring. The gn bus has the band on one side and the gp bus on the other, and the gp bus has the gn bus and a vss shield, all 2 um apart and of the same length. Every column strip runs up to the gp bus.
+- In any channel that carries gn or gp, both run side by side between two vss shield tracks, with tracks of equal length. A stub of any other net crosses both or neither. A channel that needs only one of them gets the other as a track without stubs.
+- The gn and gp trunks lie between two vss trunks and have the same span, so every other track crosses both or neither.
+- The stubs of gn and gp are drawn alike (both run to the farther input track, with a pad at each), so that both nets keep the same Metal1 area and the shorted dummies the same junction, 13.12 um2 on the NMOS dummy of each (previous note).
+
+The input group takes the place that gn had in the sorted order of each channel and of the trunks, so that the other nets keep the neighbours they had. A first version put the group next to the devices and the input trunks first, which made fb the neighbour of s in the feedback rows (18 fF in place of 0.7 fF) and of ipr (19 fF in place of 0.7 fF). Now the nets that border the shields gain capacitance to vss (fb 30 fF, tail 19 fF, db 14 fF, ipr 9 fF, s 9 fF, vref 6 fF). No other pair of nets changes by more than 4.3 fF, the coupling between the two Cf lines, which now run 1.25 um apart under the band.
+
+Two wake samples at tt (``signoff sim signoff/arela.toml wake --corner tt --samples 2``) gave baseline_err_mv of 85.6 and 103.5 and step_err_db of 0.53 and 0.82, against 77.6 and 85.3 mV and 0.49 and 0.62 dB on commit 80c8aee, and 145.4 and 88.7 mV and 0.78 and 1.36 dB with the first version. These runs do not compare the layouts sample by sample. The kit draws the mismatch of each device instance from the seed, and Magic renumbers and reorders the devices with every change to the layout, so sample 1 of one layout need not be the same draw as sample 1 of the next. Whether the balance moves the wake rows can only be told from the full 40 samples a corner, which were not run.
+
+The junction pick follows the device positions. With the rows 6 um above the shield the PMOS dummy was picked on both inputs, and at 6.75 um the NMOS dummy on gp and the PMOS dummy on gn. The rows now start 7 um above it, where the NMOS dummy is picked on both, as before. The pick must still be checked after any change to the rows.
+
+The only differences left are between nets that play mirrored parts, fb against vref and each side's own drain of the input pair. Capacitance on gn and gp by the net on the other side, from the extracted netlist of ``signoff sim signoff/arela.toml ac --corner tt``, in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Other net
+     - gn, before
+     - gp, before
+     - gn, after
+     - gp, after
+   * - own input (inp, inr)
+     - 261.16
+     - 262.88
+     - 259.50
+     - 259.50
+   * - other input
+     - 7.03
+     - 7.03
+     - 9.55
+     - 9.55
+   * - other input node
+     - 157.78
+     - 157.78
+     - 212.70
+     - 212.70
+   * - vss
+     - 201.50
+     - 168.87
+     - 251.03
+     - 250.89
+   * - fb
+     - 11.78
+     - 0.78
+     - 2.50
+     - 0.51
+   * - vref
+     - 6.89
+     - 7.62
+     - 1.82
+     - 2.93
+   * - own drain of the pair (db, da)
+     - 5.06
+     - 3.01
+     - 2.60
+     - 2.81
+   * - other drain of the pair
+     - 0.27
+     - 0.24
+     - 0.25
+     - 0.04
+   * - tail
+     - 22.21
+     - 25.57
+     - 21.26
+     - 21.33
+   * - all others
+     - 4.80
+     - 4.59
+     - 2.35
+     - 2.33
+   * - sum without the two inputs and the other input node
+     - 252.51
+     - 210.67
+     - 281.81
+     - 280.84
+
+The channel with the extracted preamplifier, from ``signoff sim signoff/arela.toml cmrr --corner tt,ss_cold,ff_hot`` and ``signoff sim signoff/arela.toml ac --corner tt,ss_cold,ff_hot``, before on commit 80c8aee and after with the balanced layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before
+     - tt, after
+     - ss_cold, before
+     - ss_cold, after
+     - ff_hot, before
+     - ff_hot, after
+   * - cmrr_db
+     - 58.95
+     - 80.14
+     - 59.85
+     - 82.68
+     - 58.07
+     - 79.66
+   * - cm_gain_db
+     - 0.70
+     - -20.31
+     - -0.22
+     - -22.87
+     - 1.55
+     - -19.84
+   * - gain_1k_db
+     - 59.649
+     - 59.836
+     - 59.635
+     - 59.805
+     - 59.614
+     - 59.822
+   * - hpf_hz
+     - 41.33
+     - 41.80
+     - 46.62
+     - 47.48
+     - 57.74
+     - 59.15
+   * - pre_offset_mv
+     - 0.361
+     - -0.226
+     - -0.005
+     - -0.092
+     - 0.198
+     - 0.192
+
+The schematic gives 81.7 dB at tt (cm_gain_db -21.9, with ``--schematic``), so the extracted figure is now within 2 dB of it. The gain rose by about 0.2 dB and the high-pass corner by up to 2.4 %, because gn's coupling to fb, which added to Cf, fell from 11.8 fF to 2.5 fF. At ff_hot the corner is 59.2 Hz, close to the 60 Hz that the ac bench is held to. At 70 C the offset at pre is 0.16 mV for tt, -0.20 mV for ss and 0.19 mV for ff (the same ac runs).
+
+The balance was also checked on a scratch copy of the layout script with the rows reordered and three extra devices on new nets, one of them with its source on gn. The imbalance grew from 1.0 fF to 1.5 fF, a quarter of it the extra device on gn itself.
+
+The cmrr deck drives each electrode with 0.1 mA into the node between its 10 kOhm and its 1 nF, which is 1 V behind that 10 kOhm. The harness is therefore unchanged, and no deck gets a voltage source in series with an electrode. From one released operating point it runs the .ac with the recording electrode alone, as the ac deck does, then with both, and prints dm_gain_db, cm_gain_db and cmrr_db at 1 kHz. Row cmrr (the project's own) holds cmrr_db to at least 70 dB at every corner.
 
 Benches on the flat extracted netlist
 -------------------------------------

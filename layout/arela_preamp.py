@@ -1,4 +1,5 @@
 import argparse
+import bisect
 import json
 import math
 import os
@@ -126,7 +127,7 @@ ROWS = (["pair", "ota_p", "sinks", "ota_n", "feedback_n", "feedback_p"]
 CIN_UNITS = 106          # per side
 CF_UNITS = 1             # per side
 UNIT = 16.3
-ARRAY_COLUMNS = 16       # ABBA by column, so a multiple of four
+ARRAY_COLUMNS = 16       # ABBA BAAB by column, so a multiple of eight
 PAIR_DUMMIES = 1         # dummy fingers at each end of the input pair
 
 PORTS = ["inp", "inr", "out", "fb", "vref", "ib", "ipr", "settle", "en", "enb", "vdd", "vss"]
@@ -157,9 +158,15 @@ TRACK = 0.6              # pitch of Metal2 tracks and Metal3 trunks
 DEVICE_GAP = 1.0
 WELL_GAP = 3.0
 UNIT_PITCH = 19.0
-# Input nodes and replica sources (GOhm nodes at 90 pA) get spare tracks around them
-SENSITIVE = {"gn", "gp", "srn", "srp"}
+# Replica sources (GOhm nodes at 90 pA) get spare tracks around them
+SENSITIVE = {"srn", "srp"}
 GUARD_TRACKS = 2
+# Wherever gn or gp runs, both run side by side between two vss shields, so that every other
+# net sees the two inputs alike
+INPUTS = ("gn", "gp")
+INPUT_GROUP = ("shield_near", "gn", "gp", "shield_far")     # channel tracks, from the devices out
+INPUT_TRUNKS = ("vss_left", "gn", "gp", "vss_right")
+SHIELD = "vss_right"                                         # the shield tracks' trunk
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -294,7 +301,10 @@ def draw(output, png):
     rows = math.ceil(per_side / columns_per_side)
     spare = columns_per_side * rows - per_side
     unit = kit["cmim_unit"]
-    side_of = ["n" if column % 4 in (0, 3) else "p" for column in range(ARRAY_COLUMNS)]
+    # ABBA BAAB puts one side's column at each edge of the ring and makes the gp half the
+    # mirror image of the gn half. With ABBA the ring faced gn alone, 38 fF more than gp.
+    side_of = ["n" if (column % 4 in (0, 3)) == (column % 8 < 4) else "p"
+               for column in range(ARRAY_COLUMNS)]
     centre = (ARRAY_COLUMNS - 1) / 2
     roles = {}
     for side in "np":
@@ -343,9 +353,16 @@ def draw(output, png):
             if role in ("ring", "dummy"):
                 pen.rect(TOPMETAL1, x - 0.04, y + UNIT, x + UNIT + 0.04, y + UNIT_PITCH)
 
+    # BUSES ABOVE THE ARRAY
+    # From the ring upwards: the Metal4 feedback lines under a TopMetal1 band on the ring, the
+    # gn and gp buses, and a TopMetal1 shield. Each bus has a vss line on one side and the
+    # other bus on the other, 2 um away, and every column strip runs up to the gp bus.
     array_top = (grid_rows - 1) * UNIT_PITCH + UNIT + plate
-    bus_gn, bus_gp = array_top + 4.75, array_top + 9.25
-    bus_low, bus_high = array_top + 3.0, array_top + 6.5
+    bus_low, bus_high = array_top + 0.75, array_top + 3.0
+    band_top = array_top + 4.25
+    bus_gn, bus_gp = band_top + 3.25, band_top + 7.75
+    shield_y = bus_gp + 4.25
+    strip_top = bus_gp + 1.25
     bus_inp, bus_inr = -3.0, -5.0
     cap_nets = {"n": ("gn", "inp", "fb"), "p": ("gp", "inr", "vref")}
     array_right = (grid_columns - 1) * UNIT_PITCH + UNIT
@@ -361,6 +378,7 @@ def draw(output, png):
         bus = bus_gn if side == "n" else bus_gp
         pen.rect(TOPMETAL2, centre_x - 2, origin(column, 1)[1], centre_x + 2, bus + 1.25)
         pen.square(TOPVIA2, centre_x, bus, 0.9)
+        pen.rect(TOPMETAL2, centre_x - 2, bus, centre_x + 2, strip_top)
         for row in range(1, rows + 1):
             if roles[(column, row)] in ("cin", "cf"):
                 _, y = origin(column, row)
@@ -376,10 +394,10 @@ def draw(output, png):
             pen.square(VIA4, drop_x, y + 1.0 + step * 0.7, 0.19)
         pen.square(VIA3, drop_x, bus_y, 0.19)
 
-        # feedback capacitor: Metal4 up to its bus
+        # feedback capacitor: Metal4 up to its line, on the side facing the centre
         if roles[(column, rows)] == "cf":
             _, y = origin(column, rows)
-            rise_x = x + UNIT - 3.0
+            rise_x = x + UNIT - 3.0 if column - 1 < centre else x + 3.0
             for step in range(3):
                 pen.square(VIA4, rise_x, y + UNIT - 2.5 + step * 0.7, 0.19)
             reach[feedback_net] = [rise_x, y + UNIT - 3.0]
@@ -400,7 +418,9 @@ def draw(output, png):
     ring_y = origin(0, grid_rows - 1)[1] + UNIT / 2
 
     # TRANSISTOR ROWS
-    rows_base = bus_gp + 6.0
+    # At 7 um above the shield, Magic picks the NMOS dummy on both inputs for the junction
+    # area (design notes, offset at 70 C). At 6.75 um it picked one of each.
+    rows_base = shield_y + 7.0
     instances = mos_instances()
     cursor_y = rows_base
     row_records = []
@@ -436,7 +456,7 @@ def draw(output, png):
         tap_height = 1.0 if kind == "p" else 0.5
         tap_y = cursor_y
         gate_base = tap_y + tap_height + 0.8
-        gate_tracks, gate_height = assign_tracks(gate_nets, gate_base + 0.3)
+        gate_tracks, gate_height = assign_tracks(channel(gate_nets, above=True), gate_base + 0.3)
         device_y = gate_base + gate_height + 1.2
 
         x = 2.0 + right_edge - spans[row_name]
@@ -507,7 +527,8 @@ def draw(output, png):
         # drain and source channel
         drain_nets = sorted({net for _, _, net in record.drain_stubs})
         drain_base = device_y + highest + 1.0
-        drain_tracks, drain_height = assign_tracks(drain_nets, drain_base + 0.3)
+        drain_tracks, drain_height = assign_tracks(channel(drain_nets, above=False),
+                                                   drain_base + 0.3)
         record.tracks = [(gate_tracks, record.gate_stubs + record.tap_stubs),
                          (drain_tracks, record.drain_stubs)]
         record.end = row_end
@@ -532,13 +553,16 @@ def draw(output, png):
                 pen.via1(right - ring_width / 2, tracks["vss"])
 
     # TRUNKS
+    # The input trunks lie between two vss trunks with the same span, so that every other
+    # track crosses both of them or neither
     nets = []
     for record in row_records:
         for tracks, _ in record.tracks:
             for net in tracks:
-                if net not in nets:
-                    nets.append(net)
-    for net in ("gn", "gp", "fb", "vref", "vss"):
+                for trunk in (INPUT_TRUNKS if net in INPUT_GROUP else (net,)):
+                    if trunk not in nets:
+                        nets.append(trunk)
+    for net in ("fb", "vref", "vss") + INPUT_TRUNKS:
         if net not in nets:
             nets.append(net)
     trunk_start = max(max(record.end for record in row_records), array_right + 4.0) + 3.0
@@ -549,30 +573,63 @@ def draw(output, png):
         for tracks, stubs in record.tracks:
             for stub_x, stub_y, net in stubs:
                 track_y = tracks[net]
-                low, high = sorted((stub_y, track_y))
+                reach_y = track_y
+                if net in INPUTS:
+                    # Magic gives each input's whole Metal1 area to one shorted dummy as
+                    # junction area, so the stubs of gn and gp are drawn alike: both run to
+                    # the farther input track, with a pad at each
+                    reach_y = max((tracks[other] for other in INPUTS),
+                                  key=lambda y: abs(y - stub_y))
+                    for other in INPUTS:
+                        pen.square(METAL1, stub_x, tracks[other], 0.29)
+                low, high = sorted((stub_y, reach_y))
                 pen.rect(METAL1, stub_x - 0.08, low, stub_x + 0.08, high)
                 pen.via1(stub_x, track_y)
             for net, track_y in tracks.items():
-                left = min(stub_x for stub_x, _, stub_net in stubs if stub_net == net)
-                pen.rect(METAL2, left - 0.15, track_y - 0.15, trunk_x[net] + 0.15, track_y + 0.15)
-                pen.via2(trunk_x[net], track_y)
-                spans[net].append(track_y)
+                inputs_left = min((stub_x for stub_x, _, stub_net in stubs if stub_net in INPUTS),
+                                  default=None)
+                if net in INPUTS:
+                    # both as long as the gp track, which runs to the farther trunk
+                    left, trunk, end = inputs_left, net, trunk_x["gp"]
+                elif net in INPUT_GROUP:
+                    left, trunk, end = inputs_left - TRACK, SHIELD, trunk_x[SHIELD]
+                else:
+                    left = min(stub_x for stub_x, _, stub_net in stubs if stub_net == net)
+                    trunk, end = net, trunk_x[net]
+                pen.rect(METAL2, left - 0.15, track_y - 0.15, end + 0.15, track_y + 0.15)
+                pen.via2(trunk_x[trunk], track_y)
+                spans[trunk].append(track_y)
 
     # array connections
+    bus_left = origin(1, 0)[0] + UNIT / 2 - 2.0
+    bus_right = trunk_x["gp"] + 1.0
     for net, bus_y in (("gn", bus_gn), ("gp", bus_gp)):
-        columns = [c for c in range(ARRAY_COLUMNS) if cap_nets[side_of[c]][0] == net]
-        left = origin(columns[0] + 1, 0)[0] + UNIT / 2 - 2.0
-        pen.rect(TOPMETAL1, left, bus_y - 1.25, trunk_x[net] + 1.0, bus_y + 1.25)
+        pen.rect(TOPMETAL1, bus_left, bus_y - 1.25, bus_right, bus_y + 1.25)
         pen.stack(trunk_x[net], bus_y, 3, 6)
         spans[net].append(bus_y)
+
+    # vss band on the ring, shield above the buses and the strap between them
+    shield_right = trunk_x[SHIELD] + 1.0
+    pen.rect(TOPMETAL1, 0.0, array_top - plate - 0.3, shield_right, band_top)
+    pen.rect(TOPMETAL1, 0.0, shield_y - 1.0, shield_right, shield_y + 1.0)
+    pen.rect(TOPMETAL1, 2.0, band_top - 0.5, 6.0, shield_y)
+    pen.stack(trunk_x[SHIELD], shield_y, 3, 6)
+    spans[SHIELD].append(shield_y)
     for net in ("fb", "vref"):
         rise_x, _, level = reach[net]
         pen.rect(METAL4, rise_x - 0.5, level - 0.5, trunk_x[net] + 0.5, level + 0.5)
         pen.stack(trunk_x[net], level, 3, 4)
         spans[net].append(level)
-    pen.rect(METAL5, array_right - 1.0, ring_y - 1.0, trunk_x["vss"] + 0.5, ring_y + 1.0)
-    pen.stack(trunk_x["vss"], ring_y, 3, 5)
-    spans["vss"].append(ring_y)
+    grounds = ("vss", "vss_left", "vss_right")
+    pen.rect(METAL5, array_right - 1.0, ring_y - 1.0, max(trunk_x[net] for net in grounds) + 0.5,
+             ring_y + 1.0)
+    for net in grounds:
+        pen.stack(trunk_x[net], ring_y, 3, 5)
+        spans[net].append(ring_y)
+    for group in (INPUTS, grounds):
+        merged = [y for net in group for y in spans[net]]
+        for net in group:
+            spans[net] = merged
 
     for net in nets:
         low, high = min(spans[net]), max(spans[net])
@@ -592,9 +649,19 @@ def draw(output, png):
         plot(output, png)
 
 
+def channel(nets, above):
+    # The input group takes the place of gn in the sorted order, so that the other nets keep
+    # their neighbours, and a stub of any other net crosses both input tracks or neither.
+    # A channel with one of the inputs gets the other as well.
+    others = sorted(net for net in nets if net not in INPUTS)
+    if not set(INPUTS) & set(nets):
+        return others
+    group = list(reversed(INPUT_GROUP)) if above else list(INPUT_GROUP)
+    place = bisect.bisect(others, "gn")
+    return others[:place] + group + others[place:]
+
+
 def assign_tracks(nets, start):
-    # The input nodes see every neighbour as feedback capacitance, and the replica sources
-    # settle at 90 pA, so both get spare tracks around them
     positions = {}
     position = start
     previous = None
