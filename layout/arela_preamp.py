@@ -43,9 +43,6 @@ MOS = [
     ("MI1N",   "n", "sb",     "settle", "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
     ("MI1M",   "n", "sb",     "enb",    "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
     ("MI2N",   "n", "s",      "sb",     "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
-    ("MR4",    "n", "div",    "div",    "vss",    "vss",   0.15,  10.0,  1,  "feedback_n"),
-    ("MR6",    "n", "vgp",    "div",    "vss",    "vss",   0.3,   10.0,  2,  "feedback_n"),
-    ("MFP",    "n", "vdd",    "op",     "vgp",    "vss",   2.0,   2.0,   1,  "feedback_n"),
     ("MNN",    "n", "gn",     "vgn",    "fb",     "vss",   1.0,   46.0,  1,  "feedback_n"),
     ("MNP",    "n", "gp",     "vgn",    "vref",   "vss",   1.0,   46.0,  1,  "feedback_n"),
     # Magic gives the whole Metal1 area of gn or gp to one shorted dummy on that net, chosen by
@@ -58,10 +55,6 @@ MOS = [
     ("MI1P",   "p", "sb",     "settle", "nor",    "vdd",   1.2,   0.5,   1,  "feedback_p"),
     ("MI1Q",   "p", "nor",    "enb",    "vdd",    "vdd",   1.2,   0.5,   1,  "feedback_p"),
     ("MI2P",   "p", "s",      "sb",     "vdd",    "vdd",   0.6,   0.5,   1,  "feedback_p"),
-    ("MFN",    "p", "vss",    "on",     "vgn",    "vdd",   2.0,   2.0,   1,  "feedback_p"),
-    ("MK1",    "p", "ipr",    "en",     "vdd",    "vdd",   0.15,  2.0,   1,  "feedback_p"),
-    ("MK2",    "p", "vgp",    "en",     "vdd",    "vdd",   0.15,  2.0,   1,  "feedback_p"),
-    ("MK3",    "p", "op",     "en",     "vref",   "vdd",   0.15,  2.0,   1,  "feedback_p"),
     ("MPN",    "p", "gn",     "vgp",    "fb",     "vdd",   1.0,   46.0,  1,  "feedback_p"),
     ("MPP",    "p", "gp",     "vgp",    "vref",   "vdd",   1.0,   46.0,  1,  "feedback_p"),
     ("MDPN",   "p", "gn",     "s",      "gn",     "vdd",   0.5,   0.13,  1,  "feedback_p"),
@@ -69,18 +62,30 @@ MOS = [
     ("MSPN",   "p", "gn",     "sb",     "fb",     "vdd",   1.0,   0.13,  1,  "feedback_p"),
     ("MSPP",   "p", "gp",     "sb",     "vref",   "vdd",   1.0,   0.13,  1,  "feedback_p"),
     ("MR0",    "p", "ipr",    "ipr",    "vdd",    "vdd",   40.0,  10.0,  20, "mirror"),
-    ("MR1",    "p", "tailn",  "ipr",    "vdd",    "vdd",   2.0,   10.0,  1,  "mirror"),
-    ("MR2",    "p", "tailp",  "ipr",    "vdd",    "vdd",   2.0,   10.0,  1,  "mirror"),
-    ("MR3",    "p", "div",    "ipr",    "vdd",    "vdd",   2.0,   10.0,  1,  "mirror"),
-    ("MR5",    "p", "vgn",    "ipr",    "vdd",    "vdd",   4.0,   10.0,  2,  "mirror"),
-    ("MAN1",   "p", "an1",    "vref",   "tailn",  "tailn", 4.0,   2.0,   1,  "servo_p"),
-    ("MAN2",   "p", "on",     "srn",    "tailn",  "tailn", 4.0,   2.0,   1,  "servo_p"),
-    ("MAP1",   "p", "ap1",    "vref",   "tailp",  "tailp", 4.0,   2.0,   1,  "servo_p"),
-    ("MAP2",   "p", "op",     "srp",    "tailp",  "tailp", 4.0,   2.0,   1,  "servo_p"),
-    ("MAN3",   "n", "an1",    "an1",    "vss",    "vss",   0.3,   80.0,  1,  "servo_n"),
-    ("MAN4",   "n", "on",     "an1",    "vss",    "vss",   0.3,   80.0,  1,  "servo_n"),
-    ("MAP3",   "n", "ap1",    "ap1",    "vss",    "vss",   0.3,   80.0,  1,  "servo_n"),
-    ("MAP4",   "n", "op",     "ap1",    "vss",    "vss",   0.3,   80.0,  1,  "servo_n"),
+    ("MR1",    "p", "tailn",  "ipr",    "vdd",    "vdd",   8.0,   10.0,  4,  "mirror"),
+    ("MR2",    "p", "tailp",  "ipr",    "vdd",    "vdd",   8.0,   10.0,  4,  "mirror"),
+    ("MR3",    "p", "div",    "ipr",    "vdd",    "vdd",   8.0,   10.0,  4,  "mirror"),
+    ("MR5",    "p", "vgn",    "ipr",    "followsn", "vdd", 50.0,  2.0,   10, "bias_p"),
+    ("MS5",    "p", "followsn", "enb",  "vdd",    "vdd",   2.0,   0.13,  1,  "bias_p"),
+    ("MK1",    "p", "ipr",    "en",     "vdd",    "vdd",   0.15,  2.0,   1,  "bias_p"),
+    ("MK2",    "p", "vgp",    "en",     "vdd",    "vdd",   0.15,  2.0,   1,  "bias_p"),
+    ("MK3",    "p", "servo_p", "en",    "clamp_p", "vdd",  0.15,  10.0,  1,  "bias_p"),
+    ("MK4",    "p", "clamp_p", "en",    "vref",   "vdd",   0.15,  10.0,  1,  "bias_p"),
+    ("MFN",    "p", "vss",    "follow_n", "vgn",  "vgn",   20.0,  1.0,   4,  "bias_p"),
+    ("MAN1",   "p", "an1",    "vref",   "tailn",  "tailn", 4.0,   4.0,   1,  "servo_p"),
+    ("MAN2",   "p", "servo_n", "srn",   "tailn",  "tailn", 4.0,   4.0,   1,  "servo_p"),
+    ("MAP1",   "p", "ap1",    "vref",   "tailp",  "tailp", 4.0,   4.0,   1,  "servo_p"),
+    ("MAP2",   "p", "servo_p", "srp",   "tailp",  "tailp", 4.0,   4.0,   1,  "servo_p"),
+    ("MAN3",   "n", "an1",    "an1",    "vss",    "vss",   0.5,   40.0,  1,  "servo_n"),
+    ("MAN4",   "n", "servo_n", "an1",   "vss",    "vss",   0.5,   40.0,  1,  "servo_n"),
+    ("MAP3",   "n", "ap1",    "ap1",    "vss",    "vss",   0.5,   40.0,  1,  "servo_n"),
+    ("MAP4",   "n", "servo_p", "ap1",   "vss",    "vss",   0.5,   40.0,  1,  "servo_n"),
+    ("MR4",    "n", "div",    "div",    "vss",    "vss",   2.0,   2.0,   1,  "servo_n"),
+    ("MR6",    "n", "vgp",    "div",    "followsp", "vss", 50.0,  2.0,   10, "servo_n"),
+    ("MS6",    "n", "followsp", "en",   "vss",    "vss",   1.0,   0.13,  1,  "servo_n"),
+    ("MFP",    "n", "vdd",    "follow_p", "vgp",  "vss",   10.0,  1.0,   2,  "servo_n"),
+    ("MK5",    "n", "servo_n", "enb",   "clamp_n", "vss",  0.15,  10.0,  1,  "servo_n"),
+    ("MK6",    "n", "clamp_n", "enb",   "vss",    "vss",   0.15,  10.0,  1,  "servo_n"),
 ]
 
 
@@ -92,35 +97,31 @@ def stack(prefix, kind, top, gate, bottom, count, w, l, rows):
              rows[index]) for index in range(count)]
 
 
-def pieces(name, kind, drain, gate, source, units, l, rows):
-    # The 48-unit replicas are split into parallel pieces, one a row, which LVS merges
-    per_row = units // len(rows)
-    bulk = "vss" if kind == "n" else "vdd"
-    return [(name, kind, drain, gate, source, bulk, float(per_row), l, per_row, row) for row in rows]
-
-
 # REPLICA CURRENTS AND REPLICAS
-MOS += stack("MRU", "p", "rdiv", "ipr", "vdd", 4, 2.0, 120.0, ["stack_p1"] * 3 + ["stack_p2"])
-MOS += stack("MRT", "p", "srp", "ipr", "vdd", 4, 2.0, 120.0, ["stack_p2"] * 2 + ["stack_p3"] * 2)
-MOS += stack("MRV", "n", "rdiv", "rdiv", "vss", 8, 0.15, 120.0,
-             ["stack_n1"] * 3 + ["stack_n2"] * 3 + ["stack_n3"] * 2)
-MOS += stack("MRS", "n", "srn", "rdiv", "vss", 8, 0.15, 120.0,
-             ["stack_n4"] * 3 + ["stack_n5"] * 3 + ["stack_n6"] * 2)
-MOS += pieces("MRN", "n", "vdd", "vgn", "srn", 48, 46.0, [f"replica_n{index}" for index in range(1, 7)])
-MOS += pieces("MRP", "p", "vss", "vgp", "srp", 48, 46.0, [f"replica_p{index}" for index in range(1, 7)])
+MOS += [("MRU1", "p", "rdiv", "ipr", "vdd", "vdd", 1.8, 10.0, 1, "stack_p"),
+        ("MRV1", "n", "rdiv", "rdiv", "vss", "vss", 0.3, 60.0, 1, "stack_n")]
+MOS += stack("MRS", "n", "srn", "rdiv", "vss", 5, 0.3, 60.0, ["stack_n"] * 5)
+MOS += stack("MRT", "p", "srp", "ipr", "vdd", 5, 1.8, 10.0, ["stack_p"] * 5)
+MOS += [("MRN", "n", "vdd", "vgn", "srn", "vss", 480.0, 46.0, 480, "replica_n"),
+        ("MRP", "p", "vss", "vgp", "srp", "vdd", 480.0, 46.0, 480, "replica_p")]
 
 # name, top plate, bottom plate, w, l, row
 CAPS = [
-    ("CCN", "on", "vss", 36.0, 36.0, "follower_caps"),
-    ("CCP", "op", "vss", 36.0, 36.0, "follower_caps"),
+    ("CCN", "servo_n", "vss", 42.0, 42.0, "servo_n"),
+    ("CCP", "servo_p", "vss", 42.0, 42.0, "servo_n"),
 ]
 
 # Rows from the capacitor array upwards
-ROWS = (["pair", "ota_p", "sinks", "ota_n", "feedback_n", "feedback_p"]
-        + [f"replica_n{index}" for index in range(1, 7)]
-        + [f"replica_p{index}" for index in range(1, 7)]
-        + ["mirror", "servo_p"] + [f"stack_p{index}" for index in range(1, 4)]
-        + [f"stack_n{index}" for index in range(1, 7)] + ["servo_n", "follower_caps"])
+ROWS = ["pair", "ota_p", "sinks", "ota_n", "feedback_n", "feedback_p", "replica_n", "stack_n",
+        "servo_p", "stack_p", "replica_p", "servo_n", "mirror", "bias_p"]
+
+# REPLICA BLOCKS
+# Each replica is a block of 8-finger pieces stacked with their poly merged, the S/D strips
+# joined into columns and a tap row between segments, so that no active is 20 um from a tie.
+REPLICA_ROWS = ("replica_n", "replica_p")
+PIECE_FINGERS = 8
+PIECE_PITCH = 1.25
+SEGMENTS = 3
 
 # CAPACITOR ARRAY
 CIN_UNITS = 106          # per side
@@ -129,7 +130,8 @@ UNIT = 16.3
 ARRAY_COLUMNS = 16       # ABBA by column, so a multiple of four
 PAIR_DUMMIES = 1         # dummy fingers at each end of the input pair
 
-PORTS = ["inp", "inr", "out", "fb", "vref", "ib", "ipr", "settle", "en", "enb", "vdd", "vss"]
+PORTS = ["inp", "inr", "out", "fb", "vref", "ib", "ipr", "settle", "en", "enb", "servo_n", "follow_n",
+         "servo_p", "follow_p", "vdd", "vss"]
 
 # LAYERS
 ACTIV = (1, 0)
@@ -215,6 +217,8 @@ def kit_cells(build):
     for name, kind, _, _, _, _, w, l, ng, row in MOS:
         if row == "pair" and name in ("MP1", "MP2"):
             w, ng = w / ng, 1
+        if row in REPLICA_ROWS:
+            w, ng = w / ng * PIECE_FINGERS, PIECE_FINGERS
         specs[mos_key(kind, w, l, ng)] = ("nmos" if kind == "n" else "pmos",
                                            {"w": value(w), "l": value(l), "ng": str(ng)})
     for _, _, _, w, l, _ in CAPS:
@@ -251,6 +255,7 @@ class Row:
         self.gate_stubs = []     # (x, y_from, net), going down
         self.tap_stubs = []      # (x, y_from, net), going up
         self.drain_stubs = []    # (x, y_from, net), going up
+        self.lines = []          # (net, y, x_from), Metal2 straight to the trunk
         self.top = 0.0
 
 
@@ -272,6 +277,8 @@ def mos_instances():
                                  dw / dng, dl, 1))
             expanded.append(("DUMMY", row) + dummy)
             continue
+        if row in REPLICA_ROWS:
+            w, ng = w / ng * PIECE_FINGERS, PIECE_FINGERS
         expanded.append((name, row, "nmos" if kind == "n" else "pmos", drain, gate, source,
                          bulk, w, l, ng))
     return expanded
@@ -429,6 +436,12 @@ def draw(output, png):
         members = [entry for entry in instances if entry[1] == row_name]
         caps = [entry for entry in CAPS if entry[5] == row_name]
         kind = "p" if members and members[0][2] == "pmos" else "n"
+        if row_name in REPLICA_ROWS:
+            x = 2.0 + right_edge - spans[row_name]
+            cursor_y = replica_block(pen, kit, library, record, members[0], x, cursor_y)
+            record.tracks = []
+            row_records.append(record)
+            continue
 
         # gate channel nets decide the device height
         gate_nets = sorted({entry[4] for entry in members} | {entry[6] for entry in members}
@@ -530,6 +543,9 @@ def draw(output, png):
         for tracks, _ in record.tracks:
             if "vss" in tracks:
                 pen.via1(right - ring_width / 2, tracks["vss"])
+        for net, line_y, _ in record.lines:
+            if net == "vss":
+                pen.via1(right - ring_width / 2, line_y)
 
     # TRUNKS
     nets = []
@@ -538,6 +554,9 @@ def draw(output, png):
             for net in tracks:
                 if net not in nets:
                     nets.append(net)
+        for net, _, _ in record.lines:
+            if net not in nets:
+                nets.append(net)
     for net in ("gn", "gp", "fb", "vref", "vss"):
         if net not in nets:
             nets.append(net)
@@ -557,6 +576,10 @@ def draw(output, png):
                 pen.rect(METAL2, left - 0.15, track_y - 0.15, trunk_x[net] + 0.15, track_y + 0.15)
                 pen.via2(trunk_x[net], track_y)
                 spans[net].append(track_y)
+        for net, line_y, line_x in record.lines:
+            pen.rect(METAL2, line_x - 0.15, line_y - 0.15, trunk_x[net] + 0.15, line_y + 0.15)
+            pen.via2(trunk_x[net], line_y)
+            spans[net].append(line_y)
 
     # array connections
     for net, bus_y in (("gn", bus_gn), ("gp", bus_gp)):
@@ -590,6 +613,98 @@ def draw(output, png):
     library.write_gds(str(output))
     if png:
         plot(output, png)
+
+
+def replica_block(pen, kit, library, record, device, x, base_y):
+    name, _, pcell, drain, gate, source, bulk, w, l, ng = device
+    kind = "n" if pcell == "nmos" else "p"
+    units = next(entry[8] for entry in MOS if entry[0] == name)
+    pieces = units // ng
+    per_segment = math.ceil(pieces / SEGMENTS)
+    piece = kit[mos_key(kind, w, l, ng)]
+    (bx0, _), (bx1, _) = piece.bounding_box()
+    place_x = x - bx0
+    active_x0, _, active_x1, _ = max(shapes(piece, ACTIV), key=lambda box: box[2] - box[0])
+    strips = sorted({box[0]: box for box in shapes(piece, METAL1)}.values())
+    columns = [(place_x + (sx0 + sx1) / 2, source if index % 2 == 0 else drain)
+               for index, (sx0, _, sx1, _) in enumerate(strips)]
+    fingers = sorted({(box[0], box[2]) for box in shapes(piece, POLY)})
+    top = pen.cell
+
+    # The NMOS replica has its drain bus below and its source bus above, the PMOS one the
+    # reverse, so that each source bus faces its current stack and servo.
+    low_net, high_net = (drain, source) if kind == "n" else (source, drain)
+    tap_kind, tap_height = ("ptap", 0.5) if kind == "n" else ("ntap", 1.0)
+
+    def spacing(net):
+        return TRACK * (GUARD_TRACKS + 1 if net in SENSITIVE else 1) + tap_height / 2
+
+    def tap_row(centre):
+        bottom = centre - tap_height / 2
+        tap = gdstk.Cell(f"{name.lower()}_tap_{len(tap_rows)}")
+        tap_pen = Drawing(tap)
+        tap_pen.rect(ACTIV, 0, 0, active_x1 - active_x0, tap_height)
+        if tap_kind == "ptap":
+            tap_pen.rect((14, 0), -0.03, -0.03, active_x1 - active_x0 + 0.03, tap_height + 0.03)
+        library.add(tap)
+        top.add(gdstk.Reference(tap, (snap(place_x + active_x0), snap(bottom))))
+        # contacts only between the S/D columns, which cross the tap on Metal1
+        first = None
+        for (left, _), (right, _) in zip(columns, columns[1:]):
+            x0, x1 = left + 0.3, right - 0.3
+            pen.rect(METAL1, x0, centre - 0.13, x1, centre + 0.13)
+            for index in range(int((x1 - x0 - 0.36) / 0.36) + 1):
+                pen.square(CONT, x0 + 0.26 + index * 0.36, centre, 0.16)
+            via_x = (x0 + x1) / 2
+            pen.via1(via_x, centre)
+            first = via_x if first is None else first
+        record.lines.append((bulk, centre, first))
+        tap_rows.append((bottom, bottom + tap_height))
+
+    tap_rows = []
+    low_bus = base_y + 0.3
+    tap_row(low_bus + spacing(low_net))
+    actives = []
+    for segment in range(SEGMENTS):
+        count = min(per_segment, pieces - segment * per_segment)
+        bar_bottom = tap_rows[-1][1] + 0.45
+        first_active = bar_bottom + 0.4 + 0.17
+
+        # gate bar under the segment, contacted once a finger
+        gx0, gx1 = place_x + fingers[0][0], place_x + fingers[-1][1]
+        pen.rect(POLY, gx0, bar_bottom, gx1, first_active - 0.17)
+        bar_y = bar_bottom + 0.2
+        for fx0, fx1 in fingers:
+            contact_x = place_x + (fx0 + fx1) / 2
+            pen.square(CONT, contact_x, bar_y, 0.16)
+            pen.rect(METAL1, contact_x - 0.145, bar_y - 0.145, contact_x + 0.745, bar_y + 0.145)
+            pen.via1(contact_x + 0.6, bar_y)
+        record.lines.append((gate, bar_y, place_x + (fingers[0][0] + fingers[0][1]) / 2 + 0.6))
+
+        for index in range(count):
+            piece_y = first_active + index * PIECE_PITCH
+            top.add(gdstk.Reference(piece, (snap(place_x), snap(piece_y))))
+            actives.append(piece_y)
+        last_top = actives[-1] + 1.0
+        tap_row(last_top + 0.6 + tap_height / 2)
+    high_bus = tap_rows[-1][1] - tap_height / 2 + spacing(high_net)
+
+    # S/D columns, each to its bus
+    for column_x, net in columns:
+        if net == low_net:
+            pen.rect(METAL1, column_x - 0.08, low_bus - 0.145, column_x + 0.08, actives[-1] + 1.0)
+            pen.via1(column_x, low_bus)
+        else:
+            pen.rect(METAL1, column_x - 0.08, actives[0], column_x + 0.08, high_bus + 0.145)
+            pen.via1(column_x, high_bus)
+    record.lines.append((low_net, low_bus, min(x for x, net in columns if net == low_net)))
+    record.lines.append((high_net, high_bus, min(x for x, net in columns if net == high_net)))
+
+    if kind == "p":
+        pen.rect(NWELL, place_x + active_x0 - 0.5, tap_rows[0][0] - 0.5,
+                 place_x + active_x1 + 0.5, tap_rows[-1][1] + 0.5)
+    record.end = place_x + bx1
+    return high_bus + 0.3 + 2.5
 
 
 def assign_tracks(nets, start):
