@@ -120,7 +120,7 @@ ROWS = ["pair", "ota_p", "sinks", "ota_n", "feedback_n", "feedback_p", "replica_
 # joined into columns and a tap row between segments, so that no active is 20 um from a tie.
 REPLICA_ROWS = ("replica_n", "replica_p")
 PIECE_FINGERS = 8
-PIECE_PITCH = 1.25
+PIECE_PITCH = 1.21
 SEGMENTS = 3
 
 # CAPACITOR ARRAY
@@ -130,8 +130,8 @@ UNIT = 16.3
 ARRAY_COLUMNS = 16       # ABBA by column, so a multiple of four
 PAIR_DUMMIES = 1         # dummy fingers at each end of the input pair
 
-PORTS = ["inp", "inr", "out", "fb", "vref", "ib", "ipr", "settle", "en", "enb", "servo_n", "follow_n",
-         "servo_p", "follow_p", "vdd", "vss"]
+PORTS = ["inp", "inr", "out", "fb", "vref", "ib", "ipr", "settle", "en", "enb",
+         "servo_n", "follow_n", "servo_p", "follow_p", "vdd", "vss"]
 
 # LAYERS
 ACTIV = (1, 0)
@@ -159,7 +159,7 @@ TRACK = 0.6              # pitch of Metal2 tracks and Metal3 trunks
 DEVICE_GAP = 1.0
 WELL_GAP = 3.0
 UNIT_PITCH = 19.0
-# Input nodes and replica sources (GOhm nodes at 90 pA) get spare tracks around them
+# Input nodes and replica sources (tens of MOhm or more) get spare tracks around them
 SENSITIVE = {"gn", "gp", "srn", "srp"}
 GUARD_TRACKS = 2
 
@@ -653,7 +653,7 @@ def replica_block(pen, kit, library, record, device, x, base_y):
         for (left, _), (right, _) in zip(columns, columns[1:]):
             x0, x1 = left + 0.3, right - 0.3
             pen.rect(METAL1, x0, centre - 0.13, x1, centre + 0.13)
-            for index in range(int((x1 - x0 - 0.36) / 0.36) + 1):
+            for index in range(int((x1 - x0 - 0.52) / 0.36) + 1):
                 pen.square(CONT, x0 + 0.26 + index * 0.36, centre, 0.16)
             via_x = (x0 + x1) / 2
             pen.via1(via_x, centre)
@@ -667,7 +667,7 @@ def replica_block(pen, kit, library, record, device, x, base_y):
     actives = []
     for segment in range(SEGMENTS):
         count = min(per_segment, pieces - segment * per_segment)
-        bar_bottom = tap_rows[-1][1] + 0.45
+        bar_bottom = tap_rows[-1][1] + 0.45       # clear of a ptap's pSD by 0.4 um
         first_active = bar_bottom + 0.4 + 0.17
 
         # gate bar under the segment, contacted once a finger
@@ -708,8 +708,8 @@ def replica_block(pen, kit, library, record, device, x, base_y):
 
 
 def assign_tracks(nets, start):
-    # The input nodes see every neighbour as feedback capacitance, and the replica sources
-    # settle at 90 pA, so both get spare tracks around them
+    # The input nodes see every neighbour as feedback capacitance, and the capacitance of the
+    # replica sources sets the servo loop's second pole, so both get spare tracks around them
     positions = {}
     position = start
     previous = None
