@@ -255,20 +255,59 @@ Met at tt: gain 59.82 dB (ac), active power 8.74 uW, power-down current 2.6 nA, 
 Layout
 ------
 
-The preamplifier (arela_preamp) is drawn by layout/arela_preamp.py with the kit's own PCells, placed in rows and joined by straight routes. It measures 420 um by 767 um (321,810 um2 in signoff's figure; 418 um by 749 um before the replica sources got spare tracks).
+The preamplifier (arela_preamp) is drawn by layout/arela_preamp.py with the kit's own PCells, placed in rows and joined by straight routes. It measures 418 um by 754 um (315,650 um2 in signoff's figure). With the 48-finger replicas of the previous schematic it measured 420 um by 767 um.
 
 - The Cin and Cf arrays sit at the bottom, a grid of 18 by 16 cap_cmim units of 16.3 um at a 19 um pitch. The two sides take whole columns in the pattern ABBA, so each side's centroid lies on the array's centre line. Each side has 106 Cin units and one Cf unit, which sits in the top row in that side's column nearest the centre. Five spare units per side, at the outer ends of the top row, are dummies. A ring of dummy units surrounds the array, with the dummies' plates tied to vss.
 - The top plates (gn, gp) run up each column on TopMetal2 to a bus above the array, and the bottom plates (inp, inr) leave downwards on Metal4 to Metal3 buses below it.
-- The transistor rows sit above the array: the input pair, the rest of the OTA, the feedback rows with the pseudo-resistors, settle switches and their dummies for both sides, then the replicas, the mirrors and servos, the replica current stacks and the follower capacitors. Each row has its own gate and drain channels of Metal2 tracks, and every net leaves on a Metal3 trunk at the right-hand side, where the ports are labelled.
+- The transistor rows sit above the array: the input pair, the rest of the OTA, the feedback rows with the pseudo-resistors, settle switches and their dummies for both sides, then the bias section: the NMOS replica, its current sink, the servo input pairs, the PMOS current source, the PMOS replica, a row with the servo loads, the NMOS follower with its bias, the NMOS clamps and both compensation capacitors, the ipr mirrors, and a row with the PMOS follower in its own n-well, its bias and the PMOS clamps. Each row has its own gate and drain channels of Metal2 tracks, and every net leaves on a Metal3 trunk at the right-hand side, where the ports are labelled.
 - The input pair is one row of 16 fingers of 9u/2u in the order ABBA, with a dummy finger at each end. gn and gp get two empty tracks on each side in every channel, to keep their coupling to other nets small.
-- A 48-finger replica of 1u/46u units would be 2.2 mm long. Each replica is split into six parallel pieces of eight fingers, one row each, which both LVS decks merge back into one device. The 120 um current stacks (four PMOS and eight NMOS units each) take three units a row.
+- The replica current stacks take one row each, the NMOS sink (the diode and five 0.3u/60u units) just above the NMOS replica's source bus and the PMOS source (the diode's feed and five 1.8u/10u units) just below the PMOS replica's, with the servo input pairs (XMAN2 on srn, XMAP2 on srp) between them.
 - Every NMOS row has its own substrate tap, every PMOS bulk its own n-well and tap, and a substrate ring tied to vss surrounds the rows.
+
+Each replica is 480 fingers of the pseudo-resistor's own 1u/46u unit. Drawn one 8-finger piece a row, as the 48-finger replicas were, each would take 60 rows and the macro would grow by more than 1 mm. We draw each replica instead as a dense block of 60 copies of the kit's 8-finger PCell (w=8u l=46u ng=8), stacked at 1.21 um, which leaves the 0.21 um minimum of Activ spacing between copies, with the poly of neighbouring copies merged. The S/D strips of all copies line up in x and are joined into Metal1 columns. The drain columns end on a Metal2 bus on one side of the block and the source columns on a bus on the other side, so srn and srp each get a single bus facing their current stack and servo input, with spare tracks around it. The copies form three segments of 20. Each segment has a poly bar along its lower edge, contacted once a finger and tied to its own Metal2 gate line, and a tap row (substrate for the NMOS replica, n-well for the PMOS one) runs below and above every segment, so that no Activ is more than about 13 um from a tie (LU.a and LU.b allow 20 um). The S/D columns cross the tap rows on Metal1, and the taps are contacted between them. The NMOS block measures 371 um by 82 um and the PMOS block 372 um by 84 um. signoff's Magic and netgen and the kit's KLayout deck (``make lvs-klayout``) both merge each block into one device of w=480u ng=480.
+
+The bias devices that sat in the feedback rows (MR4, MR6, MFP, MFN and the clamps MK1 to MK3) were moved to the bias rows, so the feedback rows now hold only the feedback network. The shorted-dummy pick on gn and gp is unchanged: on both nets the NMOS dummy carries the net's Metal1 area, now 11.75 um2 with 147.6 um of perimeter, and the PMOS dummy has as=0 (offset of the extracted preamplifier at 70 C, below).
+
+Wiring capacitance of the bias nets and the input nodes, summed over the coupling capacitors of each net in build/signoff/arela_preamp/netlists/arela_preamp.spice (``signoff run signoff/arela_preamp.toml`` on commit 9a83486):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - Largest parts (fF)
+   * - srn
+     - 81.8
+     - vss 41.9, vgn 25.7
+   * - srp
+     - 92.7
+     - vss 30.3, vgp 26.1, vdd 25.2
+   * - vgn
+     - 2843
+     - vss 2715
+   * - vgp
+     - 2850
+     - vdd 2669
+   * - servo_n
+     - 147.5
+     - servo_p 58.6
+   * - servo_p
+     - 151.9
+     - servo_n 58.6
+   * - gn
+     - 676.4
+     - inp 261.2, vss 201.1, gp 156.8
+   * - gp
+     - 636.3
+     - inr 262.9, vss 168.5, gn 156.8
+
+The wiring on the replica sources stays well below their own 0.3 pF of diffusion. Most of the gate lines' wiring is not the poly between the copies: going from a 1.25 um to a 1.21 um pitch took only 76 fF off vgn, and we have not traced the rest. With the extracted preamplifier, ``signoff sim signoff/arela.toml ac --corner tt`` on commit 9a83486 gives gain_1k_db 59.649, hpf_hz 51.36 and pre_offset_mv 0.430 at 27 C, and 59.581 dB, 57.86 Hz and 0.122 mV at 70 C. At the 1.25 um pitch (commit e7948f3) the same bench gave 0.131 mV and 51.24 Hz at 27 C, with the same gain and the same figures at 70 C. We have not traced the change in offset at 27 C.
 
 ``signoff run signoff/arela_preamp.toml`` passes drc, lvs and pex, with the preamplifier's gain at 1 kHz through the electrodes at 39.74 to 39.76 dB over the three corners (extracted). The kit's own KLayout LVS deck runs from ``make test``. The planted fault tests/faults/cin_unit_open.patch, which leaves one Cin unit's top plate unconnected, is caught by both LVS runs.
 
 The first circuit fault gave the inverting side a second Cf unit in cells/arela_preamp.sp. With the preamplifier simulated from its layout, that slip in the schematic alone would be caught by LVS and never reach the gain row, so the fault now shortens the gain stage's R2 chain by one rhigh unit (tests/faults/gain_r2_unit_short.patch, 19.1 dB in place of 20 dB), a block that is still simulated as a schematic, and row gain_1k must catch it.
 
-The extracted netlist carries 9.05 pF of wiring capacitance. Most of it belongs to the capacitor plates (gn 0.68 pF, gp 0.64 pF, inp 0.71 pF, inr 0.69 pF) and to ipr (0.77 pF, of which 0.61 pF is to vdd). The coupling from gn to fb is 11.8 fF, about 3 % of Cf. The channel's estimated wire loads on pre, ipre and ipr were removed, since these nets run between the preamplifier and one neighbour and the extraction now carries their wiring. The loads on en, enb, vref, igain and out stay.
+The extracted netlist carries 10.78 pF of wiring capacitance. Most of it belongs to the pseudo-resistor gate lines (vgn 2.84 pF, vgp 2.85 pF) and to the capacitor plates (gn 0.68 pF, gp 0.64 pF, inp 0.71 pF, inr 0.69 pF). The coupling from gn to fb is 11.6 fF, about 3 % of Cf. The channel's estimated wire loads on pre, ipre and ipr were removed, since these nets run between the preamplifier and one neighbour and the extraction now carries their wiring. The loads on en, enb, vref, igain and out stay.
 
 Extracted against schematic, from ``signoff sim signoff/arela.toml ac --corner CORNER`` and ``signoff sim signoff/arela.toml noise --corner CORNER`` on 2026-12-23. The extracted columns are from the layout of commit e477ec6, with the shorted dummies reordered (next note). The schematic columns are from the same benches with ``--schematic`` on commit e3b917f, which still had the three loads, and were not rerun.
 
