@@ -103,7 +103,7 @@ XMRT5 srp ipr rt4 vdd sg13_lv_pmos w=1.43u l=10u ng=1
 * pseudo-resistor needs its gate below vref at ff_hot and a diode replica cannot go there.
 * The replicas are 480 of the pseudo-resistor's own 1u/46u unit, so that they track it over
 * process. A wider finger does not: a 10u/46u NMOS finger carries 11 to 47 times a 1u one.
-* The source node carries about 0.3 pF of its own diffusion at 0.75 nA, a pole near 13 kHz.
+* The source node carries about 0.3 pF of its own diffusion at 0.72 nA, a pole near 13 kHz.
 XMRN vdd vgn srn vss sg13_lv_nmos w=480u l=46u ng=480
 XMRP vss vgp srp vdd sg13_lv_pmos w=480u l=46u ng=480
 
@@ -114,7 +114,9 @@ XMFN vss follow_n vgn vgn sg13_lv_pmos w=20u l=1u ng=4      $ own well, so that 
 XMFP vdd follow_p vgp vss sg13_lv_nmos w=10u l=1u ng=2
 
 * SERVO AMPLIFIERS
-* The loop is compensated at the servo output. The replica source is the second pole.
+* The loop is compensated at the servo output, and the replica source is the second pole.
+* The NMOS loads are long, because 4u/4u loads sat at 11 mV of VGS at ff_hot and no
+* longer mirrored.
 XCCN servo_n vss cap_cmim w=42u l=42u
 XCCP servo_p vss cap_cmim w=42u l=42u
 XMAN1 an1 vref tailn tailn sg13_lv_pmos w=4u l=4u ng=1

@@ -18,6 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 T_EN = 1e-6        # enable edge of the wake bench
+WINDOW_STEPS_US = (150, 400, 700, 1000)
 LAYOUT_CELL = "arela_preamp"
 MODEL_ROWS = {"model_lpf"}
 
@@ -229,7 +230,20 @@ def wake(run, axes, corners):
     return f"wake bench, {run.preamp_source('wake')} preamplifier"
 
 
-PLOTS = {"gain": gain, "noise": noise, "trim": trim, "wake": wake}
+def window(run, axes, corners):
+    for corner in corners:
+        folder = run.bench_folder("wake_window", corner, required=["wake_window_out.txt"])
+        table = columns(folder / "wake_window_out.txt")
+        axes.plot(1e6 * (table[:, 0] - T_EN), table[:, 1], color=COLOURS[corner], label=corner)
+    for start in WINDOW_STEPS_US:
+        axes.axvline(start, color="black", linewidth=0.5)
+    axes.set_xlabel("time after the enable edge (us)")
+    axes.set_ylabel("out - vref (mV)")
+    axes.set_title("Wake-up, then 100 uV steps at 150, 400, 700 and 1000 us", fontsize=10)
+    return f"wake_window bench, {run.preamp_source('wake_window')} preamplifier"
+
+
+PLOTS = {"gain": gain, "noise": noise, "trim": trim, "wake": wake, "window": window}
 
 
 # ELECTRICAL TABLE

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 import plots  # noqa: E402
 
 CASE = ROOT / "tests/cases/datasheet_run"
-OUTPUTS = ["gain.png", "noise.png", "trim.png", "wake.png", "electrical.rst"]
+OUTPUTS = ["gain.png", "noise.png", "trim.png", "wake.png", "window.png", "electrical.rst"]
 
 
 @pytest.fixture
