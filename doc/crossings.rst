@@ -58,7 +58,7 @@ The bench configuration also runs ``benches/post.py check`` after each run, whic
 Results
 -------
 
-Every figure below is a schematic figure (cells/\*.sp, with the junction areas that the PDK's MOS subcircuit computes). The block benches use the preamplifier's schematic, not its extracted layout, which only the channel benches use. The tables come from one run of ``make crossings`` on 2026-12-24 on the cells of f44245f (after the replicas were made of the pseudo-resistor's own unit and the replica drain's power-down switch was removed), which took 34 s of wall time for the 27 runs. The bias and gain-stage figures are identical to those of the first run at f2ef46b; the preamplifier's changed with its replicas.
+Every figure below is a schematic figure (cells/\*.sp, with the junction areas that the PDK's MOS subcircuit computes). The block benches use the preamplifier's schematic, not its extracted layout, which only the channel benches use. The tables come from one run of ``make crossings`` on 2026-12-24 on the cells of the bias redesign (replicas of 480 pseudo-resistor units at 0.72 nA, commit b78c073, whose cells differ from the landed ones in comments only), which took 34 s of wall time for the 27 runs. The bias and gain-stage figures are identical to those of the first run at f2ef46b; the preamplifier's changed with its replicas.
 
 No run failed. Every operating point converged, each with dynamic gmin stepping, and no log shows the transient fallback. A figure given as two values joined by ``..`` is the least and greatest of a measure that the bench prints once per trim current.
 
@@ -134,10 +134,10 @@ Preamplifier (preamp_ac)
 ==========  ======  =======  ======  ==========  =========  =========  ==========  ======  ======
 figure      tt      ss_cold  ff_hot  ss_cold_hv  ss_hot_lv  ff_hot_lv  ff_cold_hv  ss_bcs  ff_wcs
 ==========  ======  =======  ======  ==========  =========  =========  ==========  ======  ======
-gain_1k_db  39.939  39.9     39.956  39.929      39.85      39.92      40.01       39.965  39.892
-hpf_hz      43.225  46.75    61.628  46.573      51.307     58.891     41.269      57      50.535
-lpf         76843   74966    76021   76187       63338      75539      90761       88060   64730
-lpf_khz     76.843  74.966   76.021  76.187      63.338     75.539     90.761      88.06   64.73
+gain_1k_db  39.938  39.901   39.957  39.931      39.852     39.92      40.007      39.967  39.892
+hpf_hz      42.683  43.881   58.327  42.655      44.799     56.959     49.853      53.487  47.829
+lpf         76845   74873    76004   76158       63294      75528      90819       87939   64721
+lpf_khz     76.845  74.873   76.004  76.158      63.294     75.528     90.819      87.939  64.721
 ==========  ======  =======  ======  ==========  =========  =========  ==========  ======  ======
 
 Observations
@@ -147,7 +147,7 @@ No block stopped working at a crossing, so no case was mended and none was added
 
 - The gain stage's untrimmed low-pass corner at 1 uA spans 7.18 to 7.61 kHz at the corners but 5.93 kHz (ss_hot_lv) to 9.32 kHz (ff_cold_hv) at the crossings. The first stage runs in weak inversion, so its gm falls with temperature, and the Miller capacitor follows the cap corner. The corners pair cold with wcs and hot with bcs, and the two effects cancel there.
 - From the line fit of each run, 7.5 kHz needs about 0.81 uA at ff_cold_hv and 1.26 uA at ss_hot_lv. With the bias_dc LSB at the same corner that is near code 10 and code 24, against 16 to 17 at the corners, so the 5-bit trim still reaches with at least 6 codes to spare. This is an estimate from the two benches. The trim bench itself was not run at the crossings.
-- The preamplifier's high-pass corner spans 43 to 62 Hz at the corners and 41 Hz (ff_cold_hv) to 59 Hz (ff_hot_lv) at the crossings. Before the replicas were made of the pseudo-resistor's own unit it spanned 46 to 182 Hz at the corners and 37 to 219 Hz at the crossings; the ratio of Cf between the cap corners (about 1.2) now shows as the 47 Hz at ss_cold against 57 Hz at ss_bcs. ff_hot is the highest at 61.6 Hz on this block bench, with ideal bias currents; the channel's ac bench gave 49 to 58 Hz at 70 C (clean-clone sign-off run of 9734a5d). The corner is far above the stretch row's 1 Hz everywhere.
+- The preamplifier's high-pass corner spans 42.7 to 58.3 Hz at the corners and 42.7 Hz (ss_cold_hv) to 57.0 Hz (ff_hot_lv) at the crossings, inside the 40 to 60 Hz that the wake step's droop allows. With the 48-unit replicas of the previous landing it spanned 43 to 62 Hz at the corners and 41 to 59 Hz at the crossings. The ratio of Cf between the cap corners (about 1.2) shows as the 43.9 Hz at ss_cold against 53.5 Hz at ss_bcs, and the corner rises with temperature (49.9 Hz at ff_cold_hv against 58.3 Hz at ff_hot). ff_hot is the highest at 58.3 Hz on this block bench, with ideal bias currents. The corner is far above the stretch row's 1 Hz everywhere.
 - The DAC's INL rises to 0.39 LSB and the pin sensitivity of code 31 to 0.44 % at ff_hot_lv, against 0.31 LSB and 0.29 % at ff_hot. We think that the output cascodes have the least headroom with fast, hot devices at 1.08 V. Both stay well inside one LSB (a 3.1 % step).
 - bias_dc gives the same figures at ss_bcs as at ss_cold, and at ff_wcs as at ff_hot, because the bias block contains no resistor or capacitor of the PDK.
 - At ss_cold_hv the gain_ac log holds ten OSDI warnings that an internal voltage of two rhigh units exceeds the model's vmax. They are printed during gmin stepping, before the operating point converges, and we read them as warnings on intermediate iterates.
