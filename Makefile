@@ -2,9 +2,9 @@ PYTHON ?= python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables layout lvs-klayout model model-sweep test signoff crossings datasheet clean
+.PHONY: all tables layout extracted lvs-klayout model model-sweep test signoff crossings datasheet clean
 
-all: tables layout model
+all: tables layout extracted model
 
 tables: build/tables/pmos_tt.csv
 
@@ -17,6 +17,14 @@ layout: build/gds/arela_preamp.gds
 
 build/gds/arela_preamp.gds: layout/arela_preamp.py layout/kit_cells.py layout/plot_layout.py
 	$(PYTHON) layout/arela_preamp.py --out $@ --png doc/arela_preamp_layout.png
+
+# Magic's extraction with each device's fingers merged, which the channel benches simulate.
+# 960 separate replica fingers stalled the power-down transients.
+extracted: build/extracted/arela_preamp_merged.spice
+
+build/extracted/arela_preamp_merged.spice: build/gds/arela_preamp.gds layout/merge_fingers.py
+	signoff extract signoff/arela_preamp.toml arela_preamp
+	$(PYTHON) layout/merge_fingers.py build/extracted/arela_preamp.spice --out $@
 
 # The kit's own LVS deck, beside signoff's Magic and netgen
 lvs-klayout: build/gds/arela_preamp.gds
