@@ -686,3 +686,10 @@ Attempts on a scratch bench of the bias section alone (ideal ipr, the pseudo-res
 The 4u/4u NMOS loads of the first try sat at 11 mV of VGS at ff_hot, where they no longer mirror, and the servo was 58 mV off. The loads are 0.5u/40u. A 2 um long clamp on servo_n leaked 1.2 nA into the 10 nA branch at ff_hot (4 mV of servo offset). A stack of two long clamps leaked less, but the operating point of wake sample 1 at ss_cold failed with it on the schematic and converged once the stack was a single 0.15u/20u device, so the floating middle node of the stack was the cause.
 
 On the schematic of the channel (``signoff sim signoff/arela.toml BENCH --corner tt,ss_cold,ff_hot --schematic``, two wake samples a corner), the gate lines are within 0.15 mV of their operating point at 150 us, the wake step error is 0.003 to 0.19 dB, the high-pass corner is 44.5, 44.7 and 59.4 Hz at 0.75 nA, and the power-down current is 57.9 nA at ff_hot against 28 nA before. The replica current was then lowered to 0.72 nA, which put the block bench's high-pass corner (preamp_ac) at 44.3 to 60.2 Hz over the corners and crossings before the change. The extracted figures are in the results.
+
+Power-down transients on the extracted replicas
+-----------------------------------------------
+
+The first clean-clone run with the wide replicas (commit b78c073) did not finish. The power bench's transients had run for 24 minutes at all three corners when the run was stopped, and wake samples took about 2.5 minutes each with eight runs sharing the cores. Magic writes every finger of a device as an instance of its own, so the extracted preamplifier held 960 replica fingers and 1,134 MOS instances in all, against 593 before. A copy of the power deck at tt, cut to its first 2 us of power-down, had not finished after 10 minutes with the extracted netlist, and neither with rshunt=1e15, with abstol 1e-13 or with gmin 1e-15 (2.5 minutes each). The same deck with the schematic took 3 s, and with the extracted netlist in which only the replica fingers were joined into one instance each it took 7 s for the same 59 time points.
+
+The channel benches now simulate Magic's extraction with the fingers of each device merged: ``make extracted`` runs ``signoff extract signoff/arela_preamp.toml`` and layout/merge_fingers.py, which joins instances of one model with the same gate, bulk, length and finger width and the same two diffusion nets in either order, and sums their widths, finger counts and junction areas and perimeters. The wiring capacitors are kept as extracted. signoff/arela.toml names the merged netlist as the preamplifier's extraction. The drawn block's own configuration (signoff/arela_preamp.toml) still simulates Magic's netlist as it is. In a mismatch sample a merged device gets one draw for its whole area in place of one draw a finger, which is the same spread for the device. With it the power bench at tt took 10 s and gave 5.93 nA and 10.51 uW, and two wake samples at each corner took 56 s in all on six cores (``signoff sim signoff/arela.toml BENCH --corner ...``, extracted).
