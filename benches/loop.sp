@@ -5,7 +5,7 @@ ARELA loop gain of the preamplifier, the gain stage and the replica servos
 * The blocks and wire loads are placed as in arela_channel, with each
 * amplifier's output and feedback ports kept apart so that a probe can
 * break one loop at a time.
-.subckt arela_channel_loop inp inr pre pre_fb out out_fb servo_n follow_n servo_p follow_p vref iref en settle t0 t1 t2 t3 t4 vdd vss
+.subckt arela_channel_loop inp inr pre pre_fb out out_fb vref iref en settle t0 t1 t2 t3 t4 vdd vss
 Xbias iref en enb t0 t1 t2 t3 t4 ipre ipr igain vdd vss arela_bias
 Xpre inp inr pre pre_fb vref ipre ipr settle en enb servo_n follow_n servo_p follow_p vdd vss arela_preamp
 Xgain pre out out_fb vref igain en enb vdd vss arela_gain
@@ -14,9 +14,16 @@ XCw_en en vss cparasitic c=60f
 XCw_enb enb vss cparasitic c=60f
 XCw_vref vref vss cparasitic c=50f
 XCw_out out vss cparasitic c=30f
+
+* The servo loops are broken here, so that their nets keep the names that the harness's
+* nodesets use (xdut.servo_n, xdut.servo_p)
+Vprobe_servo_n follow_n servo_n dc 0 ac 0
+Iprobe_servo_n vss servo_n dc 0 ac 0
+Vprobe_servo_p follow_p servo_p dc 0 ac 0
+Iprobe_servo_p vss servo_p dc 0 ac 0
 .ends arela_channel_loop
 
-Xdut inp inr pre pre_fb out out_fb servo_n follow_n servo_p follow_p vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel_loop
+Xdut inp inr pre pre_fb out out_fb vref iref en settle t0 t1 t2 t3 t4 vdd vss arela_channel_loop
 Cload out vss 1p
 
 * PROBES
@@ -26,10 +33,6 @@ Vprobe_pre pre_fb pre dc 0 ac 0
 Iprobe_pre vss pre dc 0 ac 0
 Vprobe_gain out_fb out dc 0 ac 0
 Iprobe_gain vss out dc 0 ac 0
-Vprobe_servo_n follow_n servo_n dc 0 ac 0
-Iprobe_servo_n vss servo_n dc 0 ac 0
-Vprobe_servo_p follow_p servo_p dc 0 ac 0
-Iprobe_servo_p vss servo_p dc 0 ac 0
 
 Vsig sig vss dc 0
 
@@ -55,15 +58,15 @@ alter iprobe_pre acmag = 0
 
 * replica servos, each broken between its output and its follower's gate
 foreach side n p
-  alter vprobe_servo_{$side} acmag = 1
+  alter v.xdut.vprobe_servo_{$side} acmag = 1
   ac dec 40 1 100meg
-  wrdata loop_servo_{$side}_v.txt v(follow_{$side})
-  alter vprobe_servo_{$side} acmag = 0
-  alter iprobe_servo_{$side} acmag = 1
+  wrdata loop_servo_{$side}_v.txt v(xdut.follow_{$side})
+  alter v.xdut.vprobe_servo_{$side} acmag = 0
+  alter i.xdut.iprobe_servo_{$side} acmag = 1
   ac dec 40 1 100meg
-  let probe = -i(vprobe_servo_{$side})
+  let probe = -i(v.xdut.vprobe_servo_{$side})
   wrdata loop_servo_{$side}_i.txt probe
-  alter iprobe_servo_{$side} acmag = 0
+  alter i.xdut.iprobe_servo_{$side} acmag = 0
 end
 
 * gain stage at the two ends of the trim range

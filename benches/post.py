@@ -311,9 +311,10 @@ WINDOW_STEPS_US = (150, 400, 700, 1000)   # input steps after the enable edge
 def figures_wake_window(folder):
     check_operating_point(folder)
     values = read_values(folder / "wake_window_values.txt")
-    expected = need(values, "step_v") * signed_gain(values)
+    gain = signed_gain(values)
     figures = {}
     for start in WINDOW_STEPS_US:
+        expected = need(values, f"step_{start}_v") * gain
         step = need(values, f"out_{start + 100}u") - need(values, f"out_{start}u")
         figures[f"step_{start}_err_db"] = step_error_db(step, expected)
         figures[f"step_{start}_mv"] = step * 1e3

@@ -28,6 +28,10 @@ alterparam supply_dc = 0
 alterparam en_dc = 0
 alterparam shift = 0
 reset
+* abstol 1e-13, as in the other transient decks. At 1e-15 the ramp from a dead supply
+* took 15 min at ss_cold with the wide replicas, against 1 min at 1e-13 and the same
+* settling time within 0.2 us.
+option abstol=1e-13
 save out
 tran 0.5u 400u
 wrdata start_wave.txt v(out)

@@ -258,11 +258,13 @@ def window_files(folder, errors_db, phase=180.0, gain=1000.0):
     """Output steps errors_db below the prediction, on a baseline that drifts between steps."""
     write_log(folder)
     sign = -1 if phase == 180.0 else 1
-    lines = ["out_op = 0.6", f"gain_1k = {gain}", f"phase_1k_deg = {phase}", "step_v = 1e-4"]
+    lines = ["out_op = 0.6", f"gain_1k = {gain}", f"phase_1k_deg = {phase}"]
     for index, (start, error) in enumerate(zip(WINDOW_STEPS, errors_db)):
         before = 0.62 - 0.03 * index
-        step = sign * 1e-4 * gain * 10 ** (-error / 20)
-        lines += [f"out_{start}u = {before}", f"out_{start + 100}u = {before + step}"]
+        direction = 1 if index % 2 == 0 else -1
+        step = direction * sign * 1e-4 * gain * 10 ** (-error / 20)
+        lines += [f"step_{start}_v = {direction * 1e-4}",
+                  f"out_{start}u = {before}", f"out_{start + 100}u = {before + step}"]
     (folder / "wake_window_values.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -272,7 +274,17 @@ def test_window_known_answer(tmp_path):
     for start, error in zip(WINDOW_STEPS, [0.2, 0.5, 1.5, 0.8]):
         assert figures[f"step_{start}_err_db"] == pytest.approx(error, abs=1e-6)
     assert figures["step_150_mv"] == pytest.approx(-100 * 10 ** (-0.2 / 20), rel=1e-6)
+    assert figures["step_400_mv"] == pytest.approx(100 * 10 ** (-0.5 / 20), rel=1e-6)
     assert figures["window_err_db"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_window_step_against_its_own_input_sign(tmp_path):
+    window_files(tmp_path, [0.1, 0.1, 0.1, 0.1])
+    values = tmp_path / "wake_window_values.txt"
+    values.write_text(values.read_text().replace("step_400_v = -0.0001", "step_400_v = 0.0001"))
+    figures = post.figures_wake_window(tmp_path)
+    assert figures["step_400_err_db"] == 99.0
+    assert figures["step_700_err_db"] == pytest.approx(0.1, abs=1e-6)
 
 
 @pytest.mark.parametrize("worst", range(4))
@@ -305,7 +317,7 @@ def test_window_wrong_sign_is_a_miss(tmp_path):
     assert figures["window_err_db"] == 99.0
 
 
-@pytest.mark.parametrize("name", ["out_800u", "out_1000u", "gain_1k", "phase_1k_deg", "step_v"])
+@pytest.mark.parametrize("name", ["out_800u", "out_1000u", "gain_1k", "phase_1k_deg", "step_400_v"])
 def test_window_missing_value_fails(tmp_path, name):
     window_files(tmp_path, [0.1, 0.1, 0.1, 0.1])
     drop_line(tmp_path / "wake_window_values.txt", name)
