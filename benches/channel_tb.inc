@@ -30,13 +30,12 @@
 .nodeset v(out)={start_out} v(xdut.xgain.inn)={start_inn} v(xdut.xgain.xamp.stage1)={start_stage1}
 .nodeset v(xdut.xgain.xamp.mirror)={start_mirror} v(xdut.xgain.xamp.tail)={start_tail}
 * The replica servo outputs start near their levels in operation, servo_n about 0.25 V
-* above vss and servo_p at mid-supply. Without them the released state of one wake sample
-* at ss_cold fell back to a transient operating point. A deck that breaks the servo loops
-* has no such nodes in the channel and sets its own. They share a line with the input
-* nodes, because ngspice ignores a missing node with a warning but refuses a line that
-* holds only missing nodes.
+* above vss and servo_p at mid-supply, and later from the settle-closed state as the other
+* nodes do. Without them an operating point of one wake sample at ss_cold fell back to a
+* transient one.
 .param start_gp={(1-shift)*vdd/2} start_gn={(1-shift)*vdd/2}
-.nodeset v(xdut.xpre.gp)={start_gp} v(xdut.xpre.gn)={start_gn} v(xdut.servo_n)={0.25-shift*vdd/2} v(xdut.servo_p)={(1-shift)*vdd/2}
+.param start_servo_n={0.25-shift*vdd/2} start_servo_p={(1-shift)*vdd/2}
+.nodeset v(xdut.xpre.gp)={start_gp} v(xdut.xpre.gn)={start_gn} v(xdut.servo_n)={start_servo_n} v(xdut.servo_p)={start_servo_p}
 
 * The replica current divider's diode sits about 0.3 V above vss at every
 * corner. Without this start the settle-closed state itself failed at ss and

@@ -1,10 +1,10 @@
 * RELEASED OPERATING POINT
 * Included inside a .control section with the channel enabled. The
 * settle-closed state is solved first, and its input nodes, pseudo-resistor
-* gate lines and gain-stage nodes become the nodesets of the released one. Every later
-* analysis solves its own operating point from the same nodesets, so all of
-* them start alike. The last op leaves the released operating point as the
-* current plot, so a deck reads it without solving again.
+* gate lines, servo outputs and gain-stage nodes become the nodesets of the
+* released one. Every later analysis solves its own operating point from the
+* same nodesets, so all of them start alike. The last op leaves the released
+* operating point as the current plot, so a deck reads it without solving again.
 alterparam settle_dc = 1
 reset
 op
@@ -17,6 +17,8 @@ let start_mirror = v(xdut.xgain.xamp.mirror)
 let start_tail = v(xdut.xgain.xamp.tail)
 let start_gp = v(xdut.xpre.gp)
 let start_gn = v(xdut.xpre.gn)
+let start_servo_n = v(xdut.servo_n)
+let start_servo_p = v(xdut.servo_p)
 alterparam start_gate_n = $&start_gate_n
 alterparam start_gate_p = $&start_gate_p
 alterparam start_out = $&start_out
@@ -26,6 +28,8 @@ alterparam start_mirror = $&start_mirror
 alterparam start_tail = $&start_tail
 alterparam start_gp = $&start_gp
 alterparam start_gn = $&start_gn
+alterparam start_servo_n = $&start_servo_n
+alterparam start_servo_p = $&start_servo_p
 alterparam settle_dc = 0
 reset
 op

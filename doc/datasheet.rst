@@ -3,7 +3,7 @@ ARELA neural recording channel
 
 ARELA is a duty-cycled recording channel for one electrode pair of a multielectrode sensor chip. It is a hard macro on IHP SG13G2 built from sg13_lv devices, with 60 dB of midband gain, a low-pass corner trimmed to 7.5 kHz in production and a wake-up from power-down in 150 us. It records extracellular potentials of microvolts to millivolts.
 
-A capacitively coupled preamplifier gives 40 dB and a non-inverting gain stage another 20 dB. The preamplifier's feedback pseudo-resistors set a high-pass corner of some tens of hertz, and a complementary settle switch across each of them resets the input nodes at every wake-up, so the channel records 150 us after enable instead of seconds later. The bias of the pseudo-resistors' gates still takes about 1 ms to settle, which leaves that aim unmet in full (see Wake-up). The gain stage's bandwidth is the low-pass corner. It follows the bias current of a 5-bit trim DAC.
+A capacitively coupled preamplifier gives 40 dB and a non-inverting gain stage another 20 dB. The preamplifier's feedback pseudo-resistors set a high-pass corner of some tens of hertz, and a complementary settle switch across each of them resets the input nodes at every wake-up, so the channel records 150 us after enable instead of seconds later. Replica servos set the pseudo-resistors' gate bias, and it settles inside the settle phase (see Wake-up). The gain stage's bandwidth is the low-pass corner. It follows the bias current of a 5-bit trim DAC.
 
 Block diagram
 -------------
@@ -121,6 +121,10 @@ The plots below are made by ``make datasheet`` from the same run folder as the t
 
    Output through a wake-up at 0 us and a 100 uV input step at 150 us, one mismatch sample at each corner (wake bench). The lines at 150 us and 250 us are the two instants that the wake rows compare.
 
+.. figure:: datasheet_window.png
+
+   Output through a wake-up at 0 us with 100 uV input steps of alternating sign at 150, 400, 700 and 1000 us, nominal devices at each corner (wake_window bench).
+
 Input impedance
 ---------------
 
@@ -153,7 +157,7 @@ The sequence is that of the wake bench:
    * - 0
      - en rises (20 ns edge), iref turns on within 1 us, settle rises with en
    * - 0 to 100 us
-     - settle high, the OTA follows through the closed switches. The pseudo-resistors' gate-line bias does not settle in this time (see below).
+     - settle high, the OTA follows through the closed switches, and the replica servos bring the pseudo-resistors' gate lines to their operating point
    * - 100 us
      - settle falls and the pseudo-resistors take over
    * - 150 us

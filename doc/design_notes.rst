@@ -690,6 +690,17 @@ On the schematic of the channel (``signoff sim signoff/arela.toml BENCH --corner
 Power-down transients on the extracted replicas
 -----------------------------------------------
 
-The first clean-clone run with the wide replicas (commit b78c073) did not finish. The power bench's transients had run for 24 minutes at all three corners when the run was stopped, and wake samples took about 2.5 minutes each with eight runs sharing the cores. Magic writes every finger of a device as an instance of its own, so the extracted preamplifier held 960 replica fingers and 1,134 MOS instances in all, against 593 before. A copy of the power deck at tt, cut to its first 2 us of power-down, had not finished after 10 minutes with the extracted netlist, and neither with rshunt=1e15, with abstol 1e-13 or with gmin 1e-15 (2.5 minutes each). The same deck with the schematic took 3 s, and with the extracted netlist in which only the replica fingers were joined into one instance each it took 7 s for the same 59 time points.
+The first clean-clone run with the wide replicas (commit b78c073) was stopped unfinished. The power bench's transients had run for 24 minutes at all three corners when the run was stopped, and wake samples took about 2.5 minutes each with eight runs sharing the cores. Magic writes every finger of a device as an instance of its own, so the extracted preamplifier held 960 replica fingers and 1,134 MOS instances in all, against 593 before. A copy of the power deck at tt, cut to its first 2 us of power-down, had not finished after 10 minutes with the extracted netlist, and neither with rshunt=1e15, with abstol 1e-13 or with gmin 1e-15 (2.5 minutes each). The same deck with the schematic took 3 s, and with the extracted netlist in which only the replica fingers were joined into one instance each it took 7 s for the same 59 time points.
 
 The channel benches now simulate Magic's extraction with the fingers of each device merged: ``make extracted`` runs ``signoff extract signoff/arela_preamp.toml`` and layout/merge_fingers.py, which joins instances of one model with the same gate, bulk, length and finger width and the same two diffusion nets in either order, and sums their widths, finger counts and junction areas and perimeters. The wiring capacitors are kept as extracted. signoff/arela.toml names the merged netlist as the preamplifier's extraction. The drawn block's own configuration (signoff/arela_preamp.toml) still simulates Magic's netlist as it is. In a mismatch sample a merged device gets one draw for its whole area in place of one draw a finger, which is the same spread for the device. With it the power bench at tt took 10 s and gave 5.93 nA and 10.51 uW, and two wake samples at each corner took 56 s in all on six cores (``signoff sim signoff/arela.toml BENCH --corner ...``, extracted).
+
+Wake window steps
+-----------------
+
+The wake window bench first stepped the input by 100 uV four times in the same direction. In the clean-clone run of commit 90ccf3e, the first with the new bias to finish, the steps read 0.16 to 0.36 dB low at 150 us and 0.89 to 0.97 dB low at 1 ms, growing with each step at every corner, while the gate lines had settled to within 1 mV. The earlier steps were still recovering through the 43 to 59 Hz high-pass corner during each 100 us window (about 2.5 mV of drift for each 96 mV step still on the output), and by 1 ms out sat about 380 mV from vref, near the swing needed at ss_cold. The steps now alternate in sign (up at 150 and 700 us, down at 400 and 1000 us), so that the input returns to zero, and each step is compared with its own sign. The same circuit then gives 0.16 to 0.35 dB for the worst step at the three corners (``signoff sim signoff/arela.toml wake_window --corner tt,ss_cold,ff_hot``, extracted), the step at 150 us being the worst, as the wake row's own 0.35 dB droop allowance predicts.
+
+Operating points with the new bias
+----------------------------------
+
+- In the clean-clone run of commit 90ccf3e, the released state of wake sample 38 at ss_cold fell back to a transient operating point (1 of 120 samples). A copy of its deck converged with a nodeset on the servo outputs (servo_n 0.25 V above vss, servo_p at mid-supply) and did not with itl1 raised to 10000. benches/channel_tb.inc now starts both servo outputs there. ngspice refuses a .nodeset line whose missing node has an expression for its value, so the loop deck breaks the servo loops inside its own channel subcircuit, where the nets keep the names xdut.servo_n and xdut.servo_p.
+- The start deck ran at the default abstol of 1e-15 and took 15 min at ss_cold with the wide replicas in the same run. It now runs at 1e-13, as the other transient decks do. A copy of the ss_cold deck gave 70.05 us at 1e-13 and 69.89 us at 1e-12, in 62 s and 15 s.
