@@ -99,7 +99,7 @@ The wake rows are also run over 40 fixed-seed mismatch samples at each corner, a
 Electrical characteristics
 --------------------------
 
-The table and the plots below were made by ``make datasheet`` from the clean-clone sign-off run of commit f44245f (2026-12-24), whose folder the table and the plots call build/signoff/arela.
+The table and the plots below were made by ``make datasheet`` from the clean-clone sign-off run of commit 1de5942 (2026-12-24), whose folder the table and the plots call build/signoff/arela.
 
 .. include:: electrical.rst
 
@@ -165,11 +165,16 @@ The sequence is that of the wake bench:
    * - 150 to 250 us
      - a 100 uV input step at 150 us must give, 100 us later, an output step within 1 dB of the .ac gain
 
-The pseudo-resistors' gate-line bias (the replica servos that set vgn and vgp) settles only about 1 ms after the enable edge. At 250 us the gate lines are still 35 to 86 mV (vgn) and 187 to 524 mV (vgp) from their enabled operating point over 40 samples at each corner (wake.gate_n_err_mv and wake.gate_p_err_mv, clean-clone sign-off run of f44245f, extracted preamplifier). In hand runs of the wake deck extended to 1 ms, vgp overshoots between 400 and 600 us, the PMOS pseudo-resistors conduct hard and the output loses a 100 uV step, at tt, ss_cold and ff_hot. Until the bias has settled the high-pass corner is not the one in the table, so the channel does not yet meet its 150 us wake-up in full (design notes, settling of the pseudo-resistor bias after wake-up; design review, W1).
+Each pseudo-resistor's gate line (vgn, vgp) is set by a replica of 480 of the pseudo-resistor's own 1u/46u units at 0.72 nA, whose source a servo holds at vref, and a follower at about 0.5 uA drives the line's 29 to 39 pF. The lines settle inside the settle phase. Over the 40 mismatch samples at each corner of the clean-clone sign-off run of 1de5942 (extracted preamplifier):
+
+- 150 us after the enable edge the gate lines are within 0.01 to 1.01 mV of their enabled operating point (wake.gate_err_mv, row wake_bias, at most 5 mV).
+- The 100 uV step at 150 us reaches out within 0.003 to 0.63 dB of the .ac gain (row wake_step).
+- One nominal wake-up at each corner with steps of alternating sign at 150, 400, 700 and 1000 us keeps every step within 0.16 to 0.36 dB of the .ac gain (wake_window bench, row wake_window). The step at 150 us is the worst, by the droop of the 43 to 59 Hz high-pass corner over its 100 us.
+- Each replica servo loop crosses over at 11 to 12 kHz with 60 to 71 degrees of phase margin (loop bench).
 
 The release freezes the noise on each Cin at the instant the switches open, and the channel's gain of 1000 carries it to out. ngspice's devices are silent in transient, so the wake bench estimates this term from a .noise run with settle held closed and adds three sigma of it to the measured baseline error. It is an estimate from .noise and not a transient result. The bench prints it as wake.release_sigma_mv:
 
-- 21.5 to 22.2 mVrms at out at tt, 18.6 to 19.2 mVrms at ss_cold and 24.3 to 25.1 mVrms at ff_hot, 40 mismatch samples each (wake bench, the clean-clone sign-off run of f44245f, extracted preamplifier).
+- 22.2 to 22.8 mVrms at out at tt, 19.0 to 19.7 mVrms at ss_cold and 25.1 to 25.8 mVrms at ff_hot, 40 mismatch samples each (wake bench, the clean-clone sign-off run of 1de5942, extracted preamplifier).
 - 18.8 to 25.7 mVrms over 118 samples at the three corners, schematic (clean-clone sign-off run of commit 8aa1314).
 
 Production trim
@@ -192,17 +197,17 @@ model/arela_channel.va is a continuous-time Verilog-A model of the whole channel
 Layout
 ------
 
-The preamplifier (arela_preamp) is drawn with the kit's PCells and measures 420 um by 767 um, 321,810 um2 in signoff's figure (design notes, layout; the spare tracks around the replica sources added 17 um of height). The Cin and Cf arrays take the lower part, a common-centroid grid of cap_cmim units with a ring of dummies, and the transistor rows sit above them with the common-centroid input pair at the bottom. The gain stage and the bias block are not drawn yet, and are simulated as schematics with estimated wire loads.
+The preamplifier (arela_preamp) is drawn with the kit's PCells and its bounding box is 416 um by 757 um, 315,010 um2 in signoff's figure (design notes, layout). The Cin and Cf arrays take the lower part, a common-centroid grid of cap_cmim units with a ring of dummies, and the transistor rows sit above them with the common-centroid input pair at the bottom. Each pseudo-resistor replica is a dense block of 60 stacked 8-finger pieces of the pseudo-resistor's 1u/46u unit. gn and gp are routed alike, each beside the other between vss shields, so that the common-mode rejection at 1 kHz is 80.0 to 83.3 dB with the extracted layout (row cmrr). The gain stage and the bias block are not drawn yet, and are simulated as schematics with estimated wire loads.
 
 .. figure:: arela_preamp_layout.png
    :width: 60 %
 
-   arela_preamp as drawn by ``make layout`` (layout/arela_preamp.py), at commit f44245f.
+   arela_preamp as drawn by ``make layout`` (layout/arela_preamp.py), at commit 1de5942.
 
 Rows not met
 ------------
 
-These rows are not met. Their figures are those of the clean-clone sign-off run of f44245f (2026-12-24) on the extracted preamplifier, as recorded in signoff/pending.
+These rows are not met. Their figures are those of the clean-clone sign-off run of 1de5942 (2026-12-24) on the extracted preamplifier, as recorded in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -212,13 +217,8 @@ These rows are not met. Their figures are those of the clean-clone sign-off run 
      - Figure
      - Run
    * - wake_baseline
-     - 66.7 to 111.0 mV at tt, 56.6 to 82.1 mV at ss_cold and 75.1 to 121.9 mV at ff_hot, 40 samples each, against 50 mV. Three times 18.6 to 25.1 mVrms of release noise, plus 0.2 to 48.6 mV measured. Out of reach in this architecture after three recorded attempts (design notes, release noise attempts).
-     - wake bench, the clean-clone sign-off run of f44245f, extracted
-   * - wake_step
-     - 0.63 to 1.15 dB at ss_cold against 1 dB, 9 of 40 samples above it. tt gives 0.48 to 0.98 dB and ff_hot 0.17 to 0.77 dB. The gate-line bias has not settled when the step comes; four attempts are recorded (design notes, wake step at ff_hot on the extracted preamplifier).
-     - wake bench, the clean-clone sign-off run of f44245f, extracted
+     - 67.4 to 113.1 mV at tt, 57.4 to 78.0 mV at ss_cold and 75.5 to 132.1 mV at ff_hot, 40 samples each, against 50 mV. Three times 19.0 to 25.8 mVrms of release noise (an estimate from .noise), plus 0.02 to 55.7 mV measured. Out of reach in this architecture after three recorded attempts (design notes, release noise attempts).
+     - wake bench, the clean-clone sign-off run of 1de5942, extracted
    * - hpf_70c (stretch)
-     - 49.2 to 57.7 Hz at 70 C against 1 Hz. Out of reach with thin-oxide input devices and the wake baseline row (design review, R3).
-     - ac bench, the clean-clone sign-off run of f44245f, extracted
-
-The gate-line bias settling (above, and the project's row wake_bias_settling in signoff/pending) is not a row of the specification, but it leaves the 150 us wake-up unmet in full.
+     - 44.1 to 58.9 Hz at 70 C against 1 Hz. Out of reach with thin-oxide input devices and the wake baseline row (design review, R3).
+     - ac bench, the clean-clone sign-off run of 1de5942, extracted

@@ -702,5 +702,5 @@ The wake window bench first stepped the input by 100 uV four times in the same d
 Operating points with the new bias
 ----------------------------------
 
-- In the clean-clone run of commit 90ccf3e, the released state of wake sample 38 at ss_cold fell back to a transient operating point (1 of 120 samples). A copy of its deck converged with a nodeset on the servo outputs (servo_n 0.25 V above vss, servo_p at mid-supply) and did not with itl1 raised to 10000. benches/channel_tb.inc now starts both servo outputs there. ngspice refuses a .nodeset line whose missing node has an expression for its value, so the loop deck breaks the servo loops inside its own channel subcircuit, where the nets keep the names xdut.servo_n and xdut.servo_p.
+- In the clean-clone run of commit 90ccf3e, the released state of wake sample 38 at ss_cold fell back to a transient operating point (1 of 120 samples). A copy of its deck converged with a nodeset on the servo outputs (servo_n 0.25 V above vss, servo_p at mid-supply) and did not with itl1 raised to 10000. With that nodeset alone, the clean-clone run of f35415d lost sample 3 at ss_cold instead, in the settle-closed operating point of the noise analysis. The servo outputs are now carried from the settle-closed state into every later operating point, as the gate lines and input nodes are (benches/released_op.inc), and copies of both decks converged. All 40 wake samples at ss_cold then converged (``signoff sim signoff/arela.toml wake --corner ss_cold --samples 40``, extracted, 7 min on seven cores). gminfactor 2 in place of 3 also saved sample 3, and was not kept, because it changes the path of every operating point. ngspice refuses a .nodeset line whose missing node has an expression for its value, so the loop deck breaks the servo loops inside its own channel subcircuit, where the nets keep the names xdut.servo_n and xdut.servo_p.
 - The start deck ran at the default abstol of 1e-15 and took 15 min at ss_cold with the wide replicas in the same run. It now runs at 1e-13, as the other transient decks do. A copy of the ss_cold deck gave 70.05 us at 1e-13 and 69.89 us at 1e-12, in 62 s and 15 s.

@@ -209,7 +209,7 @@ These were found while tracing the wake step at ff_hot on the extracted preampli
      - The pseudo-resistor gate-line bias settles about 1 ms after the enable edge, not within the 150 us wake-up. The PMOS servo winds up, vgp overshoots 0.2 to 0.3 V below its operating point between 400 and 600 us, and the output loses a 100 uV step there at tt, ss_cold and ff_hot (hand runs of the wake deck extended to 1 ms, extracted preamplifier). The wake rows measure at 150 and 250 us only.
      - serious
      - The plan was revised (wake-up revision, below). Each replica is now 480 of the pseudo-resistor's 1u/46u units at 0.72 nA, with its sink and its servo's input beside it, the servos are compensated at their outputs and the followers run at about 0.5 uA.
-     - Rows wake_bias (gate lines at 150 us, 40 samples at every corner), wake_window (steps up to 1.1 ms) and stability_servo.
+     - Rows wake_bias (gate lines within 0.01 to 1.01 mV at 150 us over 120 samples), wake_window (every step to 1 ms within 0.36 dB) and stability_servo (60 to 62 degrees), clean-clone sign-off run of 1de5942, extracted preamplifier.
    * - W2
      - The replica drain's power-down switch stepped rd to vdd at the enable edge, and 327 fF of routing beside srn lifted srn by up to 0.5 V, to as much as 0.17 V above vref. The NMOS servo then sat at its rail for over 1 ms at tt and ss_cold.
      - moderate
@@ -254,7 +254,7 @@ The revision of the plan that follows W1 (the pseudo-resistor bias settled insid
      - A short replica at 5 to 10 nA moves the resistance by about 20 % between the supply corners through DIBL, and a bias kept alive in power-down needs a local reference within 16 % of ipr.
      - serious
      - Each replica keeps the 46 um length and is ten times wider, as 480 fingers of exactly the pseudo-resistor's 1 um width (a 10 um wide finger conducts 11 to 47 times a 1 um one, so wide fingers do not track). Its source carries about 0.3 pF of its own diffusion, not the 30 to 100 fF of the plan, so the second pole of the servo loop sits near 13 kHz. Each servo is compensated at its output and crosses over at 11 to 12 kHz with 60 to 71 degrees of phase margin on the extracted wiring (loop bench). The loop-break points are four ports of arela_preamp (servo_n, follow_n, servo_p, follow_p), joined one level up.
-     - Rows wake_bias, wake_window and stability_servo, ac.hpf_hz at every corner, and make crossings.
+     - Rows wake_bias, wake_window and stability_servo, ac.hpf_hz at every corner (42.7 to 58.9 Hz, clean-clone sign-off run of 1de5942) and make crossings (42.7 to 58.3 Hz on the block bench, doc/crossings.rst).
    * - X5
      - A clamp on pre released with the settle switches injects without a counterpart, and each 0.1 fC left on the inverting node moves out by 2.5 mV.
      - moderate
@@ -263,5 +263,5 @@ The revision of the plan that follows W1 (the pseudo-resistor bias settled insid
    * - X6
      - Both electrodes driven alike through 10 kOhm and 1 nF give out at +0.7 dB at tt on the extracted preamplifier, against -21.9 dB on the schematic, so the common-mode rejection at 1 kHz is about 59 dB. About 40 fF of unbalanced wiring on gn or gp against the 400 fF Cf is enough.
      - moderate
-     - The layout gives gn and gp the same parasitic capacitance to every other net.
-     - Row cmrr (the project's own, at least 70 dB at every corner).
+     - The layout gives gn and gp the same parasitic capacitance to every other net: the array columns run ABBA BAAB, both inputs run side by side between vss shields in every channel and trunk, and their buses are of equal length. The difference fell from 41.8 fF to about 1 fF (design notes, common-mode rejection of the extracted preamplifier).
+     - Row cmrr (the project's own, at least 70 dB at every corner): 80.0 to 83.3 dB in the clean-clone sign-off run of 1de5942, extracted preamplifier.
