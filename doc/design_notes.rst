@@ -266,7 +266,7 @@ The preamplifier (arela_preamp) is drawn by layout/arela_preamp.py with the kit'
 
 Each replica is 480 fingers of the pseudo-resistor's own 1u/46u unit. Drawn one 8-finger piece a row, as the 48-finger replicas were, each would take 60 rows and the macro would grow by more than 1 mm. We draw each replica instead as a dense block of 60 copies of the kit's 8-finger PCell (w=8u l=46u ng=8), stacked at 1.21 um, which leaves the 0.21 um minimum of Activ spacing between copies, with the poly of neighbouring copies merged. The S/D strips of all copies line up in x and are joined into Metal1 columns. The drain columns end on a Metal2 bus on one side of the block and the source columns on a bus on the other side, so srn and srp each get a single bus facing their current stack and servo input, with spare tracks around it. The copies form three segments of 20. Each segment has a poly bar along its lower edge, contacted once a finger and tied to its own Metal2 gate line, and a tap row (substrate for the NMOS replica, n-well for the PMOS one) runs below and above every segment, so that no Activ is more than about 13 um from a tie (LU.a and LU.b allow 20 um). The S/D columns cross the tap rows on Metal1, and the taps are contacted between them. The NMOS block measures 371 um by 82 um and the PMOS block 372 um by 84 um. signoff's Magic and netgen and the kit's KLayout deck (``make lvs-klayout``) both merge each block into one device of w=480u ng=480.
 
-The bias devices that sat in the feedback rows (MR4, MR6, MFP, MFN and the clamps MK1 to MK3) were moved to the bias rows, so the feedback rows now hold only the feedback network. The shorted-dummy pick on gn and gp is unchanged: on both nets the NMOS dummy carries the net's Metal1 area, now 11.75 um2 with 147.6 um of perimeter, and the PMOS dummy has as=0 (offset of the extracted preamplifier at 70 C, below).
+The bias devices that sat in the feedback rows (MR4, MR6, MFP, MFN and the clamps MK1 to MK3) were moved to the bias rows, so the feedback rows now hold only the feedback network. On the replica layout alone the NMOS dummy carried each input's Metal1 area (11.75 um2 with 147.6 um of perimeter). On the layout merged with the common-mode balance, Magic picks the PMOS dummy on both gn and gp instead, with 11.58 um2 and 142.2 um each (build/extracted/arela_preamp.spice of commit 1de5942), so the two inputs still carry the same junction. The offset at pre at 70 C is 0.16 mV at tt, -0.007 mV at ss and 0.19 mV at ff (ac bench, clean-clone sign-off run of 1de5942), as it was with the NMOS pick (offset of the extracted preamplifier at 70 C, below).
 
 Wiring capacitance of the bias nets and the input nodes, summed over the coupling capacitors of each net in build/signoff/arela_preamp/netlists/arela_preamp.spice (``signoff run signoff/arela_preamp.toml`` on commit 9a83486):
 
@@ -393,7 +393,7 @@ The input group takes the place that gn had in the sorted order of each channel 
 
 Two wake samples at tt (``signoff sim signoff/arela.toml wake --corner tt --samples 2``) gave baseline_err_mv of 85.6 and 103.5 and step_err_db of 0.53 and 0.82, against 77.6 and 85.3 mV and 0.49 and 0.62 dB on commit 80c8aee, and 145.4 and 88.7 mV and 0.78 and 1.36 dB with the first version. These runs do not compare the layouts sample by sample. The kit draws the mismatch of each device instance from the seed, and Magic renumbers and reorders the devices with every change to the layout, so sample 1 of one layout need not be the same draw as sample 1 of the next. Whether the balance moves the wake rows can only be told from the full 40 samples a corner, which were not run.
 
-The junction pick follows the device positions. With the rows 6 um above the shield the PMOS dummy was picked on both inputs, and at 6.75 um the NMOS dummy on gp and the PMOS dummy on gn. The rows now start 7 um above it, where the NMOS dummy is picked on both, as before. The pick must still be checked after any change to the rows.
+The junction pick follows the device positions. With the rows 6 um above the shield the PMOS dummy was picked on both inputs, and at 6.75 um the NMOS dummy on gp and the PMOS dummy on gn. The rows now start 7 um above it, where the NMOS dummy was picked on both. After the bias rows changed (preamplifier layout, above) the PMOS dummy is picked on both, which keeps the inputs alike. The pick must still be checked after any change to the rows.
 
 The only differences left are between nets that play mirrored parts, fb against vref and each side's own drain of the input pair. Capacitance on gn and gp by the net on the other side, from the extracted netlist of ``signoff sim signoff/arela.toml ac --corner tt``, in fF:
 
