@@ -63,6 +63,7 @@ Other targets:
 
     make test         # the project's own tests (pytest) and the kit's KLayout LVS of the preamplifier
     make layout       # build/gds/arela_preamp.gds and doc/arela_preamp_layout.png
+    make extracted    # Magic's extraction of the preamplifier with each device's fingers merged, for the channel benches
     make model        # build/model/arela_channel.osdi
     make model-sweep  # the model at all codes, 0.1 Hz to 100 kHz and a 1 s wake-up, outside CI (doc/model.rst)
     make crossings    # block benches at the corners and their crossings, outside CI (doc/crossings.rst)
