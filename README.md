@@ -73,7 +73,7 @@ While designing, one bench at one corner runs with `signoff sim signoff/arela.to
 
 ## Sign-off run
 
-The last full run was the one that `.ci/run` made on a clean clone of commit 1de5942 on 2026-12-24, on this project's 8-core machine, with no other simulation sharing the cores. `.ci/run` took 17 min 26 s of wall time in all and exited 0. signoff/arela.toml ended SIGNOFF OPEN, with its spec check at 740 s for 159 simulation runs, each a corner or a mismatch sample of one bench, 120 of them the wake rows' samples. Every run gave its figures, and both planted circuit faults (gain_r2_unit_short and dac_bit3_half_weight) were caught in another 102 s. signoff/arela_preamp.toml ended SIGNOFF PASS, with drc, lvs and pex passed and the planted layout fault (cin_unit_open) caught. The channel benches simulate Magic's extraction of the preamplifier with the fingers of each device merged (`make extracted`), because the 960 replica fingers as separate instances stalled the power-down transients (design notes, power-down transients on the extracted replicas). The commits after 1de5942 change documents and comments only.
+The last full run was the one that `.ci/run` made on a clean clone of commit 1de5942 on 2026-12-24, on this project's 8-core machine, with no other simulation sharing the cores. `.ci/run` took 17 min 26 s of wall time in all and exited 0. signoff/arela.toml ended SIGNOFF OPEN, with its spec check at 740 s for 159 simulation runs, each a corner or a mismatch sample of one bench, 120 of them the wake rows' samples. Every run gave its figures, and both planted circuit faults (gain_r2_unit_short and dac_bit3_half_weight) were caught in another 102 s. signoff/arela_preamp.toml ended SIGNOFF PASS, with drc, lvs and pex passed and the planted layout fault (cin_unit_open) caught. The channel benches simulate Magic's extraction of the preamplifier with the fingers of each device merged (`make extracted`), because the 960 replica fingers as separate instances stalled the power-down transients (design notes, power-down transients on the extracted replicas). The commits after 1de5942 change documents and comments only, and a further clean-clone `.ci/run` of commit c40d7bb exited 0 in 14 min 58 s with an identical specification table.
 
 ## Layout of the repository
 
