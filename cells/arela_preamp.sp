@@ -117,11 +117,11 @@ XMFP vdd follow_p vgp vss sg13_lv_nmos w=10u l=1u ng=2
 * The loop is compensated at the servo output, and the replica source is the second pole.
 * The NMOS loads are long, because 4u/4u loads sat at 11 mV of VGS at ff_hot and no
 * longer mirrored.
-XCCN servo_n vss cap_cmim w=42u l=42u
+XCCN servo_n vss cap_cmim w=42u l=42u                       $ 2.65 pF, crossover near 12 kHz
 XCCP servo_p vss cap_cmim w=42u l=42u
-XMAN1 an1 vref tailn tailn sg13_lv_pmos w=4u l=4u ng=1
+XMAN1 an1 vref tailn tailn sg13_lv_pmos w=4u l=4u ng=1      $ weak inversion at 10 nA a side
 XMAN2 servo_n srn tailn tailn sg13_lv_pmos w=4u l=4u ng=1
-XMAN3 an1 an1 vss vss sg13_lv_nmos w=0.5u l=40u ng=1
+XMAN3 an1 an1 vss vss sg13_lv_nmos w=0.5u l=40u ng=1       $ 10 nA a side
 XMAN4 servo_n an1 vss vss sg13_lv_nmos w=0.5u l=40u ng=1
 XMAP1 ap1 vref tailp tailp sg13_lv_pmos w=4u l=4u ng=1
 XMAP2 servo_p srp tailp tailp sg13_lv_pmos w=4u l=4u ng=1

@@ -167,10 +167,10 @@ The sequence is that of the wake bench:
 
 Each pseudo-resistor's gate line (vgn, vgp) is set by a replica of 480 of the pseudo-resistor's own 1u/46u units at 0.72 nA, whose source a servo holds at vref, and a follower at about 0.5 uA drives the line's 29 to 39 pF. The lines settle inside the settle phase. Over the 40 mismatch samples at each corner of the clean-clone sign-off run of 1de5942 (extracted preamplifier):
 
-- 150 us after the enable edge the gate lines are within 0.01 to 1.01 mV of their enabled operating point (wake.gate_err_mv, row wake_bias, at most 5 mV).
+- 150 us after the enable edge the gate lines are within 0.01 to 1.01 mV of their enabled operating point (wake.gate_err_mv, the project's own row wake_bias, at most 5 mV).
 - The 100 uV step at 150 us reaches out within 0.003 to 0.63 dB of the .ac gain (row wake_step).
-- One nominal wake-up at each corner with steps of alternating sign at 150, 400, 700 and 1000 us keeps every step within 0.16 to 0.36 dB of the .ac gain (wake_window bench, row wake_window). The step at 150 us is the worst, by the droop of the 43 to 59 Hz high-pass corner over its 100 us.
-- Each replica servo loop crosses over at 11 to 12 kHz with 60 to 71 degrees of phase margin (loop bench).
+- One nominal wake-up at each corner with steps of alternating sign at 150, 400, 700 and 1000 us keeps every step within 0.16 to 0.36 dB of the .ac gain (wake_window bench, the project's own row wake_window). The step at 150 us is the worst, by the droop of the 43 to 59 Hz high-pass corner over its 100 us.
+- Each replica servo loop crosses over at 11 to 12 kHz with 60 to 71 degrees of phase margin (loop bench, the project's own row stability_servo).
 
 The release freezes the noise on each Cin at the instant the switches open, and the channel's gain of 1000 carries it to out. ngspice's devices are silent in transient, so the wake bench estimates this term from a .noise run with settle held closed and adds three sigma of it to the measured baseline error. It is an estimate from .noise and not a transient result. The bench prints it as wake.release_sigma_mv:
 

@@ -253,7 +253,7 @@ The revision of the plan that follows W1 (the pseudo-resistor bias settled insid
    * - X4
      - A short replica at 5 to 10 nA moves the resistance by about 20 % between the supply corners through DIBL, and a bias kept alive in power-down needs a local reference within 16 % of ipr.
      - serious
-     - Each replica keeps the 46 um length and is ten times wider, as 480 fingers of exactly the pseudo-resistor's 1 um width (a 10 um wide finger conducts 11 to 47 times a 1 um one, so wide fingers do not track). Its source carries about 0.3 pF of its own diffusion, not the 30 to 100 fF of the plan, so the second pole of the servo loop sits near 13 kHz. Each servo is compensated at its output and crosses over at 11 to 12 kHz with 60 to 71 degrees of phase margin on the extracted wiring (loop bench). The loop-break points are four ports of arela_preamp (servo_n, follow_n, servo_p, follow_p), joined one level up.
+     - Each replica keeps the 46 um length and is ten times wider, as 480 fingers of exactly the pseudo-resistor's 1 um width (a 10 um wide finger conducts 11 to 47 times a 1 um one, so wide fingers do not track). Its source carries about 0.3 pF of its own diffusion, not the 30 to 100 fF of the plan, so the second pole of the servo loop sits near 13 kHz. Each servo is compensated at its output and crosses over at 11 to 12 kHz with 60 to 71 degrees of phase margin on the extracted wiring (loop bench, clean-clone sign-off run of 1de5942). The loop-break points are four ports of arela_preamp (servo_n, follow_n, servo_p, follow_p), joined one level up.
      - Rows wake_bias, wake_window and stability_servo, ac.hpf_hz at every corner (42.7 to 58.9 Hz, clean-clone sign-off run of 1de5942) and make crossings (42.7 to 58.3 Hz on the block bench, doc/crossings.rst).
    * - X5
      - A clamp on pre released with the settle switches injects without a counterpart, and each 0.1 fC left on the inverting node moves out by 2.5 mV.

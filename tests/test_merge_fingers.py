@@ -1,0 +1,51 @@
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import merge_fingers  # noqa: E402
+
+FINGER = "ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=46u pre_layout=0"
+
+
+def test_parallel_fingers_merge_in_either_orientation():
+    lines = ["* cell, extracted by Magic",
+             f"X0 vdd vgn srn vss sg13_lv_nmos {FINGER}",
+             "X1 gn inp cap_cmim l=16.3u w=16.3u",
+             f"X2 srn vgn vdd vss sg13_lv_nmos {FINGER}",
+             f"X3 vdd vgn srn vss sg13_lv_nmos {FINGER.replace('as=0.19p', 'as=0.38p')}"]
+    out, devices, fingers = merge_fingers.merge(lines)
+    assert (devices, fingers) == (1, 3)
+    assert out[2] == "X1 gn inp cap_cmim l=16.3u w=16.3u"
+    words = dict(word.split("=") for word in out[1].split()[6:])
+    assert out[1].split()[:6] == ["X0", "vdd", "vgn", "srn", "vss", "sg13_lv_nmos"]
+    assert float(words["w"]) == pytest.approx(3e-6)
+    assert words["ng"] == "3"
+    assert float(words["as"]) == pytest.approx(0.76e-12)
+    assert float(words["ad"]) == pytest.approx(0.57e-12)
+
+
+def test_other_gate_or_length_stays_apart():
+    lines = [f"X0 a g b vss sg13_lv_nmos {FINGER}",
+             f"X1 a h b vss sg13_lv_nmos {FINGER}",
+             f"X2 a g b vss sg13_lv_nmos {FINGER.replace('l=46u', 'l=4u')}",
+             f"X3 a g c vss sg13_lv_nmos {FINGER}"]
+    _, devices, fingers = merge_fingers.merge(lines)
+    assert (devices, fingers) == (4, 4)
+
+
+def test_garbled_size_fails():
+    with pytest.raises(ValueError):
+        merge_fingers.merge([f"X0 a g b vss sg13_lv_nmos {FINGER.replace('0.19p', '0.19q')}"])
+
+
+def test_continuation_lines_fail(tmp_path):
+    netlist = tmp_path / "in.spice"
+    netlist.write_text(f"X0 a g b vss sg13_lv_nmos {FINGER}\n+ m=2\n")
+    result = subprocess.run([sys.executable, str(ROOT / "layout/merge_fingers.py"), str(netlist),
+                             "--out", str(tmp_path / "out.spice")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "out.spice").exists()
