@@ -291,7 +291,9 @@ def figures_wake(folder):
     step = need(values, "out_250u") - need(values, "out_150u")
     gate_n_150 = gate_error_mv(values, "n", "150u")
     gate_p_150 = gate_error_mv(values, "p", "150u")
+    late = (need(values, "late_fall") - need(values, "t_en")) * 1e6
     return {
+        "late_release_us": late,
         "baseline_err_mv": (baseline + 3 * release) * 1e3,
         "baseline_det_mv": baseline * 1e3,
         "release_sigma_mv": release * 1e3,

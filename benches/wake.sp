@@ -15,9 +15,17 @@ Cload out vss 1p
 * preamplifier.
 .option rshunt=1e15
 
-* Charge left on the two Cin at release, as a voltage: the inverting side's
-* minus the non-inverting side's. A probe only, it loads nothing.
+* Charge left on the two input nodes at release, on Cin and Cf, as a voltage on
+* Cin: the inverting side's minus the non-inverting side's. A probe only, it
+* loads nothing. Cf/Cin is the ratio of the preamplifier's unit counts.
+.param cf_over_cin={1/106}
 Brelease release 0 V=v(xdut.xpre.gn)-v(inp)-v(xdut.xpre.gp)+v(inr)
++ +cf_over_cin*(v(xdut.xpre.gn)-v(xdut.pre)-v(xdut.xpre.gp)+v(vref))
+
+* Holds the release timer's ramp at vss for the release noise, so that the late
+* path stays closed with the settle switches open. 1e15 Ohm otherwise, as rshunt.
+.param ramp_hold=1e15
+Rhold xdut.xpre.ramp vss {ramp_hold}
 
 * 100 uV step, 150 us after the enable edge
 Vsig sig vss dc 0 ac 1 PWL(0 0 151u 0 152u 100u)
@@ -42,15 +50,16 @@ let phase_1k_deg = 180 / pi * vp(out)
 set gain_1k = "$&gain_1k"
 set phase_1k_deg = "$&phase_1k_deg"
 
-* Release noise: with settle held high the OTA follows through the closed
-* switches, and the charge on each Cin at the instant of release stays
-* there. The band starts at 50 Hz, the planned high-pass corner, below which
-* the operating point itself moves.
-alterparam settle_dc = 1
+* Release noise, an estimate from .noise: the state just before the last
+* release, with the settle switches open and the late path still closed. The
+* charge on each Cin at that instant stays there. The band starts at 50 Hz,
+* the planned high-pass corner, below which the operating point itself moves.
+alterparam ramp_hold = 1k
 reset
 noise v(release) vsig dec 20 50 100meg
 setplot previous
 wrdata wake_release_noise.txt onoise_spectrum
+alterparam ramp_hold = 1e15
 
 * wake-up from power-down
 alterparam settle_dc = 0
@@ -60,8 +69,10 @@ reset
 * The transient runs at abstol 1e-13, as the other transient decks do: at
 * 1e-15 the sources' fA branch currents in power-down did not converge.
 option abstol=1e-13
-save out vref xdut.pre xdut.xpre.gp xdut.xpre.gn xdut.xpre.vgn xdut.xpre.vgp
+save out vref xdut.pre xdut.xpre.gp xdut.xpre.gn xdut.xpre.vgn xdut.xpre.vgp xdut.xpre.late
 tran 0.2u 261u
+* the last release: the late phase falls through half the supply
+meas tran late_fall when v(xdut.xpre.late)=v(vref) fall=1
 meas tran out_150u find v(out) at=151u
 meas tran out_250u find v(out) at=251u
 meas tran gp_down find v(xdut.xpre.gp) at=0.9u
@@ -85,7 +96,8 @@ let gate_n_op = $gate_n_op
 let gate_p_op = $gate_p_op
 let step_v = 100e-6
 let release_band_low = 50
-print out_op out_150u out_250u gain_1k phase_1k_deg step_v release_band_low gate_n_op gate_p_op gate_n_150u gate_p_150u vref_150u gate_n_250u gate_p_250u vref_250u > wake_values.txt
+let t_en = 1u
+print late_fall t_en out_op out_150u out_250u gain_1k phase_1k_deg step_v release_band_low gate_n_op gate_p_op gate_n_150u gate_p_150u vref_150u gate_n_250u gate_p_250u vref_250u > wake_values.txt
 
 * OUTPUT TRACE
 * Resampled on the 0.2 us grid after every measurement, to keep the file small.

@@ -14,3 +14,24 @@ XMSP a sb b vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMDN a sb a vss sg13_lv_nmos w=0.25u l=0.13u ng=1
 XMDP a s a vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends
+
+.subckt arela_late a b s sb vdd vss
+
+* LATE PATH RESISTOR
+XR1 a r1 vss rhigh w=0.5u l=920u b=0                  $ eight units, 24 MOhm
+XR2 r1 r2 vss rhigh w=0.5u l=920u b=0
+XR3 r2 r3 vss rhigh w=0.5u l=920u b=0
+XR4 r3 r4 vss rhigh w=0.5u l=920u b=0
+XR5 r4 r5 vss rhigh w=0.5u l=920u b=0
+XR6 r5 r6 vss rhigh w=0.5u l=920u b=0
+XR7 r6 r7 vss rhigh w=0.5u l=920u b=0
+XR8 r7 c vss rhigh w=0.5u l=920u b=0
+
+* LATE SWITCH
+* At the far end from the input node, so that the share of its charge that does
+* not go to the driven side stays on c, where the dummies take it.
+XMSN c s b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSP c sb b vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMDN c sb c vss sg13_lv_nmos w=0.25u l=0.13u ng=1
+XMDP c s c vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+.ends

@@ -3,10 +3,11 @@
 * output (servo_n, servo_p) and its follower's gate (follow_n, follow_p) are ports
 * for the same reason. The pseudo-resistor gate lines vgn and vgp and the replica
 * current diode rdiv are nets of this level, so that the benches find them by the same
-* name in the schematic and in the flat extracted netlist.
+* name in the schematic and in the flat extracted netlist. The release timer's ramp and
+* the late phase (late) are nets of this level for the same reason.
 .subckt arela_preamp inp inr out fb vref ib ipr settle en enb servo_n follow_n servo_p follow_p vdd vss
 XOTA gp gn out ib en enb vdd vss arela_ota
-XNET inp inr gp gn fb vref ipr vgn vgp rdiv settle en enb servo_n follow_n servo_p follow_p vdd vss arela_preamp_net
+XNET inp inr gp gn fb vref ipr vgn vgp rdiv ramp late settle en enb servo_n follow_n servo_p follow_p vdd vss arela_preamp_net
 
 * OUTPUT PARK SWITCH
 * With the settle switches held closed in power-down, pre parked at vref keeps
@@ -16,7 +17,7 @@ XMPKP out en vref vdd sg13_lv_pmos w=1u l=0.5u ng=1
 .ends
 
 * Everything around the OTA.
-.subckt arela_preamp_net inp inr gp gn fbk vref ipr vgn vgp rdiv settle en enb servo_n follow_n servo_p follow_p vdd vss
+.subckt arela_preamp_net inp inr gp gn fbk vref ipr vgn vgp rdiv ramp late settle en enb servo_n follow_n servo_p follow_p vdd vss
 
 * INPUT CAPACITORS
 * 106 units, so that the gain is 40 dB with the 1 nF electrode in series.
@@ -65,6 +66,28 @@ XMI1P sb settle nor vdd sg13_lv_pmos w=1.2u l=0.5u ng=1      $ twice the inverte
 XMI1Q nor enb vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
 XMI2N s sb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 XMI2P s sb vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
+
+* LATE RELEASE PATHS
+* The settle switches open first, and the inverting side's late path keeps the
+* OTA's loop closed at DC, so the inverting node follows the non-inverting one and
+* the first step's charge leaves with r_late Cf (about 10 us). The late paths open
+* about 20 us later and freeze only the OTA's noise below 1/(2 pi r_late Cf). The
+* non-inverting side has its own, so that the two input nodes see the same
+* leakage, wiring and injection.
+XLATEN gn fbk late lateb vdd vss arela_late
+XLATEP gp vref late lateb vdd vss arela_late
+
+* RELEASE TIMER
+* ramp is held at vss while the settle switches are closed and climbs at 10 nA on
+* about 0.42 pF once they open. The late phase ends when it crosses the first
+* inverter's threshold, about half the supply, 20 to 30 us after settle falls.
+XMT1 ramp s vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMT2 ramp ipr vdd vdd sg13_lv_pmos w=4u l=10u ng=2           $ two 5 nA units
+XCT ramp vss cap_cmim w=16.3u l=16.3u
+XMT3 late ramp vss vss sg13_lv_nmos w=0.3u l=1u ng=1        $ long, for little shoot-through on the slow ramp
+XMT4 late ramp vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
+XMT5 lateb late vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMT6 lateb late vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1
 
 * IPR MIRRORS
 * ipr (100 nA) feeds 5 nA units of 2u/10u. The follower biases are short devices at
