@@ -190,7 +190,8 @@ def test_func_gain_known(tmp_path):
     assert post.figures_func(tmp_path)["gain_db"] == pytest.approx(60.0, abs=0.01)
 
 
-def wake_files(folder, step_mv, baseline_mv=10.0, phase=180.0, noise=1e-9, gate_150_mv=(2.0, -3.0)):
+def wake_files(folder, step_mv, baseline_mv=10.0, phase=180.0, noise=1e-9, gate_150_mv=(2.0, -3.0),
+               late_fall=126e-6):
     write_log(folder)
     frequency = numpy.logspace(1, 8, 200)
     write_columns(folder / "wake_release_noise.txt", frequency, numpy.full(200, noise))
@@ -198,6 +199,7 @@ def wake_files(folder, step_mv, baseline_mv=10.0, phase=180.0, noise=1e-9, gate_
     gate_n_150 = 0.598 - 0.03 + gate_150_mv[0] * 1e-3
     gate_p_150 = 0.598 - 0.2 + gate_150_mv[1] * 1e-3
     (folder / "wake_values.txt").write_text(
+        f"late_fall = {late_fall}\nt_en = 1e-6\n"
         f"out_op = {out_op}\nout_150u = {out_150}\nout_250u = {out_150 + step_mv * 1e-3}\n"
         f"gain_1k = 1000\nphase_1k_deg = {phase}\nstep_v = 1e-4\nrelease_band_low = 50\n"
         f"gate_n_op = -0.03\ngate_p_op = -0.2\n"
@@ -219,9 +221,15 @@ def test_wake_known_answer(tmp_path):
     assert figures["step_err_db"] == pytest.approx(0.5, abs=0.01)
     assert figures["gate_n_err_mv"] == pytest.approx(5.0, abs=1e-6)
     assert figures["gate_p_err_mv"] == pytest.approx(-20.0, abs=1e-6)
+    assert figures["late_release_us"] == pytest.approx(125.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("name", ["gate_p_250u", "gate_n_150u", "vref_150u"])
+def test_wake_late_release_counts_from_the_enable_edge(tmp_path):
+    wake_files(tmp_path, step_mv=-100, late_fall=141e-6)
+    assert post.figures_wake(tmp_path)["late_release_us"] == pytest.approx(140.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["gate_p_250u", "gate_n_150u", "vref_150u", "late_fall", "t_en"])
 def test_wake_without_gate_lines_fails(tmp_path, name):
     wake_files(tmp_path, step_mv=-100)
     drop_line(tmp_path / "wake_values.txt", name)
