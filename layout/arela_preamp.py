@@ -11,8 +11,9 @@ import gdstk
 
 # DEVICE TABLE
 # Names follow cells/arela_preamp.sp flattened: OTA devices keep their own names, the two
-# arela_fb instances get an N or P suffix. OTA nets fa and fb are fold_a and fold_b here,
-# because fb is also a port of arela_preamp.
+# arela_fb instances get an N or P suffix, and the two arela_late instances also an L after
+# the M. OTA nets fa and fb are fold_a and fold_b here, because fb is also a port of
+# arela_preamp. The late paths' node c is late_cn or late_cp.
 MOS = [
     # name     kind  drain     gate      source    bulk     w      l      ng  row
     ("MNS1",   "n", "fold_a", "vbn",    "vss",    "vss",   9.0,   30.0,  6,  "sinks"),
@@ -41,18 +42,33 @@ MOS = [
     ("MPK2",   "p", "ml",     "en",     "vdd",    "vdd",   0.5,   0.5,   1,  "ota_p"),
     ("MPK3",   "p", "vcp",    "en",     "vdd",    "vdd",   0.5,   0.5,   1,  "ota_p"),
     ("MPKP",   "p", "out",    "en",     "vref",   "vdd",   1.0,   0.5,   1,  "ota_p"),
+    ("MT1",    "n", "ramp",   "s",      "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
+    ("MT3",    "n", "late",   "ramp",   "vss",    "vss",   0.3,   1.0,   1,  "feedback_n"),
+    ("MT5",    "n", "lateb",  "late",   "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
+    ("MLDNN",  "n", "late_cn", "lateb", "late_cn", "vss",  0.25,  0.13,  1,  "feedback_n"),
+    ("MLDNP",  "n", "late_cp", "lateb", "late_cp", "vss",  0.25,  0.13,  1,  "feedback_n"),
+    ("MLSNN",  "n", "late_cn", "late",  "fb",     "vss",   0.5,   0.13,  1,  "feedback_n"),
+    ("MLSNP",  "n", "late_cp", "late",  "vref",   "vss",   0.5,   0.13,  1,  "feedback_n"),
     ("MI1N",   "n", "sb",     "settle", "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
     ("MI1M",   "n", "sb",     "enb",    "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
     ("MI2N",   "n", "s",      "sb",     "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
     ("MNN",    "n", "gn",     "vgn",    "fb",     "vss",   1.0,   46.0,  1,  "feedback_n"),
     ("MNP",    "n", "gp",     "vgn",    "vref",   "vss",   1.0,   46.0,  1,  "feedback_n"),
     # Magic gives the whole Metal1 area of gn or gp to one shorted dummy on that net, chosen by
-    # its own device order. In this order it is the NMOS dummy on both nets, so that the two
-    # inputs leak alike. Check the extracted netlist after moving any device in these rows.
+    # its own device order. With the late row above the feedback rows it is the NMOS dummy on
+    # both inputs, so that the two leak alike, and the PMOS late dummy on both late_cn and
+    # late_cp. Check the extracted netlist after moving any device or row near these.
     ("MDNN",   "n", "gn",     "sb",     "gn",     "vss",   0.25,  0.13,  1,  "feedback_n"),
     ("MDNP",   "n", "gp",     "sb",     "gp",     "vss",   0.25,  0.13,  1,  "feedback_n"),
     ("MSNN",   "n", "gn",     "s",      "fb",     "vss",   0.5,   0.13,  1,  "feedback_n"),
     ("MSNP",   "n", "gp",     "s",      "vref",   "vss",   0.5,   0.13,  1,  "feedback_n"),
+    ("MT2",    "p", "ramp",   "ipr",    "vdd",    "vdd",   4.0,   10.0,  2,  "feedback_p"),
+    ("MT4",    "p", "late",   "ramp",   "vdd",    "vdd",   0.6,   1.0,   1,  "feedback_p"),
+    ("MT6",    "p", "lateb",  "late",   "vdd",    "vdd",   0.6,   0.5,   1,  "feedback_p"),
+    ("MLDPN",  "p", "late_cn", "late",  "late_cn", "vdd",  0.5,   0.13,  1,  "feedback_p"),
+    ("MLDPP",  "p", "late_cp", "late",  "late_cp", "vdd",  0.5,   0.13,  1,  "feedback_p"),
+    ("MLSPN",  "p", "late_cn", "lateb", "fb",     "vdd",   1.0,   0.13,  1,  "feedback_p"),
+    ("MLSPP",  "p", "late_cp", "lateb", "vref",   "vdd",   1.0,   0.13,  1,  "feedback_p"),
     ("MI1P",   "p", "sb",     "settle", "nor",    "vdd",   1.2,   0.5,   1,  "feedback_p"),
     ("MI1Q",   "p", "nor",    "enb",    "vdd",    "vdd",   1.2,   0.5,   1,  "feedback_p"),
     ("MI2P",   "p", "s",      "sb",     "vdd",    "vdd",   0.6,   0.5,   1,  "feedback_p"),
@@ -108,11 +124,13 @@ MOS += [("MRN", "n", "vdd", "vgn", "srn", "vss", 480.0, 46.0, 480, "replica_n"),
 CAPS = [
     ("CCN", "servo_n", "vss", 42.0, 42.0, "servo_n"),
     ("CCP", "servo_p", "vss", 42.0, 42.0, "servo_n"),
+    ("CT", "ramp", "vss", 16.3, 16.3, "servo_n"),
 ]
 
-# Rows from the capacitor array upwards
-ROWS = ["pair", "ota_p", "sinks", "ota_n", "feedback_n", "feedback_p", "replica_n", "stack_n",
-        "servo_p", "stack_p", "replica_p", "servo_n", "mirror", "bias_p"]
+# Rows from the capacitor array upwards. Below the feedback rows, the late row made Magic give
+# the area of gn to its PMOS dummy and that of gp to its NMOS one.
+ROWS = ["pair", "ota_p", "sinks", "ota_n", "feedback_n", "feedback_p", "late", "replica_n",
+        "stack_n", "servo_p", "stack_p", "replica_p", "servo_n", "mirror", "bias_p"]
 
 # REPLICA BLOCKS
 # Each replica is a block of 8-finger pieces stacked with their poly merged, the S/D strips
@@ -121,6 +139,18 @@ REPLICA_ROWS = ("replica_n", "replica_p")
 PIECE_FINGERS = 8
 PIECE_PITCH = 1.21
 SEGMENTS = 3
+
+# LATE PATH RESISTORS
+# Each side is a serpentine of straight rhigh units, the gn side's block the mirror image of
+# the gp side's about the row's centre line. Both ends of a serpentine sit at its inner edge:
+# the input end on the top unit, the switch end (late_cn, late_cp) on the bottom one.
+LATE_ROW = "late"
+LATE_UNITS = 48          # per side, an even count
+LATE_LENGTH = 154.3
+LATE_WIDTH = 0.5
+LATE_PITCH = 0.9         # the units' SalBlock, EXTBlock and pSD abut and merge
+LATE_GAP = 2.0           # between the two blocks
+LATE_SIDES = (("gn", "late_cn"), ("gp", "late_cp"))
 
 # CAPACITOR ARRAY
 CIN_UNITS = 106          # per side
@@ -131,12 +161,15 @@ PAIR_DUMMIES = 1         # dummy fingers at each end of the input pair
 
 PORTS = ["inp", "inr", "out", "fb", "vref", "ib", "ipr", "settle", "en", "enb",
          "servo_n", "follow_n", "servo_p", "follow_p", "vdd", "vss"]
+NAMED = ["ramp", "late"]      # labelled for the benches' probes, not ports
 
 # LAYERS
 ACTIV = (1, 0)
 POLY = (5, 0)
 CONT = (6, 0)
 NWELL = (31, 0)
+PSD = (14, 0)
+EXTBLOCK = (111, 0)
 METAL1 = (8, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
@@ -230,6 +263,7 @@ def kit_cells(build):
     for _, _, _, w, l, _ in CAPS:
         specs[f"cmim_w{w:g}_l{l:g}".replace(".", "p")] = ("cmim", {"w": value(w), "l": value(l)})
     specs["cmim_unit"] = ("cmim", {"w": value(UNIT), "l": value(UNIT)})
+    specs["rhigh_unit"] = ("rhigh", {"w": value(LATE_WIDTH), "l": value(LATE_LENGTH), "b": "0"})
 
     request = build / "kit_cells.json"
     target = build / "kit_cells.gds"
@@ -241,7 +275,10 @@ def kit_cells(build):
     subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "kit_cells.py"),
                     "-rd", f"specs={request}", "-rd", f"out={target}"],
                    check=True, env=environment)
-    return {cell.name: cell for cell in gdstk.read_gds(str(target)).cells}
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(target)).cells}
+    # The PCell's text would name the resistor's net "rhigh" in Magic's extraction
+    cells["rhigh_unit"].remove(*cells["rhigh_unit"].labels)
+    return cells
 
 
 def shapes(cell, layer):
@@ -448,6 +485,8 @@ def draw(output, png):
         for _, _, _, w, _, cap_row in CAPS:
             if cap_row == row_name:
                 x += w + 2 * 0.6 + DEVICE_GAP + 2.0
+        if row_name == LATE_ROW:
+            x += 2 * late_block_width(kit) + LATE_GAP + DEVICE_GAP
         spans[row_name] = x
     right_edge = max(spans.values())
     for row_name in ROWS:
@@ -459,6 +498,10 @@ def draw(output, png):
             x = 2.0 + right_edge - spans[row_name]
             cursor_y = replica_block(pen, kit, library, record, members[0], x, cursor_y)
             record.tracks = []
+            row_records.append(record)
+            continue
+        if row_name == LATE_ROW:
+            cursor_y = late_row(pen, kit, library, record, right_edge, cursor_y)
             row_records.append(record)
             continue
 
@@ -661,6 +704,9 @@ def draw(output, png):
             top.add(gdstk.Label(net, (trunk_x[net], high), layer=METAL3_TEXT[0],
                                 texttype=METAL3_TEXT[1]))
             pen.rect(METAL3_PIN, trunk_x[net] - 0.15, high - 0.2, trunk_x[net] + 0.15, high + 0.2)
+        elif net in NAMED:
+            top.add(gdstk.Label(net, (trunk_x[net], high), layer=METAL3_TEXT[0],
+                                texttype=METAL3_TEXT[1]))
 
     missing = [port for port in PORTS if port not in nets and port not in ("inp", "inr")]
     if missing:
@@ -773,6 +819,71 @@ def replica_block(pen, kit, library, record, device, x, base_y):
                  place_x + active_x1 + 0.5, tap_rows[-1][1] + 0.5)
     record.end = place_x + bx1
     return high_bus + 0.3 + 2.5
+
+
+def late_block_width(kit):
+    (_, by0), (_, by1) = kit["rhigh_unit"].bounding_box()
+    return by1 - by0
+
+
+def late_row(pen, kit, library, record, row_end, base_y):
+    unit = kit["rhigh_unit"]
+    (ux0, uy0), (ux1, uy1) = unit.bounding_box()
+    heads = shapes(unit, METAL1)
+    head_low, head_high = [(y0 + y1) / 2 for _, y0, _, y1 in heads]
+    head_cross = (heads[0][0] + heads[0][2]) / 2
+    head_half = (heads[0][2] - heads[0][0]) / 2
+    width = uy1 - uy0
+    axis = row_end - DEVICE_GAP - width - LATE_GAP / 2
+    top = pen.cell
+
+    # tap and the channel of the switch ends below the blocks
+    tap_y = base_y
+    tap = tap_cell(kit, library, "ptap", row_end - 1.0, 0.5)
+    top.add(gdstk.Reference(tap, (snap(0.5), snap(tap_y))))
+    record.tap_stubs.append((0.9, tap_y + 0.25, "vss"))
+    gate_base = tap_y + 0.5 + 0.8
+    gate_nets = sorted({net for _, net in LATE_SIDES} | {"vss"})
+    gate_tracks, gate_height = assign_tracks(channel(gate_nets, above=True), gate_base + 0.3)
+    block_y = gate_base + gate_height + 1.2
+
+    # The PCell's bar runs along y, so each unit is turned a quarter right to run along x.
+    # A unit at origin (x, y) then has its body on [x, x + l] and [y - w, y].
+    outer_x = axis - LATE_GAP / 2 - width
+    origin_x = outer_x - uy0
+    centres = [block_y + index * LATE_PITCH + ux1 - head_cross for index in range(LATE_UNITS)]
+    for mirror, (input_net, switch_net) in zip((False, True), LATE_SIDES):
+        start = 2 * axis - origin_x - LATE_LENGTH if mirror else origin_x
+        inner_head = origin_x + head_high
+        outer_head = origin_x + head_low
+        if mirror:
+            inner_head, outer_head = 2 * axis - inner_head, 2 * axis - outer_head
+        for index in range(LATE_UNITS):
+            unit_y = block_y + index * LATE_PITCH + ux1
+            top.add(gdstk.Reference(unit, (snap(start), snap(unit_y)), rotation=-math.pi / 2))
+
+        # The heads' pSD and EXTBlock are narrower than the pitch, so both are filled over
+        # the block to close the 40 nm slots between units.
+        block_x = 2 * axis - outer_x - width if mirror else outer_x
+        for layer in (PSD, EXTBLOCK):
+            pen.rect(layer, block_x, block_y, block_x + width, block_y + LATE_UNITS * LATE_PITCH)
+
+        # serpentine links, outer edge from the bottom unit, inner edge from the second
+        for index in range(LATE_UNITS - 1):
+            head_x = outer_head if index % 2 == 0 else inner_head
+            pen.rect(METAL1, head_x - 0.13, centres[index] - head_half, head_x + 0.13,
+                     centres[index + 1] + head_half)
+        record.drain_stubs.append((inner_head, centres[-1] + head_half, input_net))
+        record.gate_stubs.append((inner_head, centres[0] - head_half, switch_net))
+
+    highest = centres[-1] + head_half - block_y
+    drain_nets = [net for net, _ in LATE_SIDES]
+    drain_base = block_y + highest + 1.0
+    drain_tracks, drain_height = assign_tracks(channel(drain_nets, above=False), drain_base + 0.3)
+    record.tracks = [(gate_tracks, record.gate_stubs + record.tap_stubs),
+                     (drain_tracks, record.drain_stubs)]
+    record.end = row_end
+    return drain_base + drain_height + 2.5
 
 
 def assign_tracks(nets, start):

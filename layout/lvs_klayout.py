@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DEVICES = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "cap_cmim": "C"}
+DEVICES = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "cap_cmim": "C", "rhigh": "R"}
 SCHEMATIC = ["cells/arela_preamp.sp", "cells/arela_ota.sp", "cells/arela_fb.sp"]
 
 
@@ -29,7 +29,7 @@ def main():
     arguments.out.mkdir(parents=True)
     netlist = arguments.out / "arela_preamp.cdl"
     # KLayout's reader takes ngspice's end-of-line "$" comments for nets, and
-    # reads kit devices only as M and C elements, not as subcircuit calls
+    # reads kit devices only as M, C and R elements, not as subcircuit calls
     lines = []
     for name in SCHEMATIC:
         for line in (ROOT / name).read_text().splitlines():

@@ -49,3 +49,12 @@ def test_continuation_lines_fail(tmp_path):
                              "--out", str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert result.returncode != 0
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_resistor_units_pass_through():
+    lines = ["X40 gn r1 vss rhigh l=0.1543m w=0.5u",
+             "X45 r1 r2 vss rhigh l=0.1543m w=0.5u",
+             f"X46 a g b vss sg13_lv_nmos {FINGER}"]
+    out, devices, fingers = merge_fingers.merge(lines)
+    assert (devices, fingers) == (1, 1)
+    assert out[:2] == lines[:2]
