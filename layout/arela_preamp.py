@@ -196,11 +196,19 @@ UNIT_PITCH = 19.0
 SENSITIVE = {"srn", "srp"}
 GUARD_TRACKS = 2
 # Wherever gn or gp runs, both run side by side between two vss shields, so that every other
-# net sees the two inputs alike
-INPUTS = ("gn", "gp")
-INPUT_GROUP = ("shield_near", "gn", "gp", "shield_far")     # channel tracks, from the devices out
-INPUT_TRUNKS = ("vss_left", "gn", "gp", "vss_right")
-SHIELD = "vss_right"                                         # the shield tracks' trunk
+# net sees the two inputs alike. The late paths' switch ends follow gn and gp through 24 MOhm
+# at 1 kHz, so any wiring capacitance on them counts as input capacitance, and they are
+# paired the same way.
+PAIRS = [
+    # pair, channel tracks from the devices out, trunks
+    (("gn", "gp"), ("shield_near", "gn", "gp", "shield_far"),
+     ("vss_left", "gn", "gp", "vss_right")),
+    (("late_cn", "late_cp"), ("late_shield_near", "late_cn", "late_cp", "late_shield_far"),
+     ("vss_late_left", "late_cn", "late_cp", "vss_late_right")),
+]
+INPUTS = PAIRS[0][0]
+INPUT_TRUNKS = PAIRS[0][2]
+SHIELD = "vss_right"                                         # the input shields' trunk
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -617,7 +625,8 @@ def draw(output, png):
     for record in row_records:
         for tracks, _ in record.tracks:
             for net in tracks:
-                for trunk in (INPUT_TRUNKS if net in INPUT_GROUP else (net,)):
+                entry = pair_of(net)
+                for trunk in (entry[2] if entry else (net,)):
                     if trunk not in nets:
                         nets.append(trunk)
         for net, _, _ in record.lines:
@@ -635,25 +644,28 @@ def draw(output, png):
             for stub_x, stub_y, net in stubs:
                 track_y = tracks[net]
                 reach_y = track_y
-                if net in INPUTS:
+                entry = pair_of(net)
+                if entry and net in entry[0]:
                     # Magic gives each input's whole Metal1 area to one shorted dummy as
-                    # junction area, so the stubs of gn and gp are drawn alike: both run to
-                    # the farther input track, with a pad at each
-                    reach_y = max((tracks[other] for other in INPUTS),
+                    # junction area, so the stubs of a pair are drawn alike: both run to
+                    # the farther track of the pair, with a pad at each
+                    reach_y = max((tracks[other] for other in entry[0]),
                                   key=lambda y: abs(y - stub_y))
-                    for other in INPUTS:
+                    for other in entry[0]:
                         pen.square(METAL1, stub_x, tracks[other], 0.29)
                 low, high = sorted((stub_y, reach_y))
                 pen.rect(METAL1, stub_x - 0.08, low, stub_x + 0.08, high)
                 pen.via1(stub_x, track_y)
             for net, track_y in tracks.items():
-                inputs_left = min((stub_x for stub_x, _, stub_net in stubs if stub_net in INPUTS),
-                                  default=None)
-                if net in INPUTS:
-                    # both as long as the gp track, which runs to the farther trunk
-                    left, trunk, end = inputs_left, net, trunk_x["gp"]
-                elif net in INPUT_GROUP:
-                    left, trunk, end = inputs_left - TRACK, SHIELD, trunk_x[SHIELD]
+                entry = pair_of(net)
+                if entry:
+                    pair, _, trunks = entry
+                    pair_left = min(stub_x for stub_x, _, stub_net in stubs if stub_net in pair)
+                if entry and net in pair:
+                    # both as long as the second track, which runs to the farther trunk
+                    left, trunk, end = pair_left, net, trunk_x[pair[1]]
+                elif entry:
+                    left, trunk, end = pair_left - TRACK, trunks[-1], trunk_x[trunks[-1]]
                 else:
                     left = min(stub_x for stub_x, _, stub_net in stubs if stub_net == net)
                     trunk, end = net, trunk_x[net]
@@ -685,13 +697,13 @@ def draw(output, png):
         pen.rect(METAL4, rise_x - 0.5, level - 0.5, trunk_x[net] + 0.5, level + 0.5)
         pen.stack(trunk_x[net], level, 3, 4)
         spans[net].append(level)
-    grounds = ("vss", "vss_left", "vss_right")
+    grounds = ("vss",) + tuple(net for _, _, trunks in PAIRS for net in (trunks[0], trunks[-1]))
     pen.rect(METAL5, array_right - 1.0, ring_y - 1.0, max(trunk_x[net] for net in grounds) + 0.5,
              ring_y + 1.0)
     for net in grounds:
         pen.stack(trunk_x[net], ring_y, 3, 5)
         spans[net].append(ring_y)
-    for group in (INPUTS, grounds):
+    for group in [pair for pair, _, _ in PAIRS] + [grounds]:
         merged = [y for net in group for y in spans[net]]
         for net in group:
             spans[net] = merged
@@ -717,16 +729,26 @@ def draw(output, png):
         plot(output, png)
 
 
+def pair_of(net):
+    for entry in PAIRS:
+        if net in entry[1]:
+            return entry
+    return None
+
+
 def channel(nets, above):
-    # The input group takes the place of gn in the sorted order, so that the other nets keep
-    # their neighbours, and a stub of any other net crosses both input tracks or neither.
-    # A channel with one of the inputs gets the other as well.
-    others = sorted(net for net in nets if net not in INPUTS)
-    if not set(INPUTS) & set(nets):
-        return others
-    group = list(reversed(INPUT_GROUP)) if above else list(INPUT_GROUP)
-    place = bisect.bisect(others, "gn")
-    return others[:place] + group + others[place:]
+    # A pair's group takes the place of its first net in the sorted order, so that the other
+    # nets keep their neighbours, and a stub of any other net crosses both tracks of the pair
+    # or neither. A channel with one net of a pair gets the other as well.
+    paired = {net for pair, _, _ in PAIRS for net in pair}
+    order = sorted(net for net in nets if net not in paired)
+    for pair, group, _ in PAIRS:
+        if not set(pair) & set(nets):
+            continue
+        tracks = list(reversed(group)) if above else list(group)
+        place = bisect.bisect(order, pair[0])
+        order = order[:place] + tracks + order[place:]
+    return order
 
 
 def replica_block(pen, kit, library, record, device, x, base_y):
