@@ -197,7 +197,7 @@ model/arela_channel.va is a continuous-time Verilog-A model of the whole channel
 Layout
 ------
 
-The preamplifier (arela_preamp) is drawn with the kit's PCells and its bounding box is 416 um by 757 um, 315,010 um2 in signoff's figure (design notes, layout). The Cin and Cf arrays take the lower part, a common-centroid grid of cap_cmim units with a ring of dummies, and the transistor rows sit above them with the common-centroid input pair at the bottom. Each pseudo-resistor replica is a dense block of 60 stacked 8-finger pieces of the pseudo-resistor's 1u/46u unit. gn and gp are routed alike, each beside the other between vss shields, so that the common-mode rejection at 1 kHz is 80.0 to 83.3 dB with the extracted layout (row cmrr). The gain stage and the bias block are not drawn yet, and are simulated as schematics with estimated wire loads.
+The preamplifier (arela_preamp) is drawn with the kit's PCells and its bounding box is 420 um by 826 um, 346,929 um2 in signoff's figure (design notes, layout). The Cin and Cf arrays take the lower part, a common-centroid grid of cap_cmim units with a ring of dummies, and the transistor rows sit above them with the common-centroid input pair at the bottom. Each pseudo-resistor replica is a dense block of 60 stacked 8-finger pieces of the pseudo-resistor's 1u/46u unit. gn and gp are routed alike, each beside the other between vss shields, so that the common-mode rejection at 1 kHz is 80.0 to 83.3 dB with the extracted layout (row cmrr). The gain stage and the bias block are not drawn yet, and are simulated as schematics with estimated wire loads.
 
 .. figure:: arela_preamp_layout.png
    :width: 60 %

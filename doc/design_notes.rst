@@ -255,18 +255,19 @@ Met at tt: gain 59.82 dB (ac), active power 8.74 uW, power-down current 2.6 nA, 
 Layout
 ------
 
-The preamplifier (arela_preamp) is drawn by layout/arela_preamp.py with the kit's own PCells, placed in rows and joined by straight routes. It covers 315,010 um2 in signoff's figure (``signoff run signoff/arela_preamp.toml`` on the merged layout of this landing). With the 48-finger replicas and before the common-mode balance it measured 420 um by 767 um.
+The preamplifier (arela_preamp) is drawn by layout/arela_preamp.py with the kit's own PCells, placed in rows and joined by straight routes. With the late paths it measures 420 um by 826 um, 346,929 um2 in signoff's figure (``signoff run signoff/arela_preamp.toml``). Before them it covered 315,010 um2 (416 um by 757 um), and with the 48-finger replicas and before the common-mode balance it measured 420 um by 767 um.
 
 - The Cin and Cf arrays sit at the bottom, a grid of 18 by 16 cap_cmim units of 16.3 um at a 19 um pitch. The two sides take whole columns in the pattern ABBA BAAB, so each side's centroid lies on the array's centre line and the gp half is the mirror image of the gn half. Each side has 106 Cin units and one Cf unit, which sits in the top row in that side's column nearest the centre, so the two Cf units are neighbours. Five spare units per side, at the outer ends of the top row, are dummies. A ring of dummy units surrounds the array, with the dummies' plates tied to vss.
 - The top plates (gn, gp) run up each column on TopMetal2 to a bus above the array, and the bottom plates (inp, inr) leave downwards on Metal4 to Metal3 buses below it. Above the array lie, from the ring upwards, the Cf lines (fb, vref) on Metal4 under a TopMetal1 band tied to the ring, the gn bus, the gp bus and a TopMetal1 vss shield, 2 um apart. Every column strip runs up to the gp bus, and each Cf unit rises to its line on the side facing the centre.
 - The transistor rows sit above the array: the input pair, the rest of the OTA, the feedback rows with the pseudo-resistors, settle switches and their dummies for both sides, then the bias section: the NMOS replica, its current sink, the servo input pairs, the PMOS current source, the PMOS replica, a row with the servo loads, the NMOS follower with its bias, the NMOS clamps and both compensation capacitors, the ipr mirrors, and a row with the PMOS follower in its own n-well, its bias and the PMOS clamps. Each row has its own gate and drain channels of Metal2 tracks, and every net leaves on a Metal3 trunk at the right-hand side, where the ports are labelled.
 - The input pair is one row of 16 fingers of 9u/2u in the order ABBA, with a dummy finger at each end. In every channel that carries gn or gp, both run side by side between two vss shield tracks, and their trunks lie between two vss trunks.
 - The replica current stacks take one row each, the NMOS sink (the diode and five 0.3u/60u units) just above the NMOS replica's source bus and the PMOS source (the diode's feed and five 1.43u/10u units) just below the PMOS replica's, with the servo input pairs (XMAN2 on srn, XMAP2 on srp) between them.
+- The two late paths take a row of their own above the feedback rows. Each is a serpentine of 48 straight rhigh units of 0.5u/154.3u at a 0.9 um pitch, 24.0 MOhm at tt by the kit's model, with the units' pSD and EXTBlock merged over the block. The gp block is the mirror image of the gn block about the row's centre line, and both ends of each serpentine lie on its inner edge, gn or gp on the top unit and the switch end on the bottom one. The late switches, their dummies and the timer's transistors sit in the feedback rows, and the timer capacitor beside the servo capacitors. The switch ends (late_cn, late_cp) follow gn and gp through 24 MOhm at 1 kHz, so they are routed as a pair between vss shields, as the inputs are. Routed apart, they differed by about 20 fF to ground and the extracted common-mode rejection at tt fell to 66.4 dB. The timer's ramp carries about 215 fF of wiring on the extracted layout, mostly beside the s and lateb tracks of the feedback rows, and the late phase ends 138 us after the enable edge at tt against 121 us on the schematic (wake bench).
 - Every NMOS row has its own substrate tap, every PMOS bulk its own n-well and tap, and a substrate ring tied to vss surrounds the rows.
 
 Each replica is 480 fingers of the pseudo-resistor's own 1u/46u unit. Drawn one 8-finger piece a row, as the 48-finger replicas were, each would take 60 rows and the macro would grow by more than 1 mm. We draw each replica instead as a dense block of 60 copies of the kit's 8-finger PCell (w=8u l=46u ng=8), stacked at 1.21 um, which leaves the 0.21 um minimum of Activ spacing between copies, with the poly of neighbouring copies merged. The S/D strips of all copies line up in x and are joined into Metal1 columns. The drain columns end on a Metal2 bus on one side of the block and the source columns on a bus on the other side, so srn and srp each get a single bus facing their current stack and servo input, with spare tracks around it. The copies form three segments of 20. Each segment has a poly bar along its lower edge, contacted once a finger and tied to its own Metal2 gate line, and a tap row (substrate for the NMOS replica, n-well for the PMOS one) runs below and above every segment, so that no Activ is more than about 13 um from a tie (LU.a and LU.b allow 20 um). The S/D columns cross the tap rows on Metal1, and the taps are contacted between them. The NMOS block measures 371 um by 82 um and the PMOS block 372 um by 84 um. signoff's Magic and netgen and the kit's KLayout deck (``make lvs-klayout``) both merge each block into one device of w=480u ng=480.
 
-The bias devices that sat in the feedback rows (MR4, MR6, MFP, MFN and the clamps MK1 to MK3) were moved to the bias rows, so the feedback rows now hold only the feedback network. On the replica layout alone the NMOS dummy carried each input's Metal1 area (11.75 um2 with 147.6 um of perimeter). On the layout merged with the common-mode balance, Magic picks the PMOS dummy on both gn and gp instead, with 11.58 um2 and 142.2 um each (build/extracted/arela_preamp.spice of commit 1de5942), so the two inputs still carry the same junction. The offset at pre at 70 C is 0.16 mV at tt, -0.007 mV at ss and 0.19 mV at ff (ac bench, clean-clone sign-off run of 1de5942), as it was with the NMOS pick (offset of the extracted preamplifier at 70 C, below).
+The bias devices that sat in the feedback rows (MR4, MR6, MFP, MFN and the clamps MK1 to MK3) were moved to the bias rows, so the feedback rows now hold only the feedback network. On the replica layout alone the NMOS dummy carried each input's Metal1 area (11.75 um2 with 147.6 um of perimeter). On the layout merged with the common-mode balance, Magic picks the PMOS dummy on both gn and gp instead, with 11.58 um2 and 142.2 um each (build/extracted/arela_preamp.spice of commit 1de5942), so the two inputs still carry the same junction. The offset at pre at 70 C is 0.16 mV at tt, -0.007 mV at ss and 0.19 mV at ff (ac bench, clean-clone sign-off run of 1de5942), as it was with the NMOS pick (offset of the extracted preamplifier at 70 C, below). With the late row above the feedback rows, Magic picks the NMOS dummy on both gn and gp again (12.71 um2 each), and the PMOS late dummy on both late_cn and late_cp (8.66 um2 each). With the late row below the feedback rows it picked the PMOS dummy on gn and the NMOS one on gp.
 
 Wiring capacitance of the bias nets and the input nodes, summed over the coupling capacitors of each net in build/signoff/arela_preamp/netlists/arela_preamp.spice (``signoff run signoff/arela_preamp.toml`` on commit 9a83486):
 
