@@ -11,8 +11,9 @@ import gdstk
 
 # DEVICE TABLE
 # Names follow cells/arela_preamp.sp flattened: OTA devices keep their own names, the two
-# arela_fb instances get an N or P suffix. OTA nets fa and fb are fold_a and fold_b here,
-# because fb is also a port of arela_preamp.
+# arela_fb instances get an N or P suffix, and the two arela_late instances also an L after
+# the M. OTA nets fa and fb are fold_a and fold_b here, because fb is also a port of
+# arela_preamp. The late paths' node c is late_cn or late_cp.
 MOS = [
     # name     kind  drain     gate      source    bulk     w      l      ng  row
     ("MNS1",   "n", "fold_a", "vbn",    "vss",    "vss",   9.0,   30.0,  6,  "sinks"),
@@ -41,18 +42,33 @@ MOS = [
     ("MPK2",   "p", "ml",     "en",     "vdd",    "vdd",   0.5,   0.5,   1,  "ota_p"),
     ("MPK3",   "p", "vcp",    "en",     "vdd",    "vdd",   0.5,   0.5,   1,  "ota_p"),
     ("MPKP",   "p", "out",    "en",     "vref",   "vdd",   1.0,   0.5,   1,  "ota_p"),
+    ("MT1",    "n", "ramp",   "s",      "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
+    ("MT3",    "n", "late",   "ramp",   "vss",    "vss",   0.3,   1.0,   1,  "feedback_n"),
+    ("MT5",    "n", "lateb",  "late",   "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
+    ("MLDNN",  "n", "late_cn", "lateb", "late_cn", "vss",  0.25,  0.13,  1,  "feedback_n"),
+    ("MLDNP",  "n", "late_cp", "lateb", "late_cp", "vss",  0.25,  0.13,  1,  "feedback_n"),
+    ("MLSNN",  "n", "late_cn", "late",  "fb",     "vss",   0.5,   0.13,  1,  "feedback_n"),
+    ("MLSNP",  "n", "late_cp", "late",  "vref",   "vss",   0.5,   0.13,  1,  "feedback_n"),
     ("MI1N",   "n", "sb",     "settle", "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
     ("MI1M",   "n", "sb",     "enb",    "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
     ("MI2N",   "n", "s",      "sb",     "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
     ("MNN",    "n", "gn",     "vgn",    "fb",     "vss",   1.0,   46.0,  1,  "feedback_n"),
     ("MNP",    "n", "gp",     "vgn",    "vref",   "vss",   1.0,   46.0,  1,  "feedback_n"),
     # Magic gives the whole Metal1 area of gn or gp to one shorted dummy on that net, chosen by
-    # its own device order. In this order it is the NMOS dummy on both nets, so that the two
-    # inputs leak alike. Check the extracted netlist after moving any device in these rows.
+    # its own device order. With the late row above the feedback rows it is the NMOS dummy on
+    # both inputs, so that the two leak alike, and the PMOS late dummy on both late_cn and
+    # late_cp. Check the extracted netlist after moving any device or row near these.
     ("MDNN",   "n", "gn",     "sb",     "gn",     "vss",   0.25,  0.13,  1,  "feedback_n"),
     ("MDNP",   "n", "gp",     "sb",     "gp",     "vss",   0.25,  0.13,  1,  "feedback_n"),
     ("MSNN",   "n", "gn",     "s",      "fb",     "vss",   0.5,   0.13,  1,  "feedback_n"),
     ("MSNP",   "n", "gp",     "s",      "vref",   "vss",   0.5,   0.13,  1,  "feedback_n"),
+    ("MT2",    "p", "ramp",   "ipr",    "vdd",    "vdd",   4.0,   10.0,  2,  "feedback_p"),
+    ("MT4",    "p", "late",   "ramp",   "vdd",    "vdd",   0.6,   1.0,   1,  "feedback_p"),
+    ("MT6",    "p", "lateb",  "late",   "vdd",    "vdd",   0.6,   0.5,   1,  "feedback_p"),
+    ("MLDPN",  "p", "late_cn", "late",  "late_cn", "vdd",  0.5,   0.13,  1,  "feedback_p"),
+    ("MLDPP",  "p", "late_cp", "late",  "late_cp", "vdd",  0.5,   0.13,  1,  "feedback_p"),
+    ("MLSPN",  "p", "late_cn", "lateb", "fb",     "vdd",   1.0,   0.13,  1,  "feedback_p"),
+    ("MLSPP",  "p", "late_cp", "lateb", "vref",   "vdd",   1.0,   0.13,  1,  "feedback_p"),
     ("MI1P",   "p", "sb",     "settle", "nor",    "vdd",   1.2,   0.5,   1,  "feedback_p"),
     ("MI1Q",   "p", "nor",    "enb",    "vdd",    "vdd",   1.2,   0.5,   1,  "feedback_p"),
     ("MI2P",   "p", "s",      "sb",     "vdd",    "vdd",   0.6,   0.5,   1,  "feedback_p"),
@@ -108,11 +124,13 @@ MOS += [("MRN", "n", "vdd", "vgn", "srn", "vss", 480.0, 46.0, 480, "replica_n"),
 CAPS = [
     ("CCN", "servo_n", "vss", 42.0, 42.0, "servo_n"),
     ("CCP", "servo_p", "vss", 42.0, 42.0, "servo_n"),
+    ("CT", "ramp", "vss", 16.3, 16.3, "servo_n"),
 ]
 
-# Rows from the capacitor array upwards
-ROWS = ["pair", "ota_p", "sinks", "ota_n", "feedback_n", "feedback_p", "replica_n", "stack_n",
-        "servo_p", "stack_p", "replica_p", "servo_n", "mirror", "bias_p"]
+# Rows from the capacitor array upwards. Below the feedback rows, the late row made Magic give
+# the area of gn to its PMOS dummy and that of gp to its NMOS one.
+ROWS = ["pair", "ota_p", "sinks", "ota_n", "feedback_n", "feedback_p", "late", "replica_n",
+        "stack_n", "servo_p", "stack_p", "replica_p", "servo_n", "mirror", "bias_p"]
 
 # REPLICA BLOCKS
 # Each replica is a block of 8-finger pieces stacked with their poly merged, the S/D strips
@@ -121,6 +139,18 @@ REPLICA_ROWS = ("replica_n", "replica_p")
 PIECE_FINGERS = 8
 PIECE_PITCH = 1.21
 SEGMENTS = 3
+
+# LATE PATH RESISTORS
+# Each side is a serpentine of straight rhigh units, the gn side's block the mirror image of
+# the gp side's about the row's centre line. Both ends of a serpentine sit at its inner edge:
+# the input end on the top unit, the switch end (late_cn, late_cp) on the bottom one.
+LATE_ROW = "late"
+LATE_UNITS = 48          # per side, an even count
+LATE_LENGTH = 154.3
+LATE_WIDTH = 0.5
+LATE_PITCH = 0.9         # the units' SalBlock, EXTBlock and pSD abut and merge
+LATE_GAP = 2.0           # between the two blocks
+LATE_SIDES = (("gn", "late_cn"), ("gp", "late_cp"))
 
 # CAPACITOR ARRAY
 CIN_UNITS = 106          # per side
@@ -131,12 +161,15 @@ PAIR_DUMMIES = 1         # dummy fingers at each end of the input pair
 
 PORTS = ["inp", "inr", "out", "fb", "vref", "ib", "ipr", "settle", "en", "enb",
          "servo_n", "follow_n", "servo_p", "follow_p", "vdd", "vss"]
+NAMED = ["ramp", "late"]      # labelled for the benches' probes, not ports
 
 # LAYERS
 ACTIV = (1, 0)
 POLY = (5, 0)
 CONT = (6, 0)
 NWELL = (31, 0)
+PSD = (14, 0)
+EXTBLOCK = (111, 0)
 METAL1 = (8, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
@@ -163,11 +196,19 @@ UNIT_PITCH = 19.0
 SENSITIVE = {"srn", "srp"}
 GUARD_TRACKS = 2
 # Wherever gn or gp runs, both run side by side between two vss shields, so that every other
-# net sees the two inputs alike
-INPUTS = ("gn", "gp")
-INPUT_GROUP = ("shield_near", "gn", "gp", "shield_far")     # channel tracks, from the devices out
-INPUT_TRUNKS = ("vss_left", "gn", "gp", "vss_right")
-SHIELD = "vss_right"                                         # the shield tracks' trunk
+# net sees the two inputs alike. The late paths' switch ends follow gn and gp through 24 MOhm
+# at 1 kHz, so any wiring capacitance on them counts as input capacitance, and they are
+# paired the same way.
+PAIRS = [
+    # pair, channel tracks from the devices out, trunks
+    (("gn", "gp"), ("shield_near", "gn", "gp", "shield_far"),
+     ("vss_left", "gn", "gp", "vss_right")),
+    (("late_cn", "late_cp"), ("late_shield_near", "late_cn", "late_cp", "late_shield_far"),
+     ("vss_late_left", "late_cn", "late_cp", "vss_late_right")),
+]
+INPUTS = PAIRS[0][0]
+INPUT_TRUNKS = PAIRS[0][2]
+SHIELD = "vss_right"                                         # the input shields' trunk
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -230,6 +271,7 @@ def kit_cells(build):
     for _, _, _, w, l, _ in CAPS:
         specs[f"cmim_w{w:g}_l{l:g}".replace(".", "p")] = ("cmim", {"w": value(w), "l": value(l)})
     specs["cmim_unit"] = ("cmim", {"w": value(UNIT), "l": value(UNIT)})
+    specs["rhigh_unit"] = ("rhigh", {"w": value(LATE_WIDTH), "l": value(LATE_LENGTH), "b": "0"})
 
     request = build / "kit_cells.json"
     target = build / "kit_cells.gds"
@@ -241,7 +283,10 @@ def kit_cells(build):
     subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "kit_cells.py"),
                     "-rd", f"specs={request}", "-rd", f"out={target}"],
                    check=True, env=environment)
-    return {cell.name: cell for cell in gdstk.read_gds(str(target)).cells}
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(target)).cells}
+    # The PCell's text would name the resistor's net "rhigh" in Magic's extraction
+    cells["rhigh_unit"].remove(*cells["rhigh_unit"].labels)
+    return cells
 
 
 def shapes(cell, layer):
@@ -448,6 +493,8 @@ def draw(output, png):
         for _, _, _, w, _, cap_row in CAPS:
             if cap_row == row_name:
                 x += w + 2 * 0.6 + DEVICE_GAP + 2.0
+        if row_name == LATE_ROW:
+            x += 2 * late_block_width(kit) + LATE_GAP + DEVICE_GAP
         spans[row_name] = x
     right_edge = max(spans.values())
     for row_name in ROWS:
@@ -459,6 +506,10 @@ def draw(output, png):
             x = 2.0 + right_edge - spans[row_name]
             cursor_y = replica_block(pen, kit, library, record, members[0], x, cursor_y)
             record.tracks = []
+            row_records.append(record)
+            continue
+        if row_name == LATE_ROW:
+            cursor_y = late_row(pen, kit, library, record, right_edge, cursor_y)
             row_records.append(record)
             continue
 
@@ -574,7 +625,8 @@ def draw(output, png):
     for record in row_records:
         for tracks, _ in record.tracks:
             for net in tracks:
-                for trunk in (INPUT_TRUNKS if net in INPUT_GROUP else (net,)):
+                entry = pair_of(net)
+                for trunk in (entry[2] if entry else (net,)):
                     if trunk not in nets:
                         nets.append(trunk)
         for net, _, _ in record.lines:
@@ -592,25 +644,28 @@ def draw(output, png):
             for stub_x, stub_y, net in stubs:
                 track_y = tracks[net]
                 reach_y = track_y
-                if net in INPUTS:
+                entry = pair_of(net)
+                if entry and net in entry[0]:
                     # Magic gives each input's whole Metal1 area to one shorted dummy as
-                    # junction area, so the stubs of gn and gp are drawn alike: both run to
-                    # the farther input track, with a pad at each
-                    reach_y = max((tracks[other] for other in INPUTS),
+                    # junction area, so the stubs of a pair are drawn alike: both run to
+                    # the farther track of the pair, with a pad at each
+                    reach_y = max((tracks[other] for other in entry[0]),
                                   key=lambda y: abs(y - stub_y))
-                    for other in INPUTS:
+                    for other in entry[0]:
                         pen.square(METAL1, stub_x, tracks[other], 0.29)
                 low, high = sorted((stub_y, reach_y))
                 pen.rect(METAL1, stub_x - 0.08, low, stub_x + 0.08, high)
                 pen.via1(stub_x, track_y)
             for net, track_y in tracks.items():
-                inputs_left = min((stub_x for stub_x, _, stub_net in stubs if stub_net in INPUTS),
-                                  default=None)
-                if net in INPUTS:
-                    # both as long as the gp track, which runs to the farther trunk
-                    left, trunk, end = inputs_left, net, trunk_x["gp"]
-                elif net in INPUT_GROUP:
-                    left, trunk, end = inputs_left - TRACK, SHIELD, trunk_x[SHIELD]
+                entry = pair_of(net)
+                if entry:
+                    pair, _, trunks = entry
+                    pair_left = min(stub_x for stub_x, _, stub_net in stubs if stub_net in pair)
+                if entry and net in pair:
+                    # both as long as the second track, which runs to the farther trunk
+                    left, trunk, end = pair_left, net, trunk_x[pair[1]]
+                elif entry:
+                    left, trunk, end = pair_left - TRACK, trunks[-1], trunk_x[trunks[-1]]
                 else:
                     left = min(stub_x for stub_x, _, stub_net in stubs if stub_net == net)
                     trunk, end = net, trunk_x[net]
@@ -642,13 +697,13 @@ def draw(output, png):
         pen.rect(METAL4, rise_x - 0.5, level - 0.5, trunk_x[net] + 0.5, level + 0.5)
         pen.stack(trunk_x[net], level, 3, 4)
         spans[net].append(level)
-    grounds = ("vss", "vss_left", "vss_right")
+    grounds = ("vss",) + tuple(net for _, _, trunks in PAIRS for net in (trunks[0], trunks[-1]))
     pen.rect(METAL5, array_right - 1.0, ring_y - 1.0, max(trunk_x[net] for net in grounds) + 0.5,
              ring_y + 1.0)
     for net in grounds:
         pen.stack(trunk_x[net], ring_y, 3, 5)
         spans[net].append(ring_y)
-    for group in (INPUTS, grounds):
+    for group in [pair for pair, _, _ in PAIRS] + [grounds]:
         merged = [y for net in group for y in spans[net]]
         for net in group:
             spans[net] = merged
@@ -661,6 +716,9 @@ def draw(output, png):
             top.add(gdstk.Label(net, (trunk_x[net], high), layer=METAL3_TEXT[0],
                                 texttype=METAL3_TEXT[1]))
             pen.rect(METAL3_PIN, trunk_x[net] - 0.15, high - 0.2, trunk_x[net] + 0.15, high + 0.2)
+        elif net in NAMED:
+            top.add(gdstk.Label(net, (trunk_x[net], high), layer=METAL3_TEXT[0],
+                                texttype=METAL3_TEXT[1]))
 
     missing = [port for port in PORTS if port not in nets and port not in ("inp", "inr")]
     if missing:
@@ -671,16 +729,26 @@ def draw(output, png):
         plot(output, png)
 
 
+def pair_of(net):
+    for entry in PAIRS:
+        if net in entry[1]:
+            return entry
+    return None
+
+
 def channel(nets, above):
-    # The input group takes the place of gn in the sorted order, so that the other nets keep
-    # their neighbours, and a stub of any other net crosses both input tracks or neither.
-    # A channel with one of the inputs gets the other as well.
-    others = sorted(net for net in nets if net not in INPUTS)
-    if not set(INPUTS) & set(nets):
-        return others
-    group = list(reversed(INPUT_GROUP)) if above else list(INPUT_GROUP)
-    place = bisect.bisect(others, "gn")
-    return others[:place] + group + others[place:]
+    # A pair's group takes the place of its first net in the sorted order, so that the other
+    # nets keep their neighbours, and a stub of any other net crosses both tracks of the pair
+    # or neither. A channel with one net of a pair gets the other as well.
+    paired = {net for pair, _, _ in PAIRS for net in pair}
+    order = sorted(net for net in nets if net not in paired)
+    for pair, group, _ in PAIRS:
+        if not set(pair) & set(nets):
+            continue
+        tracks = list(reversed(group)) if above else list(group)
+        place = bisect.bisect(order, pair[0])
+        order = order[:place] + tracks + order[place:]
+    return order
 
 
 def replica_block(pen, kit, library, record, device, x, base_y):
@@ -773,6 +841,71 @@ def replica_block(pen, kit, library, record, device, x, base_y):
                  place_x + active_x1 + 0.5, tap_rows[-1][1] + 0.5)
     record.end = place_x + bx1
     return high_bus + 0.3 + 2.5
+
+
+def late_block_width(kit):
+    (_, by0), (_, by1) = kit["rhigh_unit"].bounding_box()
+    return by1 - by0
+
+
+def late_row(pen, kit, library, record, row_end, base_y):
+    unit = kit["rhigh_unit"]
+    (ux0, uy0), (ux1, uy1) = unit.bounding_box()
+    heads = shapes(unit, METAL1)
+    head_low, head_high = [(y0 + y1) / 2 for _, y0, _, y1 in heads]
+    head_cross = (heads[0][0] + heads[0][2]) / 2
+    head_half = (heads[0][2] - heads[0][0]) / 2
+    width = uy1 - uy0
+    axis = row_end - DEVICE_GAP - width - LATE_GAP / 2
+    top = pen.cell
+
+    # tap and the channel of the switch ends below the blocks
+    tap_y = base_y
+    tap = tap_cell(kit, library, "ptap", row_end - 1.0, 0.5)
+    top.add(gdstk.Reference(tap, (snap(0.5), snap(tap_y))))
+    record.tap_stubs.append((0.9, tap_y + 0.25, "vss"))
+    gate_base = tap_y + 0.5 + 0.8
+    gate_nets = sorted({net for _, net in LATE_SIDES} | {"vss"})
+    gate_tracks, gate_height = assign_tracks(channel(gate_nets, above=True), gate_base + 0.3)
+    block_y = gate_base + gate_height + 1.2
+
+    # The PCell's bar runs along y, so each unit is turned a quarter right to run along x.
+    # A unit at origin (x, y) then has its body on [x, x + l] and [y - w, y].
+    outer_x = axis - LATE_GAP / 2 - width
+    origin_x = outer_x - uy0
+    centres = [block_y + index * LATE_PITCH + ux1 - head_cross for index in range(LATE_UNITS)]
+    for mirror, (input_net, switch_net) in zip((False, True), LATE_SIDES):
+        start = 2 * axis - origin_x - LATE_LENGTH if mirror else origin_x
+        inner_head = origin_x + head_high
+        outer_head = origin_x + head_low
+        if mirror:
+            inner_head, outer_head = 2 * axis - inner_head, 2 * axis - outer_head
+        for index in range(LATE_UNITS):
+            unit_y = block_y + index * LATE_PITCH + ux1
+            top.add(gdstk.Reference(unit, (snap(start), snap(unit_y)), rotation=-math.pi / 2))
+
+        # The heads' pSD and EXTBlock are narrower than the pitch, so both are filled over
+        # the block to close the 40 nm slots between units.
+        block_x = 2 * axis - outer_x - width if mirror else outer_x
+        for layer in (PSD, EXTBLOCK):
+            pen.rect(layer, block_x, block_y, block_x + width, block_y + LATE_UNITS * LATE_PITCH)
+
+        # serpentine links, outer edge from the bottom unit, inner edge from the second
+        for index in range(LATE_UNITS - 1):
+            head_x = outer_head if index % 2 == 0 else inner_head
+            pen.rect(METAL1, head_x - 0.13, centres[index] - head_half, head_x + 0.13,
+                     centres[index + 1] + head_half)
+        record.drain_stubs.append((inner_head, centres[-1] + head_half, input_net))
+        record.gate_stubs.append((inner_head, centres[0] - head_half, switch_net))
+
+    highest = centres[-1] + head_half - block_y
+    drain_nets = [net for net, _ in LATE_SIDES]
+    drain_base = block_y + highest + 1.0
+    drain_tracks, drain_height = assign_tracks(channel(drain_nets, above=False), drain_base + 0.3)
+    record.tracks = [(gate_tracks, record.gate_stubs + record.tap_stubs),
+                     (drain_tracks, record.drain_stubs)]
+    record.end = row_end
+    return drain_base + drain_height + 2.5
 
 
 def assign_tracks(nets, start):
