@@ -2,7 +2,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables layout extracted lvs-klayout model model-sweep test signoff crossings datasheet clean
+.PHONY: all tables layout extracted lvs-klayout model model-sweep test signoff crossings breakdown datasheet clean
 
 all: tables layout extracted model
 
@@ -46,6 +46,11 @@ signoff: all
 # Block benches at the corners and their crossings, kept out of CI
 crossings:
 	$(PYTHON) benches/blocks/crossings.py --out build/crossings
+
+# Wake baseline error by device, 40 schematic samples at one corner, kept out of CI
+CORNER ?= ff_hot
+breakdown:
+	$(PYTHON) benches/breakdown.py --corner $(CORNER) --out build/breakdown
 
 # Model at every corner, all codes, 0.1 Hz to 100 kHz and a 1 s wake-up, kept out of CI
 model-sweep: model

@@ -78,11 +78,12 @@ XLATEN gn fbk late lateb vdd vss arela_late
 XLATEP gp vref late lateb vdd vss arela_late
 
 * RELEASE TIMER
-* ramp is held at vss while the settle switches are closed and climbs at 10 nA on
-* about 0.42 pF once they open. The late phase ends when it crosses the first
-* inverter's threshold, about half the supply, 20 to 30 us after settle falls.
+* ramp is held at vss while the settle switches are closed and climbs at 20 nA once
+* they open. The late phase ends when it crosses the first inverter's threshold, about
+* half the supply, about 20 us after settle falls. The drawn ramp carries about 0.3 pF
+* of wiring beside XCT's 0.42 pF, so the schematic alone runs about 40 % short.
 XMT1 ramp s vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
-XMT2 ramp ipr vdd vdd sg13_lv_pmos w=4u l=10u ng=2           $ two 5 nA units
+XMT2 ramp ipr vdd vdd sg13_lv_pmos w=8u l=10u ng=4           $ four 5 nA units
 XCT ramp vss cap_cmim w=16.3u l=16.3u
 XMT3 late ramp vss vss sg13_lv_nmos w=0.3u l=1u ng=1        $ long, for little shoot-through on the slow ramp
 XMT4 late ramp vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1

@@ -62,7 +62,7 @@ MOS = [
     ("MDNP",   "n", "gp",     "sb",     "gp",     "vss",   0.25,  0.13,  1,  "feedback_n"),
     ("MSNN",   "n", "gn",     "s",      "fb",     "vss",   0.5,   0.13,  1,  "feedback_n"),
     ("MSNP",   "n", "gp",     "s",      "vref",   "vss",   0.5,   0.13,  1,  "feedback_n"),
-    ("MT2",    "p", "ramp",   "ipr",    "vdd",    "vdd",   4.0,   10.0,  2,  "feedback_p"),
+    ("MT2",    "p", "ramp",   "ipr",    "vdd",    "vdd",   8.0,   10.0,  4,  "feedback_p"),
     ("MT4",    "p", "late",   "ramp",   "vdd",    "vdd",   0.6,   1.0,   1,  "feedback_p"),
     ("MT6",    "p", "lateb",  "late",   "vdd",    "vdd",   0.6,   0.5,   1,  "feedback_p"),
     ("MLDPN",  "p", "late_cn", "late",  "late_cn", "vdd",  0.5,   0.13,  1,  "feedback_p"),
