@@ -109,11 +109,7 @@ We made three attempts, each on a copy of the cells, and kept the product circui
 Short benches
 ~~~~~~~~~~~~~
 
-benches/attempts/release_noise.sp repeats the enabled operating point, the 1 kHz gain and the release .noise of the wake bench, without its transient, and prints release_sigma_mv in about 35 s. benches/attempts/attempts.toml runs it on whatever cells are checked out::
-
-    signoff sim benches/attempts/attempts.toml release --corner tt --out build/sim/release_tt
-
-On the product cells it gives 22.50 mVrms at tt and 25.48 mVrms at ff_hot. A run of the wake bench on the same cells (``signoff sim signoff/arela.toml wake --corner tt --schematic``) was stopped after 10 of its 40 samples, and those gave release_sigma_mv of 22.30 to 22.75 and baseline_det_mv of 11.1 to 54.1, so the short bench reproduces the wake bench's release term.
+benches/attempts/release_noise.sp repeated the enabled operating point, the 1 kHz gain and the release .noise of the wake bench, without its transient, and printed release_sigma_mv in about 35 s. On the product cells of that time it gave 22.50 mVrms at tt and 25.48 mVrms at ff_hot. A run of the wake bench on the same cells (``signoff sim signoff/arela.toml wake --corner tt --schematic``) was stopped after 10 of its 40 samples, and those gave release_sigma_mv of 22.30 to 22.75 and baseline_det_mv of 11.1 to 54.1, so the short bench reproduced the wake bench's release term. The attempts' benches and their copies of the cells lived in benches/attempts/ up to commit 307d622 and were removed once the two-step release was in the product. The release bench is now a block bench of the preamplifier on the product cells (two-step release, below).
 
 The noise row was rerun on the product cells for ff_hot (``signoff sim signoff/arela.toml noise --corner ff_hot --schematic``) and gave 9.97 uVrms, of which 4.73 uVrms is gate tunnelling shot noise.
 
@@ -181,12 +177,12 @@ When the inverting side is released through a resistance R2 across Cf instead of
 
 The attempt adds 24 MOhm of rhigh (eight 0.5u/920u units) with a switch pair across the inverting side's Cf, driven by a second settle signal (settle_slow) that falls 50 us after settle, about five times R2 Cf. In the product this needs a second edge or a delay inside the channel, and the two phases must fit inside the 150 us of the wake-up.
 
-ngspice's devices are silent in a transient, so benches/attempts/release_abrupt.sp and release_slow.sp put seeded noise into a copy of the preamplifier (benches/attempts/release_preamp.inc, with its own bias currents, electrodes and a 100 fF load at pre):
+ngspice's devices are silent in a transient, so two decks of benches/attempts/ (release_abrupt.sp and release_slow.sp, up to commit 307d622) put seeded noise into a copy of the preamplifier (with its own bias currents, electrodes and a 100 fF load at pre):
 
 - the OTA's input-referred noise as a voltage in series with its inverting input, one tone per third of an octave from 50 Hz to 1 MHz with Gaussian weights, sized from a .noise of the OTA alone as a follower in the same deck;
 - the thermal noise of each settle switch pair and of the rhigh path as a current across it, held Gaussian samples of 100 ns sized from the conductance of a replica in the same deck (11.0 kOhm and 23.8 MOhm at tt), on only while that path is closed.
 
-A deck simulates one seed, so an ensemble is a set of identical preamplifiers in one transient, each with its own sources. The figure is the charge on the two input nodes, as a voltage on Cin, averaged over 20 us once every path is open. Its spread over the cells is the release noise, and its mean is the deterministic injection. The sources leave out the noise above 1 MHz (about 5 % of the .noise power of the abrupt release), the gate shot noise and the pseudo-resistors, which add little in 100 us. The two decks are run by::
+A deck simulates one seed, so an ensemble is a set of identical preamplifiers in one transient, each with its own sources. The figure is the charge on the two input nodes, as a voltage on Cin, averaged over 20 us once every path is open. Its spread over the cells is the release noise, and its mean is the deterministic injection. The sources leave out the noise above 1 MHz (about 5 % of the .noise power of the abrupt release), the gate shot noise and the pseudo-resistors, which add little in 100 us. At commit 307d622 the two decks were run by::
 
     signoff sim benches/attempts/attempts.toml release_abrupt --corner tt --out build/sim/c_release_abrupt_tt
     signoff sim benches/attempts/attempts.toml release_slow --corner tt --out build/sim/c_release_slow4_tt
@@ -262,7 +258,7 @@ The preamplifier (arela_preamp) is drawn by layout/arela_preamp.py with the kit'
 - The transistor rows sit above the array: the input pair, the rest of the OTA, the feedback rows with the pseudo-resistors, settle switches and their dummies for both sides, then the bias section: the NMOS replica, its current sink, the servo input pairs, the PMOS current source, the PMOS replica, a row with the servo loads, the NMOS follower with its bias, the NMOS clamps and both compensation capacitors, the ipr mirrors, and a row with the PMOS follower in its own n-well, its bias and the PMOS clamps. Each row has its own gate and drain channels of Metal2 tracks, and every net leaves on a Metal3 trunk at the right-hand side, where the ports are labelled.
 - The input pair is one row of 16 fingers of 9u/2u in the order ABBA, with a dummy finger at each end. In every channel that carries gn or gp, both run side by side between two vss shield tracks, and their trunks lie between two vss trunks.
 - The replica current stacks take one row each, the NMOS sink (the diode and five 0.3u/60u units) just above the NMOS replica's source bus and the PMOS source (the diode's feed and five 1.43u/10u units) just below the PMOS replica's, with the servo input pairs (XMAN2 on srn, XMAP2 on srp) between them.
-- The two late paths take a row of their own above the feedback rows. Each is a serpentine of 48 straight rhigh units of 0.5u/154.3u at a 0.9 um pitch, 24.0 MOhm at tt by the kit's model, with the units' pSD and EXTBlock merged over the block. The gp block is the mirror image of the gn block about the row's centre line, and both ends of each serpentine lie on its inner edge, gn or gp on the top unit and the switch end on the bottom one. The late switches, their dummies and the timer's transistors sit in the feedback rows, and the timer capacitor beside the servo capacitors. The switch ends (late_cn, late_cp) follow gn and gp through 24 MOhm at 1 kHz, so they are routed as a pair between vss shields, as the inputs are. Routed apart, they differed by about 20 fF to ground and the extracted common-mode rejection at tt fell to 66.4 dB. The timer's ramp carries about 215 fF of wiring on the extracted layout, mostly beside the s and lateb tracks of the feedback rows, and the late phase ends 138 us after the enable edge at tt against 121 us on the schematic (wake bench).
+- The two late paths take a row of their own above the feedback rows. Each is a serpentine of 48 straight rhigh units of 0.5u/154.3u at a 0.9 um pitch, 24.0 MOhm at tt by the kit's model, with the units' pSD and EXTBlock merged over the block. The gp block is the mirror image of the gn block about the row's centre line, and both ends of each serpentine lie on its inner edge, gn or gp on the top unit and the switch end on the bottom one. The late switches, their dummies and the timer's transistors sit in the feedback rows, and the timer capacitor beside the servo capacitors. The switch ends (late_cn, late_cp) follow gn and gp through 24 MOhm at 1 kHz, so they are routed as a pair between vss shields, as the inputs are. Routed apart, they differed by about 20 fF to ground and the extracted common-mode rejection at tt fell to 66.4 dB. The timer's ramp carries about 215 fF of wiring on the extracted layout by Magic's coupling capacitors, mostly beside the s and lateb tracks of the feedback rows, and with 10 nA on the ramp the late phase ended 138 us after the enable edge at tt against 121 us on the schematic (wake bench), too close to the 140 us allowed. The delays with 0.42 pF and 0.24 pF drawn put the ramp's extra load nearer 0.3 pF. The ramp now takes 20 nA (four 5 nA units) on the 0.42 pF unit, and the last release comes at 119.0 to 119.6 us at the three corners on the extracted preamplifier (``signoff sim signoff/arela.toml wake --corner CORNER --samples 0``, commit c25b7ba). On the schematic alone the late phase is about 40 % shorter.
 - Every NMOS row has its own substrate tap, every PMOS bulk its own n-well and tap, and a substrate ring tied to vss surrounds the rows.
 
 Each replica is 480 fingers of the pseudo-resistor's own 1u/46u unit. Drawn one 8-finger piece a row, as the 48-finger replicas were, each would take 60 rows and the macro would grow by more than 1 mm. We draw each replica instead as a dense block of 60 copies of the kit's 8-finger PCell (w=8u l=46u ng=8), stacked at 1.21 um, which leaves the 0.21 um minimum of Activ spacing between copies, with the poly of neighbouring copies merged. The S/D strips of all copies line up in x and are joined into Metal1 columns. The drain columns end on a Metal2 bus on one side of the block and the source columns on a bus on the other side, so srn and srp each get a single bus facing their current stack and servo input, with spare tracks around it. The copies form three segments of 20. Each segment has a poly bar along its lower edge, contacted once a finger and tied to its own Metal2 gate line, and a tap row (substrate for the NMOS replica, n-well for the PMOS one) runs below and above every segment, so that no Activ is more than about 13 um from a tie (LU.a and LU.b allow 20 um). The S/D columns cross the tap rows on Metal1, and the taps are contacted between them. The NMOS block measures 371 um by 82 um and the PMOS block 372 um by 84 um. signoff's Magic and netgen and the kit's KLayout deck (``make lvs-klayout``) both merge each block into one device of w=480u ng=480.
@@ -705,3 +701,105 @@ Operating points with the new bias
 
 - In the clean-clone run of commit 90ccf3e, the released state of wake sample 38 at ss_cold fell back to a transient operating point (1 of 120 samples). A copy of its deck converged with a nodeset on the servo outputs (servo_n 0.25 V above vss, servo_p at mid-supply) and did not with itl1 raised to 10000. With that nodeset alone, the clean-clone run of f35415d lost sample 3 at ss_cold instead, in the settle-closed operating point of the noise analysis. The servo outputs are now carried from the settle-closed state into every later operating point, as the gate lines and input nodes are (benches/released_op.inc), and copies of both decks converged. All 40 wake samples at ss_cold then converged (``signoff sim signoff/arela.toml wake --corner ss_cold --samples 40``, extracted, 7 min on seven cores). gminfactor 2 in place of 3 also saved sample 3, and was not kept, because it changes the path of every operating point. ngspice refuses a .nodeset line whose missing node has an expression for its value, so the loop deck breaks the servo loops inside its own channel subcircuit, where the nets keep the names xdut.servo_n and xdut.servo_p.
 - The start deck ran at the default abstol of 1e-15 and took 15 min at ss_cold with the wide replicas in the same run. It now runs at 1e-13, as the other transient decks do. A copy of the ss_cold deck gave 70.05 us at 1e-13 and 69.89 us at 1e-12, in 62 s and 15 s.
+
+Two-step release
+----------------
+
+The product now releases the inverting side in two steps. When settle falls, the settle switches open and a late path across each side's feedback network (24 MOhm of rhigh in series with a complementary switch pair and its dummies) stays closed. On the inverting side the late path keeps the OTA's loop closed at DC, so the inverting node follows the non-inverting one and the first step's charge leaves through it with r_late Cf (about 10 us). The late paths open about 20 us later, driven by a timer inside the preamplifier. ramp is held at vss while the settle switches are closed and climbs at 20 nA (four 5 nA units mirrored from ipr) on the 0.42 pF of XCT and its wiring, and the late phase ends when ramp crosses the threshold of a long-channel inverter. The last release is printed by the wake bench (late_release_us) and held to 140 us after the enable edge by the project's row wake_release.
+
+What is frozen at the last release is the charge on each input node, on Cin and Cf together. The wake bench and the block bench (benches/blocks/preamp_release.sp, ``signoff sim benches/blocks/preamp.toml preamp_release --corner CORNER``) take it from .noise with the settle switches open and the late paths held closed by a 1 kOhm bench resistor from ramp to vss, which is an estimate from .noise. The block bench gives 10.70 mVrms at tt and 13.67 mVrms at ff_hot at the channel's output (schematic, the gain stage taken as 10), and the wake bench on the extracted preamplifier 10.82 and 13.73 mVrms. The abrupt release of the last landing gave 19.0 to 25.8 mVrms. At ff_hot the input pair gives 62 % of the term (flicker 26 %, channel noise 25 %, gate shot noise 11 %), the folding sinks 15 %, the mirror 10 % and the electrodes' 10 kOhm 8 % (per-device .noise of the wake bench's release state, schematic, 50 Hz to 10 MHz).
+
+Failures met on the way, each on the schematic unless noted:
+
+- A late path on the inverting side alone moved out by 57 mV at the released operating point (wake bench, tt, no mismatch). About 0.6 pA of the inverting node's current took the new path, through r_late and the off late switch with 50 mV across it, which changed that side's drop by 5.7 mV against the other. The non-inverting side now has the same path, so that the two input nodes see the same leakage, wiring and injection, and the same baseline error is 0.28 mV.
+- The first release term took only the charge on Cin, as the abrupt release's did, and gave 16.5 mVrms at tt, flat up to about 30 kHz. With the late path closed the charge on Cf moves too, and only the sum on the node is frozen. Taking Cin and Cf together (Cf/Cin from the unit counts) gives 10.6 mVrms, with the corner of r_late Cf near 16.5 kHz.
+- On the first drawn layout the late phase ended at 138 us instead of 121 us, because ramp carries about 0.3 pF of wiring. The ramp current was doubled (layout section above).
+- The first drawn layout gave 66.4 dB of common-mode rejection at tt, from unequal routing of the two late switch ends, which follow the input nodes through 24 MOhm. They are now routed as a pair (layout section above).
+
+Breakdown of the measured part
+------------------------------
+
+``make breakdown`` (benches/breakdown.py) runs the wake bench over 40 mismatch samples of one corner on the schematic, and solves each sample's settle-closed and released operating points again. A wake-up restores the settle-closed state, so their difference at out is the part of the measured error that the operating point explains. It then shifts the gate of each device of the preamplifier by plus and minus its threshold sigma (the kit's delvto mismatch parameters over the drawn area) on the nominal circuit and takes half the change of that difference as the device's one-sigma share. Width, length and mobility mismatch are left out. At ff_hot (build/breakdown of commit c25b7ba, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, mV at out
+     - One sigma
+   * - measured over 40 samples (wake bench, standard deviation)
+     - 32.7 (worst 75.1)
+   * - operating points over the same samples
+     - 32.7 (worst 73.3)
+   * - transient rest: injection, gate lines, drift
+     - 0.24 (mean 1.75, worst 2.27)
+   * - input pair (offset and gate current)
+     - 9.7
+   * - rest of the OTA (folding sinks 10.7 each)
+     - 15.5
+   * - pseudo-resistors (the PMOS 10.6 each)
+     - 15.0
+   * - settle and late switches (the PMOS dummies 12.7 to 14.6 each)
+     - 28.4
+   * - gate-line bias (replicas and servo inputs)
+     - 1.3
+   * - all devices, root sum of squares
+     - 37.0
+
+The devices' shares add up to 37.0 mV against the 32.7 mV spread of the samples. The operating points explain the measured error to within 2.3 mV in every sample, so injection and the gate lines are small, and the resistance mismatch of the pseudo-resistors, which the plan took as the main part, is not. The spread comes from one mechanism. Every device above moves the inverting node's level against the gate lines, which are common to both sides: the OTA's offset directly, the PMOS pseudo-resistor's threshold as a level seen by that device, and the PMOS dummies' gate tunnelling as a current into the node. The pseudo-resistors carry the input pair's gate current, 13.5 pA a side at tt, at a drop of 51 to 60 mV, and at that drop the inverting side's current is carried mainly by its PMOS device, whose source is the input node. A level shift changes that device's current, and the drop follows: 33 mV at out for each mV of the PMOS pseudo-resistor's threshold and 40 mV for each mV of the input pair's (the shares over their sigmas above). In weak inversion this slope is of the order of I_g/(g n UT), the gate current over what the corner's conductance g carries across n UT, 3.7 at tt at pre, so it is set by the gate current and the 40 to 60 Hz corner, not by the pseudo-resistors' size.
+
+Attempts on the two-step release
+--------------------------------
+
+Each attempt was run on the schematic at tt over 8 mismatch samples (``signoff sim signoff/arela.toml wake --corner tt --schematic --samples 8``) with the release term from the nominal run at tt and ff_hot, on 2026-12-24. The edits were made in the working tree and not committed, and each is described in full. Measured parts marked DC are ten times the drop difference of the released operating point, which the breakdown shows to agree with the transient's within a few mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - release_sigma_mv tt / ff_hot
+     - measured part, sd / worst (mV)
+   * - D, two-step release, k = 1 (the product)
+     - 10.60 / 13.46
+     - 29.6 / 52.1
+   * - E, D with the OTA's currents doubled (every device of arela_ota but the pair and its bias twice as wide) and r_late 36 MOhm
+     - 8.90 / 11.02
+     - 39.5 / 69.3 (DC)
+   * - F, k = 2: 222 Cin units a side (gain recentred), two Cf units and two feedback networks a side, r_late 18 MOhm, OTA as E
+     - 7.68 / 9.31
+     - 16.5 / 42.6
+   * - G, F with each pseudo-resistor a 2 by 2 stack of the 1u/46u unit
+     - as F
+     - 14.3 / 28.9
+   * - H, E with the NMOS replica's current five times (one sink unit in place of five in series)
+     - as E
+     - 10.3 / 13.8 (DC)
+
+- E lowers the release term, but the doubled OTA current raises the input pair's gate current from 13.5 to 18.9 pA a side, and the measured part grows with it.
+- F meets the release budget (28 mV at three sigma at ff_hot) and halves the measured part, which is still four times its budget at tt. It costs about 0.09 mm2 of array and recentring the gain.
+- G shows that the pseudo-resistors' area is not the lever: their share is only part of the spread.
+- H puts more of each side's current into the NMOS pseudo-resistor, whose source is pre on the inverting side, and cuts the spread of the drops to about a quarter of E's. It also moves the high-pass corner from 42 Hz to 114 Hz at tt. With the PMOS replica offset by a 2 to 1 servo input pair so that the corner returned to 55 to 58 Hz, the drops grew to 80 mV and the measured part to 26.0 mV sd at tt and 64.0 mV at worst in 8 samples at ff_hot.
+
+The smallest network that meets the budget (three sigma of release at most 30 mV and a measured part of at most 10 mV in the worst sample) does not exist among these. F meets the release part and none meets the measured part, so k stays 1 and the pseudo-resistor stays the 1u/46u unit, and the product keeps D.
+
+Floor of the wake baseline
+--------------------------
+
+With the two-step release the row is the release term plus the measured part.
+
+- The release term is the OTA's input noise below the late path's corner (about 16.5 kHz), three times, times the channel's gain: 3 x 13.7 uVrms x 1000 = 41 mV at ff_hot, of which the input pair's flicker noise alone is 21 mV. It falls only slowly with a lower corner, because that noise is mainly flicker, and a lower corner needs a longer late phase than the 40 us between the fall of settle and the 140 us bound. A larger input network with the OTA's current scaled (F) brings it to 28 mV.
+- The measured part is the slope of the drops against the inverting node's level, about 35 to 40 mV at out for each mV, times the spread of that level from the OTA's offset, the pseudo-resistors' thresholds and the dummies' gate current, about 33 mV sd at ff_hot. The slope is of the order of I_g/(g n UT), set by the input pair's gate current and the 40 to 60 Hz corner. Meeting 10 mV in the worst of 40 samples needs the spread below about 4 mV sd.
+
+Remedies outside this architecture: gate lines referred to each side's own input node, so that a level shift does not change the pseudo-resistors' conduction; a smaller gate current (a smaller or thick-oxide input pair, at a cost in noise or headroom); or a higher high-pass corner.
+
+Run time of the late paths' extraction
+--------------------------------------
+
+The clean-clone run of c25b7ba, the first with the late paths drawn, took 68 minutes here (the sign-off's spec check alone 3351 s) and 54 minutes in the project's CI, against 17 minutes for 1de5942, and func at ss_cold lost its operating point (ngspice fell back to a transient operating point, which the benches refuse). Wake samples took 84 s on average at tt and 219 s at ss_cold, thd 1020 s at tt. A hand run of ss_cold sample 14 of that run's wake deck, cut to its operating points and transient, read 1530 circuit equations and 15,717 fill-ins in the factored matrix, against 812 and 450 for the same deck on the extraction of 1de5942; its transient took 200 s against 35 s, with about the same number of Newton iterations (65,005 and 54,864). Replacing the 96 rhigh units by plain 500 kOhm resistors, or holding the timer's ramp with a source, each left the fill-in near 14,300.
+
+Magic writes each rhigh unit's body as a net of its own that carries only capacitors (17 fF to vss, 4.8 fF to each neighbouring body, and tens of aF to signal nets), and the extraction ties each to ground through 1e15 Ohm. The kit's rhigh model already carries the body's capacitance at the unit's two ends, so these nets also count it twice. layout/merge_fingers.py now ties each such loose net to the driven net it is most coupled to (vss for all 96, with at most 2.6 % of that capacitance to all other driven nets together): its capacitors to driven nets move onto vss, and those to other loose nets and to vss go. The same deck then read 2134 fill-ins and took 56 s.
+
+Three other reductions were run and not kept. Joining the late paths' series units into segments of 12 as well as the tie brought the deck to 48 s (546 fill-ins) but moved out at 250 us by 3.3 mV on a nominal wake-up at ss_cold, where the tie alone moved it by 0.01 mV and late_fall by 2 ns. The segments without the tie took that nominal wake-up from 179 s to 148 s. Keeping the loose nets and moving only their side-by-side capacitors to vss left the run time as it was (thd at tt, 274 s for its first 200 us against 281 s).
+
+With the tie, thd at tt stopped at the late phase's edge (128 us) with 'timestep too small' on vss, where the unreduced netlist had passed slowly. The harness ties vss to the simulator's ground through 1 Ohm, for the operating points' shift of vdd/2, so in a transient the microamperes of the supply moved vss by microvolts, near ngspice's voltage tolerance. The same deck passed with that resistance at 1 mOhm (8 s for 200 us), with abstol at 1e-12 (11 s) and with a 1 us time step (50 s). The resistance is now 1 mOhm in transients and 1 Ohm for the operating points: at 1 mOhm the shift's 540 A buried the femtoamperes at vss in rounding, and the released state of ss_cold sample 1 of the wake deck failed.
+
+signoff/arela_preamp.toml still simulates Magic's netlist as it is.

@@ -58,3 +58,22 @@ def test_resistor_units_pass_through():
     out, devices, fingers = merge_fingers.merge(lines)
     assert (devices, fingers) == (1, 1)
     assert out[:2] == lines[:2]
+
+
+
+def test_loose_nets_move_onto_their_largest_neighbour():
+    lines = [".subckt late gn c vss",
+             "X1 gn c vss rhigh l=0.1543m w=0.5u",
+             "Cw0 body1 vss 1.7e-14", "Cw1 body1 body2 4.7e-15", "Cw2 body1 c 5e-17",
+             "Cw3 body2 vss 1.6e-14", "Cw4 body2 gn 2e-17",
+             "Rfloat0 body1 0 1e15", "Rfloat1 body2 0 1e15", ".ends late"]
+    out, loose = merge_fingers.tie_loose(lines)
+    assert loose == 2
+    assert out == [".subckt late gn c vss", "X1 gn c vss rhigh l=0.1543m w=0.5u",
+                   "Cw2 vss c 5e-17", "Cw4 vss gn 2e-17", ".ends late"]
+
+
+def test_loose_net_without_one_large_neighbour_fails():
+    lines = ["Cw0 body1 vss 1e-15", "Cw1 body1 gn 5e-16", "Rfloat0 body1 0 1e15"]
+    with pytest.raises(ValueError):
+        merge_fingers.tie_loose(lines)
