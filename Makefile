@@ -20,7 +20,8 @@ build/gds/arela_preamp.gds: layout/arela_preamp.py layout/kit_cells.py layout/pl
 
 # Magic's extraction with each device's fingers merged, which the channel benches simulate.
 # 960 separate replica fingers stalled the power-down transients, and the late paths' 96
-# rhigh bodies, as loose nets, filled the matrix (design notes, late paths' run time).
+# rhigh bodies, as loose nets, filled the matrix; their 96 units in series cost operating
+# points (design notes, late paths' run time).
 extracted: build/extracted/arela_preamp_merged.spice
 
 build/extracted/arela_preamp_merged.spice: build/gds/arela_preamp.gds layout/merge_fingers.py

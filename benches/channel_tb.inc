@@ -49,15 +49,9 @@
 * microvolts instead of tenths of a millivolt. A transient sets shift to 0,
 * because the same tolerance near 0 V makes its time steps very short.
 * The shift is a Norton source. A voltage source there, even at 0 V, made
-* every transient fail with 'timestep too small' on the supply branch. Its
-* resistance is 1 Ohm with the shift and 1 mOhm without. In a transient at
-* 1 Ohm the supply's microamperes moved vss by microvolts, near ngspice's
-* voltage tolerance, and the thd deck failed with 'timestep too small' on vss
-* at the late phase's edge. For an operating point at 1 mOhm the shift's 540 A
-* buried the femtoamperes at vss in rounding, and a released state failed.
-.param rshift={1m+shift*(1-1m)}
-Ishift vss 0 {shift*vdd/2/rshift}
-Rshift vss 0 {rshift}
+* every transient fail with 'timestep too small' on the supply branch.
+Ishift vss 0 {shift*vdd/2}
+Rshift vss 0 1
 Vnominal vdd_nominal vss {vdd}
 Rnominal vdd_nominal vss 1meg
 Vdd vdd vdd_ramp dc {vdd*supply_dc}

@@ -796,10 +796,14 @@ Run time of the late paths' extraction
 
 The clean-clone run of c25b7ba, the first with the late paths drawn, took 68 minutes here (the sign-off's spec check alone 3351 s) and 54 minutes in the project's CI, against 17 minutes for 1de5942, and func at ss_cold lost its operating point (ngspice fell back to a transient operating point, which the benches refuse). Wake samples took 84 s on average at tt and 219 s at ss_cold, thd 1020 s at tt. A hand run of ss_cold sample 14 of that run's wake deck, cut to its operating points and transient, read 1530 circuit equations and 15,717 fill-ins in the factored matrix, against 812 and 450 for the same deck on the extraction of 1de5942; its transient took 200 s against 35 s, with about the same number of Newton iterations (65,005 and 54,864). Replacing the 96 rhigh units by plain 500 kOhm resistors, or holding the timer's ramp with a source, each left the fill-in near 14,300.
 
-Magic writes each rhigh unit's body as a net of its own that carries only capacitors (17 fF to vss, 4.8 fF to each neighbouring body, and tens of aF to signal nets), and the extraction ties each to ground through 1e15 Ohm. The kit's rhigh model already carries the body's capacitance at the unit's two ends, so these nets also count it twice. layout/merge_fingers.py now ties each such loose net to the driven net it is most coupled to (vss for all 96, with at most 2.6 % of that capacitance to all other driven nets together): its capacitors to driven nets move onto vss, and those to other loose nets and to vss go. The same deck then read 2134 fill-ins and took 56 s.
+Magic writes each rhigh unit's body as a net of its own that carries only capacitors (17 fF to vss, 4.8 fF to each neighbouring body, and tens of aF to signal nets), and the extraction ties each to ground through 1e15 Ohm. The kit's rhigh model already carries the body's capacitance at the unit's two ends, so these nets also count it twice. layout/merge_fingers.py now ties each such loose net to the driven net it is most coupled to (vss for all 96, with at most 2.6 % of that capacitance to all other driven nets together): its capacitors to driven nets move onto vss, and those to other loose nets and to vss go. It also joins the late paths' series units into segments of at most 12, each one rhigh of the summed length plus 0.70 um for each joint (the kit model's end resistance at w = 0.5u, tt: R = 2.26 kOhm + 3.241 kOhm/um x l, from an operating point of single units), and moves a removed joint's capacitors to the nearer end of its segment. In 200 mismatch draws at tt a 12-unit segment spread 0.175 % in resistance, against 0.202 % for twelve units drawn apart, so the late path's resistance spreads about 13 % less than drawn.
 
-Three other reductions were run and not kept. Joining the late paths' series units into segments of 12 as well as the tie brought the deck to 48 s (546 fill-ins) but moved out at 250 us by 3.3 mV on a nominal wake-up at ss_cold, where the tie alone moved it by 0.01 mV and late_fall by 2 ns. The segments without the tie took that nominal wake-up from 179 s to 148 s. Keeping the loose nets and moving only their side-by-side capacitors to vss left the run time as it was (thd at tt, 274 s for its first 200 us against 281 s).
+The two steps were run apart on hand copies of the decks (2026-12-24, local extraction of the same layout):
 
-With the tie, thd at tt stopped at the late phase's edge (128 us) with 'timestep too small' on vss, where the unreduced netlist had passed slowly. The harness ties vss to the simulator's ground through 1 Ohm, for the operating points' shift of vdd/2, so in a transient the microamperes of the supply moved vss by microvolts, near ngspice's voltage tolerance. The same deck passed with that resistance at 1 mOhm (8 s for 200 us), with abstol at 1e-12 (11 s) and with a 1 us time step (50 s). The resistance is now 1 mOhm in transients and 1 Ohm for the operating points: at 1 mOhm the shift's 540 A buried the femtoamperes at vss in rounding, and the released state of ss_cold sample 1 of the wake deck failed.
+- Wake deck of ss_cold sample 14 cut to its operating points and transient: 236 s as extracted, 56 s with the tie alone (2134 fill-ins), 48 s with both (906 equations, 546 fill-ins).
+- A nominal wake-up at ss_cold (the whole wake deck, no mismatch): 179 s as extracted, 95 s with the tie alone, 148 s with the segments alone and 59 s with both. The tie alone moved late_fall by 2 ns and out at 150 us and 250 us by 0.002 and 0.011 mV, and the segments alone by 1 ns, 0.17 and 0.27 mV. Both together moved them by -176 ns, -1.3 mV and -3.3 mV, with the same devices and the same capacitance on every driven net as the segments alone, apart from the loose nets' capacitance to vss. Segments of 6 units gave the same as those of 12. The wake figures are taken to carry about 3 mV at out of the solver's own spread, against the 50 mV row.
+- Operating points: with the tie alone, the power deck at ss_cold lost its operating point, with 'singular matrix' on the joints between units during gmin stepping; with the segments, alone or with the tie, it converged, as func at ss_cold did.
+- thd at tt stopped at the late phase's edge (128 us) with 'timestep too small' on vss, with the tie alone and with both, where the netlist as extracted had passed slowly. The same deck passed with abstol 1e-12 (11 s for 200 us), with a 1 us time step (50 s) and with vss tied to the simulator's ground through 1 mOhm in place of the harness's 1 Ohm (8 s). The thd deck now runs at abstol 1e-12, as the power deck does, since it measures only out. With 1 mOhm the power deck's power-down transient did not end in 23 minutes, and the harness keeps 1 Ohm.
+- Keeping the loose nets and moving only their side-by-side capacitors to vss left the run time as it was (thd at tt, 274 s for its first 200 us against 281 s).
 
-signoff/arela_preamp.toml still simulates Magic's netlist as it is.
+With both steps and the thd deck at abstol 1e-12, thd took 22 to 27 s a corner (0.18 to 0.33 %), power 5 to 15 s, func at ss_cold 26 s, and four wake samples at ss_cold converged (``signoff sim signoff/arela.toml BENCH --corner ...``, 2026-12-24). signoff/arela_preamp.toml still simulates Magic's netlist as it is.

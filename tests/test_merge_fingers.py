@@ -77,3 +77,52 @@ def test_loose_net_without_one_large_neighbour_fails():
     lines = ["Cw0 body1 vss 1e-15", "Cw1 body1 gn 5e-16", "Rfloat0 body1 0 1e15"]
     with pytest.raises(ValueError):
         merge_fingers.tie_loose(lines)
+
+
+CHAIN = ["* late path, extracted by Magic",
+         ".subckt late gn c vss",
+         "X1 gn r1 vss rhigh l=0.1543m w=0.5u",
+         "X2 r1 r2 vss rhigh l=0.1543m w=0.5u",
+         "X3 r2 r3 vss rhigh l=0.1543m w=0.5u",
+         "X4 r3 c vss rhigh l=0.1543m w=0.5u",
+         "Cw0 r1 vss 1e-15",
+         "Cw1 r2 gn 2e-17",
+         "Cw2 r3 c 3e-17",
+         "Cw3 r1 r3 4e-18",
+         ".ends late"]
+
+
+def test_series_units_merge_into_segments_with_their_capacitors():
+    out, units, segments = merge_fingers.merge_series(CHAIN, max_units=2)
+    assert (units, segments) == (4, 2)
+    devices = [line.split() for line in out if line.startswith("X")]
+    assert [words[1:4] for words in devices] == [["gn", "r2", "vss"], ["r2", "c", "vss"]]
+    length = float(devices[0][6].removeprefix("l=").removesuffix("u"))
+    assert length == pytest.approx(2 * 154.3 + merge_fingers.SERIES_END_UM)
+    # r1 and r3 are midway in their segments and go to the segment's first end, gn and r2;
+    # r2 is a segment end and stays.
+    assert "Cw0 gn vss 1e-15" in out
+    assert "Cw1 r2 gn 2e-17" in out
+    assert "Cw2 r2 c 3e-17" in out
+    assert "Cw3 gn r2 4e-18" in out
+
+
+def test_a_capacitor_within_a_merged_segment_goes():
+    lines = CHAIN[:6] + ["Cw0 r1 r2 1e-15", "Cw1 r1 r3 2e-17"] + CHAIN[-1:]
+    out, units, segments = merge_fingers.merge_series(lines, max_units=4)
+    assert (units, segments) == (4, 1)
+    assert [line for line in out if line.startswith("Cw")] == ["Cw1 gn c 2e-17"]
+
+
+def test_series_merge_stops_at_a_net_with_another_device():
+    lines = CHAIN[:2] + ["X9 r2 g vss vss sg13_lv_nmos w=1u l=1u"] + CHAIN[2:]
+    out, units, segments = merge_fingers.merge_series(lines, max_units=12)
+    assert (units, segments) == (4, 2)
+    assert sum(line.startswith("X") for line in out) == 3
+
+
+def test_series_merge_keeps_ports_and_other_widths():
+    lines = [".subckt late gn r1 c vss", *CHAIN[2:4], "X5 r2 c vss rhigh l=0.1543m w=1u", ".ends late"]
+    out, units, segments = merge_fingers.merge_series(lines)
+    assert (units, segments) == (0, 0)
+    assert out == lines
