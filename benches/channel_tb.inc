@@ -50,8 +50,14 @@
 * because the same tolerance near 0 V makes its time steps very short.
 * The shift is a Norton source. A voltage source there, even at 0 V, made
 * every transient fail with 'timestep too small' on the supply branch.
+* Cshift holds vss still across a transient's shortest steps. Without it the
+* supply's microamperes moved vss by microvolts through Rshift, near ngspice's
+* voltage tolerance, and func and thd at tt stopped at the late phase's edge and
+* start at ss_cold during the supply ramp, each with 'timestep too small' on vss.
+* It is open at an operating point.
 Ishift vss 0 {shift*vdd/2}
 Rshift vss 0 1
+Cshift vss 0 1n
 Vnominal vdd_nominal vss {vdd}
 Rnominal vdd_nominal vss 1meg
 Vdd vdd vdd_ramp dc {vdd*supply_dc}

@@ -803,7 +803,7 @@ The two steps were run apart on hand copies of the decks (2026-12-24, local extr
 - Wake deck of ss_cold sample 14 cut to its operating points and transient: 236 s as extracted, 56 s with the tie alone (2134 fill-ins), 48 s with both (906 equations, 546 fill-ins).
 - A nominal wake-up at ss_cold (the whole wake deck, no mismatch): 179 s as extracted, 95 s with the tie alone, 148 s with the segments alone and 59 s with both. The tie alone moved late_fall by 2 ns and out at 150 us and 250 us by 0.002 and 0.011 mV, and the segments alone by 1 ns, 0.17 and 0.27 mV. Both together moved them by -176 ns, -1.3 mV and -3.3 mV, with the same devices and the same capacitance on every driven net as the segments alone, apart from the loose nets' capacitance to vss. Segments of 6 units gave the same as those of 12. The wake figures are taken to carry about 3 mV at out of the solver's own spread, against the 50 mV row.
 - Operating points: with the tie alone, the power deck at ss_cold lost its operating point, with 'singular matrix' on the joints between units during gmin stepping; with the segments, alone or with the tie, it converged, as func at ss_cold did.
-- thd at tt stopped at the late phase's edge (128 us) with 'timestep too small' on vss, with the tie alone and with both, where the netlist as extracted had passed slowly. The same deck passed with abstol 1e-12 (11 s for 200 us), with a 1 us time step (50 s) and with vss tied to the simulator's ground through 1 mOhm in place of the harness's 1 Ohm (8 s). The thd deck now runs at abstol 1e-12, as the power deck does, since it measures only out. With 1 mOhm the power deck's power-down transient did not end in 23 minutes, and the harness keeps 1 Ohm.
+- thd at tt stopped at the late phase's edge (128 us) with 'timestep too small' on vss, with the tie alone and with both, where the netlist as extracted had passed slowly. The same deck passed with abstol 1e-12 (11 s for 200 us), with a 1 us time step (50 s) and with vss tied to the simulator's ground through 1 mOhm in place of the harness's 1 Ohm (8 s). With 1 mOhm the power deck's power-down transient did not end in 23 minutes, so the harness keeps 1 Ohm. A first clean-clone run of e1da697, with thd at abstol 1e-12, then lost func at tt and ff_hot at the same edge and start at ss_cold during the supply ramp, each on vss. The harness now holds vss with 1 nF to the simulator's ground beside the 1 Ohm (open at an operating point), and with it those three decks passed at abstol 1e-13 (func at tt 59.84 dB, start at ss_cold 69.2 us, thd at tt past the edge).
 - Keeping the loose nets and moving only their side-by-side capacitors to vss left the run time as it was (thd at tt, 274 s for its first 200 us against 281 s).
 
-With both steps and the thd deck at abstol 1e-12, thd took 22 to 27 s a corner (0.18 to 0.33 %), power 5 to 15 s, func at ss_cold 26 s, and four wake samples at ss_cold converged (``signoff sim signoff/arela.toml BENCH --corner ...``, 2026-12-24). signoff/arela_preamp.toml still simulates Magic's netlist as it is.
+Run times with both steps and the 1 nF are those of the sign-off run in the README. signoff/arela_preamp.toml still simulates Magic's netlist as it is.
