@@ -707,7 +707,7 @@ Two-step release
 
 The product now releases the inverting side in two steps. When settle falls, the settle switches open and a late path across each side's feedback network (24 MOhm of rhigh in series with a complementary switch pair and its dummies) stays closed. On the inverting side the late path keeps the OTA's loop closed at DC, so the inverting node follows the non-inverting one and the first step's charge leaves through it with r_late Cf (about 10 us). The late paths open about 20 us later, driven by a timer inside the preamplifier. ramp is held at vss while the settle switches are closed and climbs at 20 nA (four 5 nA units mirrored from ipr) on the 0.42 pF of XCT and its wiring, and the late phase ends when ramp crosses the threshold of a long-channel inverter. The last release is printed by the wake bench (late_release_us) and held to 140 us after the enable edge by the project's row wake_release.
 
-What is frozen at the last release is the charge on each input node, on Cin and Cf together. The wake bench and the block bench (benches/blocks/preamp_release.sp, ``signoff sim benches/blocks/preamp.toml preamp_release --corner CORNER``) take it from .noise with the settle switches open and the late paths held closed by a 1 kOhm bench resistor from ramp to vss, which is an estimate from .noise. The block bench gives 10.70 mVrms at tt and 13.67 mVrms at ff_hot at the channel's output (schematic, the gain stage taken as 10), and the wake bench on the extracted preamplifier 10.82 and 13.73 mVrms. The abrupt release of the last landing gave 19.0 to 25.8 mVrms. At ff_hot the input pair gives 62 % of the term (flicker 26 %, channel noise 25 %, gate shot noise 11 %), the folding sinks 15 %, the mirror 10 % and the electrodes' 10 kOhm 8 % (per-device .noise of the wake bench's release state, schematic, 50 Hz to 10 MHz).
+What is frozen at the last release is the charge on each input node, on Cin and Cf together. The wake bench and the block bench (benches/blocks/preamp_release.sp, ``signoff sim benches/blocks/preamp.toml preamp_release --corner CORNER``) take it from .noise with the settle switches open and the late paths held closed by a 1 kOhm bench resistor from ramp to vss, which is an estimate from .noise. The block bench gives 10.70 mVrms at tt and 13.67 mVrms at ff_hot at the channel's output (schematic, the gain stage taken as 10), and the wake bench on the extracted preamplifier 10.62 to 10.93 mVrms at tt and 13.48 to 13.86 mVrms at ff_hot over 40 samples each (clean-clone sign-off run of 2ffe736). The abrupt release of the last landing gave 19.0 to 25.8 mVrms. At ff_hot the input pair gives 62 % of the term (flicker 26 %, channel noise 25 %, gate shot noise 11 %), the folding sinks 15 %, the mirror 10 % and the electrodes' 10 kOhm 8 % (per-device .noise of the wake bench's release state, schematic, 50 Hz to 10 MHz).
 
 Failures met on the way, each on the schematic unless noted:
 
@@ -786,8 +786,8 @@ Floor of the wake baseline
 
 With the two-step release the row is the release term plus the measured part.
 
-- The release term is the OTA's input noise below the late path's corner (about 16.5 kHz), three times, times the channel's gain: 3 x 13.7 uVrms x 1000 = 41 mV at ff_hot, of which the input pair's flicker noise alone is 21 mV. It falls only slowly with a lower corner, because that noise is mainly flicker, and a lower corner needs a longer late phase than the 40 us between the fall of settle and the 140 us bound. A larger input network with the OTA's current scaled (F) brings it to 28 mV.
-- The measured part is the slope of the drops against the inverting node's level, about 35 to 40 mV at out for each mV, times the spread of that level from the OTA's offset, the pseudo-resistors' thresholds and the dummies' gate current, about 33 mV sd at ff_hot. The slope is of the order of I_g/(g n UT), set by the input pair's gate current and the 40 to 60 Hz corner. Meeting 10 mV in the worst of 40 samples needs the spread below about 4 mV sd.
+- The release term is the OTA's input noise below the late path's corner (about 16.5 kHz), three times, times the channel's gain: 3 x 13.7 uVrms x 1000 = 41 mV at ff_hot (13.5 to 13.9 mVrms at out over 40 samples, wake bench, clean-clone sign-off run of 2ffe736), of which the input pair's flicker noise alone is 21 mV. It falls only slowly with a lower corner, because that noise is mainly flicker, and a lower corner needs a longer late phase than the 40 us between the fall of settle and the 140 us bound. A larger input network with the OTA's current scaled (F) brings it to 28 mV.
+- The measured part is the slope of the drops against the inverting node's level, about 35 to 40 mV at out for each mV, times the spread of that level from the OTA's offset, the pseudo-resistors' thresholds and the dummies' gate current, about 33 mV sd at ff_hot (make breakdown, schematic, 40 samples; 1.5 to 63.5 mV in the wake bench at ff_hot on the extracted preamplifier, run of 2ffe736). The slope is of the order of I_g/(g n UT), set by the input pair's gate current and the 40 to 60 Hz corner. Meeting 10 mV in the worst of 40 samples needs the spread below about 4 mV sd.
 
 Remedies outside this architecture: gate lines referred to each side's own input node, so that a level shift does not change the pseudo-resistors' conduction; a smaller gate current (a smaller or thick-oxide input pair, at a cost in noise or headroom); or a higher high-pass corner.
 
@@ -807,3 +807,8 @@ The two steps were run apart on hand copies of the decks (2026-12-24, local extr
 - Keeping the loose nets and moving only their side-by-side capacitors to vss left the run time as it was (thd at tt, 274 s for its first 200 us against 281 s).
 
 Run times with both steps and the 1 nF are those of the sign-off run in the README. signoff/arela_preamp.toml still simulates Magic's netlist as it is.
+
+Noise margin with the late paths
+--------------------------------
+
+The noise row at ff_hot reads 9.996 uVrms against 10 in the clean-clone sign-off run of 2ffe736 (extracted preamplifier), against 9.67 uVrms in that of 1de5942, before the late paths. In that run's per-generator totals (noise bench, ff_hot, 10 Hz to 10 kHz at out), the devices on the late paths' nets and the timer (the eight rhigh segments, the late switches, their dummies and the timer's transistors) give 1.41 of the 9.90 mVrms at out, which is about 0.10 mVrms of the total in quadrature; the eight rhigh segments alone give 1.07 mVrms. After release each rhigh chain hangs on its input node behind an open switch, and its thermal noise reaches the node through the chain's own capacitance. The rest of the rise was not traced. A late switch at the input end of each path would take the chain off the node after release, at the price of a switch on gn and gp that opens after the settle switches (design review, X5); it was not built.

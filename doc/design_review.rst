@@ -239,17 +239,17 @@ The revision of the plan that follows W1 (the pseudo-resistor bias settled insid
      - A passive reset with pre clamped to vref takes the OTA out of the reset loop. After release pre steps by about 107 times the OTA's offset, so 0.3 mV of offset puts out about 320 mV from its operating point at 150 us.
      - serious
      - The passive reset is dropped. The OTA stays in the reset loop and the inverting side is released in two steps through a bandwidth-limiting path.
-     - Row wake_baseline over 40 samples at every corner on the extracted preamplifier (clean-clone sign-off run of c25b7ba). The OTA stays in the reset loop, and the measured part stays within the spread that the breakdown explains without a term in the OTA's offset times 107. The row itself is still missed (signoff/pending).
+     - Row wake_baseline over 40 samples at every corner on the extracted preamplifier (clean-clone sign-off run of 2ffe736). The OTA stays in the reset loop, and the measured part stays within the spread that the breakdown explains without a term in the OTA's offset times 107. The row itself is still missed (signoff/pending).
    * - X2
      - At the kT/C floor the release term needs more than k = 2 to fit 30 mV at three sigma (31.4 mV at 27 C and 33.6 mV at 70 C at k = 2), and the abrupt follower reset would need k above 6.3.
      - serious
      - The two-step release, whose term is set by the OTA's input noise below the release path's corner. k is set from the ff_hot figure of the release that is kept.
-     - wake.release_sigma_mv at every corner and sample (clean-clone sign-off run of c25b7ba), and the block bench preamp_release at ff_hot for each candidate (design notes, attempts on the two-step release). The two-step release gives 13.7 mVrms at ff_hot at k = 1 and 9.3 mVrms at k = 2, so the release part fits its 30 mV only at k = 2.
+     - wake.release_sigma_mv at every corner and sample (clean-clone sign-off run of 2ffe736), and the block bench preamp_release at ff_hot for each candidate (design notes, attempts on the two-step release). The two-step release gives 13.5 to 13.9 mVrms at ff_hot at k = 1 (extracted, 40 samples) and 9.3 mVrms at k = 2 (schematic, nominal), so the release part fits its 30 mV only at k = 2.
    * - X3
      - Scaling the input network by k costs gain through the electrode's 1 nF (0.71 dB at k = 2, 1.04 dB at k = 3) and cuts the preamplifier's bandwidth by a third at k = 2.
      - serious from k = 3
      - The Cin unit count is recentred on 60 dB at the chosen k and the OTA's current follows its load.
-     - k stays 1, because no k meets the measured part (design notes, attempts on the two-step release), so the gain and bandwidth are unchanged: row gain_1k and the loop bench (clean-clone sign-off run of c25b7ba). The recentred network of attempt F (222 units a side) was run on the schematic only.
+     - k stays 1, because no k meets the measured part (design notes, attempts on the two-step release), so the gain and bandwidth are unchanged: row gain_1k and the loop bench (clean-clone sign-off run of 2ffe736). The recentred network of attempt F (222 units a side) was run on the schematic only.
    * - X4
      - A short replica at 5 to 10 nA moves the resistance by about 20 % between the supply corners through DIBL, and a bias kept alive in power-down needs a local reference within 16 % of ipr.
      - serious
@@ -259,7 +259,7 @@ The revision of the plan that follows W1 (the pseudo-resistor bias settled insid
      - A clamp on pre released with the settle switches injects without a counterpart, and each 0.1 fC left on the inverting node moves out by 2.5 mV.
      - moderate
      - No clamp on pre is released at the settle edge. Any later switch on pre or an input node opens after the settle switches.
-     - wake.baseline_det_mv over 40 samples at every corner (clean-clone sign-off run of c25b7ba), and the breakdown at ff_hot (make breakdown), in which injection and the gate lines leave at most 2.3 mV of the measured part in any of 40 samples. The late switches open after the settle switches, at the fbk and vref ends of their paths.
+     - wake.baseline_det_mv over 40 samples at every corner (clean-clone sign-off run of 2ffe736), and the breakdown at ff_hot (make breakdown), in which injection and the gate lines leave at most 2.3 mV of the measured part in any of 40 samples (schematic, run on c25b7ba, whose cells are those of 2ffe736). The late switches open after the settle switches, at the fbk and vref ends of their paths.
    * - X6
      - Both electrodes driven alike through 10 kOhm and 1 nF give out at +0.7 dB at tt on the extracted preamplifier, against -21.9 dB on the schematic, so the common-mode rejection at 1 kHz is about 59 dB. About 40 fF of unbalanced wiring on gn or gp against the 400 fF Cf is enough.
      - moderate
