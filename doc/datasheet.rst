@@ -180,7 +180,7 @@ What the last release freezes is the charge on each input node, on Cin and Cf to
 - Release term: 10.62 to 10.93 mVrms at out at tt, 9.03 to 9.29 mVrms at ss_cold and 13.48 to 13.86 mVrms at ff_hot, 40 mismatch samples each (wake bench, the clean-clone sign-off run of 2ffe736, extracted preamplifier). The abrupt release gave 19.0 to 25.8 mVrms (clean-clone sign-off run of 1de5942).
 - Measured part: 1.0 to 44.8 mV at tt, 0.4 to 17.1 mV at ss_cold and 1.5 to 63.5 mV at ff_hot (same run). It comes from the spread of the inverting node's level from the OTA's offset, the pseudo-resistors' thresholds and the dummies' gate current, times the slope of the pseudo-resistors' drops against that level (design notes, breakdown of the measured part).
 
-The row wake_baseline (their sum, at most 50 mV) is missed: 27.7 to 104.7 mV over the 120 samples. See Rows not met.
+The row wake_baseline (the measured part plus three times the release term, at most 50 mV) is missed: 27.7 to 104.7 mV over the 120 samples. See Rows not met.
 
 Production trim
 ---------------
