@@ -128,7 +128,7 @@ The plots below are made by ``make datasheet`` from the same run folder as the t
 Input impedance
 ---------------
 
-Each input sees its own Cin, 106 cap_cmim units of 16.3 um square, about 42 pF, which is about 3.8 MOhm at 1 kHz. Both figures are worked from the drawn unit count at the kit's 1.5 fF/um2 and not simulated. The extracted wiring adds about 0.7 pF on each plate (design notes, layout). Cin varies with the kit's capacitor corners (plus or minus 10 % between cap_bcs and cap_wcs). Cf is a unit of the same array, so the gain does not. The two-step release keeps the input network at its size (k = 1 in the wake-up revision's terms, design notes, attempts on the two-step release), so these figures are those of the abrupt release before it. After the release each input node also carries its late path, 24 MOhm of rhigh behind an open switch pair, whose wiring is part of the 0.7 pF.
+Each input sees its own Cin, 106 cap_cmim units of 16.3 um square, about 42 pF, which is about 3.8 MOhm at 1 kHz. Both figures are worked from the drawn unit count at the kit's 1.5 fF/um2 and not simulated. The extracted wiring adds about 0.7 pF on each plate (design notes, layout). Cin varies with the kit's capacitor corners (plus or minus 10 % between cap_bcs and cap_wcs). Cf is a unit of the same array, so the gain does not. The two-step release keeps the input network at its size (k = 1 in the wake-up revision's terms, design notes, attempts on the two-step release), so Cin and its impedance are unchanged by it. After the release each input node also carries its late path, 24 MOhm of rhigh behind an open switch pair. Whether the late paths changed the 0.7 pF of wiring above was not read off the present extraction.
 
 Electrode
 ---------

@@ -801,8 +801,8 @@ Magic writes each rhigh unit's body as a net of its own that carries only capaci
 The two steps were run apart on hand copies of the decks (2026-12-24, local extraction of the same layout):
 
 - Wake deck of ss_cold sample 14 cut to its operating points and transient: 236 s as extracted, 56 s with the tie alone (2134 fill-ins), 48 s with both (906 equations, 546 fill-ins).
-- A nominal wake-up at ss_cold (the whole wake deck, no mismatch): 179 s as extracted, 95 s with the tie alone, 148 s with the segments alone and 59 s with both. The tie alone moved late_fall by 2 ns and out at 150 us and 250 us by 0.002 and 0.011 mV, and the segments alone by 1 ns, 0.17 and 0.27 mV. Both together moved them by -176 ns, -1.3 mV and -3.3 mV, with the same devices and the same capacitance on every driven net as the segments alone, apart from the loose nets' capacitance to vss. Segments of 6 units gave the same as those of 12. The wake figures are taken to carry about 3 mV at out of the solver's own spread, against the 50 mV row.
-- Operating points: with the tie alone, the power deck at ss_cold lost its operating point, with 'singular matrix' on the joints between units during gmin stepping; with the segments, alone or with the tie, it converged, as func at ss_cold did.
+- A nominal wake-up at ss_cold (the whole wake deck, no mismatch): 179 s as extracted, 95 s with the tie alone, 148 s with the segments alone and 59 s with both. The tie alone moved late_fall by 2 ns and out at 150 us and 250 us by 0.002 and 0.011 mV, and the segments alone by 1 ns, 0.17 and 0.27 mV. Both together moved them by -176 ns, -1.3 mV and -3.3 mV, with the same devices and the same capacitance on every driven net as the segments alone, apart from the loose nets' capacitance to vss. Segments of 6 units gave the same as those of 12. The cause of that difference was not found, so the channel benches' wake figures may differ by up to about 3 mV at out from a simulation of Magic's netlist as written, against the 50 mV row.
+- Operating points: with the tie alone, the power deck at ss_cold lost its operating point, with 'singular matrix' on the joints between units during gmin stepping; with the segments, alone or with the tie, it converged. func at ss_cold converged with the tie alone and with both.
 - thd at tt stopped at the late phase's edge (128 us) with 'timestep too small' on vss, with the tie alone and with both, where the netlist as extracted had passed slowly. The same deck passed with abstol 1e-12 (11 s for 200 us), with a 1 us time step (50 s) and with vss tied to the simulator's ground through 1 mOhm in place of the harness's 1 Ohm (8 s). With 1 mOhm the power deck's power-down transient did not end in 23 minutes, so the harness keeps 1 Ohm. A first clean-clone run of e1da697, with thd at abstol 1e-12, then lost func at tt and ff_hot at the same edge and start at ss_cold during the supply ramp, each on vss. The harness now holds vss with 1 nF to the simulator's ground beside the 1 Ohm (open at an operating point), and with it those three decks passed at abstol 1e-13 (func at tt 59.84 dB, start at ss_cold 69.2 us, thd at tt past the edge).
 - Keeping the loose nets and moving only their side-by-side capacitors to vss left the run time as it was (thd at tt, 274 s for its first 200 us against 281 s).
 
@@ -811,4 +811,4 @@ Run times with both steps and the 1 nF are those of the sign-off run in the READ
 Noise margin with the late paths
 --------------------------------
 
-The noise row at ff_hot reads 9.996 uVrms against 10 in the clean-clone sign-off run of 2ffe736 (extracted preamplifier), against 9.67 uVrms in that of 1de5942, before the late paths. In that run's per-generator totals (noise bench, ff_hot, 10 Hz to 10 kHz at out), the devices on the late paths' nets and the timer (the eight rhigh segments, the late switches, their dummies and the timer's transistors) give 1.41 of the 9.90 mVrms at out, which is about 0.10 mVrms of the total in quadrature; the eight rhigh segments alone give 1.07 mVrms. After release each rhigh chain hangs on its input node behind an open switch, and its thermal noise reaches the node through the chain's own capacitance. The rest of the rise was not traced. A late switch at the input end of each path would take the chain off the node after release, at the price of a switch on gn and gp that opens after the settle switches (design review, X5); it was not built.
+The noise row at ff_hot reads 9.996 uVrms against 10 in the clean-clone sign-off run of 2ffe736 (extracted preamplifier), against 9.67 uVrms in that of 1de5942, before the late paths. In that run's per-generator totals (noise bench, ff_hot, 10 Hz to 10 kHz at out), the devices on the late paths' nets and the timer (the eight rhigh segments, the late switches, their dummies and the timer's transistors) give 1.41 of the 9.90 mVrms at out, which is about 0.10 mVrms of the total in quadrature; the eight rhigh segments alone give 1.07 mVrms. After release each rhigh chain hangs on its input node behind an open switch, so its thermal noise can reach the node only through the chain's own capacitance; that path was not checked on its own. The rest of the rise was not traced. A late switch at the input end of each path would take the chain off the node after release, at the price of a switch on gn and gp that opens after the settle switches (design review, X5); it was not built.

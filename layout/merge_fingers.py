@@ -80,8 +80,9 @@ def tie_loose(lines):
     # which the extraction ties to ground through 1e15 Ohm (Rfloat). Each such net's largest
     # capacitance to a driven net is to vss, with its others together at most 2.6 % of it
     # (over 10 % fails here). Its capacitors to driven nets move onto that net, those to
-    # other loose nets and to that net itself go, and the net goes. The 96 bodies of the late paths filled the channel benches' matrix
-    # (15,700 fill-ins against 450 without them; design notes, late paths' run time).
+    # other loose nets and to that net itself go, and the net goes. The 96 bodies of the
+    # late paths filled the channel benches' matrix (15,700 fill-ins against 450 without
+    # them; design notes, late paths' run time).
     loose = {line.split()[1] for line in lines if line.startswith("Rfloat")}
     if not loose:
         return lines, 0
@@ -92,7 +93,7 @@ def tie_loose(lines):
             a, b = words[1:3]
             for here, there in ((a, b), (b, a)):
                 if here in loose and there not in loose:
-                    caps[here].append((there, value_f(words[3])))
+                    caps[here].append((there, value(words[3])))
     anchor = {}
     for net, found in caps.items():
         if not found:
@@ -180,8 +181,10 @@ def merge_series(lines, max_units=SERIES_MAX_UNITS):
         for k in range(segments):
             first, last = bounds[k], bounds[k + 1]
             for position in range(first + 1, last):
-                moved[nets[position]] = nets[first] if position - first <= last - position else nets[last]
-            length = sum(units[n][3] for n in chain[first:last]) + (last - first - 1) * SERIES_END_UM * 1e-6
+                nearer = first if position - first <= last - position else last
+                moved[nets[position]] = nets[nearer]
+            length = (sum(units[n][3] for n in chain[first:last])
+                      + (last - first - 1) * SERIES_END_UM * 1e-6)
             name = lines[chain[first]].split()[0]
             replace[chain[first]] = (f"{name} {nets[first]} {nets[last]} {units[chain[first]][2]} "
                                      f"{SERIES_MODEL} w={SERIES_WIDTH} l={length * 1e6:.6g}u")
@@ -202,10 +205,6 @@ def merge_series(lines, max_units=SERIES_MAX_UNITS):
             continue
         out.append(line)
     return out, merged, len(replace)
-
-
-def value_f(text):
-    return float(text) if re.fullmatch(r"[-+0-9.eE]+", text) else value(text)
 
 
 def main():

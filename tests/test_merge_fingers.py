@@ -60,7 +60,6 @@ def test_resistor_units_pass_through():
     assert out[:2] == lines[:2]
 
 
-
 def test_loose_nets_move_onto_their_largest_neighbour():
     lines = [".subckt late gn c vss",
              "X1 gn c vss rhigh l=0.1543m w=0.5u",
@@ -122,7 +121,8 @@ def test_series_merge_stops_at_a_net_with_another_device():
 
 
 def test_series_merge_keeps_ports_and_other_widths():
-    lines = [".subckt late gn r1 c vss", *CHAIN[2:4], "X5 r2 c vss rhigh l=0.1543m w=1u", ".ends late"]
+    lines = [".subckt late gn r1 c vss", *CHAIN[2:4], "X5 r2 c vss rhigh l=0.1543m w=1u",
+             ".ends late"]
     out, units, segments = merge_fingers.merge_series(lines)
     assert (units, segments) == (0, 0)
     assert out == lines

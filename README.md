@@ -51,7 +51,7 @@ The table is the specification table of the last full sign-off run, `signoff run
 | phase margin of the pseudo-resistor replica servo loops, worse of the two | at least 45 | 59.801 | deg | ff_hot | 59.801 | 61.739 | met on the schematic |
 <!-- end of results -->
 
-One binding row is missed, and it stands in signoff/pending. The wake baseline error is 33.0 to 77.2 mV at tt, 27.7 to 44.6 mV at ss_cold and 42.0 to 104.7 mV at ff_hot over 40 samples each, against 50 mV, and 40 of the 120 samples miss. With the two-step release, three sigma of the release noise, estimated from .noise in the state just before the last release, is 3 x 9.0 to 13.9 mVrms at out (it was 3 x 19.0 to 25.8 mVrms with the abrupt release), and the measured part is 0.4 to 63.5 mV. Four attempts recorded on the two-step release in this architecture (the OTA's currents doubled, the input network at twice its size, longer pseudo-resistor stacks, a stronger NMOS replica) did not bring the measured part within its 10 mV budget, though twice the network met the release part's (design notes, attempts on the two-step release), and the design notes give the row's floor (floor of the wake baseline). The last release comes 118.1 to 121.1 us after the enable edge (row wake_release, at most 140 us). 150 us after the enable edge the pseudo-resistors' gate lines are within 0.62 mV of their operating point in every sample (row wake_bias), the wake step error is 0.002 to 0.58 dB, and one nominal wake-up at each corner keeps every 100 uV step from 150 us to 1 ms within 0.38 dB of the .ac gain (row wake_window). Each replica servo loop has 59.8 to 61.7 degrees of phase margin. The stretch row hpf_70c is missed by design (44.1 to 58.5 Hz against 1 Hz). Gain and noise are met at every corner (59.80 to 59.82 dB, 8.19 to 10.00 uVrms); the noise at ff_hot, 9.996 uVrms against 10, has almost no margin, and the late paths' rhigh gives 1.07 of the 9.90 mVrms of output noise there in quadrature (noise bench, per-generator totals). The common-mode rejection at 1 kHz is 80.1 to 82.9 dB, the out offset is within 2.6 mV of vref, and the model's trimmed corner is within 1.09 to 1.56 % of the transistors'. Active power is 10.51 uW and the power-down current 60.5 nA at ff_hot.
+One binding row is missed, and it stands in signoff/pending. The wake baseline error is 33.0 to 77.2 mV at tt, 27.7 to 44.6 mV at ss_cold and 42.0 to 104.7 mV at ff_hot over 40 samples each, against 50 mV, and 40 of the 120 samples miss. With the two-step release, three sigma of the release noise, estimated from .noise in the state just before the last release, is 3 x 9.0 to 13.9 mVrms at out (it was 3 x 19.0 to 25.8 mVrms with the abrupt release), and the measured part is 0.4 to 63.5 mV. Four attempts recorded on the two-step release in this architecture (the OTA's currents doubled, the input network at twice its size, longer pseudo-resistor stacks, a stronger NMOS replica) did not bring the measured part within its 10 mV budget, though twice the network met the release part's (design notes, attempts on the two-step release), and the design notes give the row's floor (floor of the wake baseline). The last release comes 118.1 to 121.1 us after the enable edge (row wake_release, at most 140 us). 150 us after the enable edge the pseudo-resistors' gate lines are within 0.62 mV of their operating point in every sample (row wake_bias), the wake step error is 0.002 to 0.58 dB, and one nominal wake-up at each corner keeps every 100 uV step from 150 us to 1 ms within 0.38 dB of the .ac gain (row wake_window). Each replica servo loop has 59.8 to 61.7 degrees of phase margin. The stretch row hpf_70c is missed by design (44.1 to 58.5 Hz against 1 Hz). Gain and noise are met at every corner (59.80 to 59.82 dB, 8.19 to 10.00 uVrms); the noise at ff_hot, 9.996 uVrms against 10, has almost no margin, and the late paths' rhigh gives 1.07 of the 9.90 mVrms of output noise there in quadrature (noise bench at ff_hot, per-generator totals, same run; design notes, noise margin with the late paths). The common-mode rejection at 1 kHz is 80.1 to 82.9 dB, the out offset is within 2.6 mV of vref, and the model's trimmed corner is within 1.09 to 1.56 % of the transistors'. Active power is 10.51 uW and the power-down current 60.5 nA at ff_hot.
 
 ## Set-up
 
