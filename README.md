@@ -75,7 +75,7 @@ While designing, one bench at one corner runs with `signoff sim signoff/arela.to
 
 ## Sign-off run
 
-The last full run was the one that `.ci/run` made on a clean clone of commit 2ffe736 on 2026-12-24, on this project's 8-core machine, with no other simulation sharing the cores. `.ci/run` took 19 min 26 s of wall time in all and exited 0. signoff/arela.toml ended SIGNOFF OPEN, with its spec check at 726 s for 159 simulation runs, each a corner or a mismatch sample of one bench, 120 of them the wake rows' samples. Every run gave its figures, and both planted circuit faults (gain_r2_unit_short and dac_bit3_half_weight) were caught in another 100 s. signoff/arela_preamp.toml ended SIGNOFF PASS, with drc, lvs and pex passed and the planted layout fault (cin_unit_open) caught. The channel benches simulate Magic's extraction of the preamplifier reduced by `make extracted`: the fingers of each device merged, because the 960 replica fingers as separate instances stalled the power-down transients, and the rhigh bodies' loose nets tied to vss and the late paths' 96 rhigh units joined into segments of 12, because they made the run take 68 minutes and cost operating points (design notes, power-down transients on the extracted replicas, and run time of the late paths' extraction). The drawn block's own configuration simulates Magic's netlist as it is. The commit after 2ffe736 changes documents only, and a further clean-clone `.ci/run` of commit df8fad0 exited 0 in 18 min 19 s with an identical specification table, arela SIGNOFF OPEN and arela_preamp SIGNOFF PASS. The last commit only records that run here and rewords one sentence of the datasheet.
+The last full run was the one that `.ci/run` made on a clean clone of commit 2ffe736 on 2026-12-24, on this project's 8-core machine, with no other simulation sharing the cores. `.ci/run` took 19 min 26 s of wall time in all and exited 0. signoff/arela.toml ended SIGNOFF OPEN, with its spec check at 726 s for 159 simulation runs, each a corner or a mismatch sample of one bench, 120 of them the wake rows' samples. Every run gave its figures, and both planted circuit faults (gain_r2_unit_short and dac_bit3_half_weight) were caught in another 100 s. signoff/arela_preamp.toml ended SIGNOFF PASS, with drc, lvs and pex passed and the planted layout fault (cin_unit_open) caught. The channel benches simulate Magic's extraction of the preamplifier reduced by `make extracted`: the fingers of each device merged, because the 960 replica fingers as separate instances stalled the power-down transients, and the rhigh bodies' loose nets tied to vss and the late paths' 96 rhigh units joined into segments of 12, because they made the run take 68 minutes and cost operating points (design notes, power-down transients on the extracted replicas, and run time of the late paths' extraction). The drawn block's own configuration simulates Magic's netlist as it is. The commit after 2ffe736 changes documents only, and a further clean-clone `.ci/run` of commit df8fad0 exited 0 in 18 min 19 s with an identical specification table, arela SIGNOFF OPEN and arela_preamp SIGNOFF PASS. The review commit 9fcff6f (merge_fingers.py tidied with a byte-identical output, documents) was run the same way: exit 0 in 20 min 45 s, identical specification table. The last commit only records that run here.
 
 ## Layout of the repository
 
