@@ -19,9 +19,9 @@ build/gds/arela_preamp.gds: layout/arela_preamp.py layout/kit_cells.py layout/pl
 	$(PYTHON) layout/arela_preamp.py --out $@ --png doc/arela_preamp_layout.png
 
 # Magic's extraction with each device's fingers merged, which the channel benches simulate.
-# 960 separate replica fingers stalled the power-down transients, and the late paths' 96
-# rhigh bodies, as loose nets, filled the matrix; their 96 units in series cost operating
-# points (design notes, late paths' run time).
+# 960 separate replica fingers stalled the power-down transients, and the late paths' rhigh
+# bodies, as loose nets, filled the matrix; their units in series cost operating points
+# (design notes, late paths' run time).
 extracted: build/extracted/arela_preamp_merged.spice
 
 build/extracted/arela_preamp_merged.spice: build/gds/arela_preamp.gds layout/merge_fingers.py

@@ -29,11 +29,12 @@ AVT_MV_UM = {"sg13_lv_nmos": 3.9, "sg13_lv_pmos": 2.2}
 # (group, parent subcircuit, instance in it, subcircuit of the device, device)
 OTA = ["XMP1", "XMP2", "XMP3", "XMP4", "XMNS1", "XMNS2", "XMNC1", "XMNC2", "XMPM1", "XMPM2",
        "XMPC1", "XMPC2", "XMPT", "XMPB", "XMPBN", "XMNCB", "XMNB", "XMNBP", "XMPCB"]
-SIDES = [("XFBN", "arela_fb"), ("XFBP", "arela_fb"), ("XLATEN", "arela_late"), ("XLATEP", "arela_late")]
+NETWORKS = [("XFBN1", "arela_fb"), ("XFBN2", "arela_fb"), ("XFBP1", "arela_fb"), ("XFBP2", "arela_fb")]
+SIDES = NETWORKS + [("XLATEN", "arela_late"), ("XLATEP", "arela_late")]
 DEVICES = [("input_pair" if name in ("XMP1", "XMP2") else "ota_rest", "arela_preamp", "XOTA", "arela_ota", name)
            for name in OTA]
 DEVICES += [("pseudo_resistors", "arela_preamp_net", instance, cell, name)
-            for instance, cell in SIDES[:2] for name in ("XMN", "XMP")]
+            for instance, cell in NETWORKS for name in ("XMN", "XMP")]
 DEVICES += [("switches", "arela_preamp_net", instance, cell, name)
             for instance, cell in SIDES for name in ("XMSN", "XMSP", "XMDN", "XMDP")]
 DEVICES += [("gate_line_bias", None, None, "arela_preamp_net", name)

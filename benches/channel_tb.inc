@@ -42,6 +42,13 @@
 * 27 C for some codes, where Newton went through the 90 pA stacks.
 .nodeset v(xdut.xpre.rdiv)={0.3-shift*vdd/2}
 
+* RELEASE TIMER HOLD
+* 1 kOhm from the release timer's ramp to vss holds the late paths closed with
+* the settle switches open, for the held state of benches/released_op.inc and
+* the wake bench's release noise. 1e15 Ohm otherwise, as rshunt.
+.param ramp_hold=1e15
+Rhold xdut.xpre.ramp vss {ramp_hold}
+
 * SUPPLY
 * For an operating point the circuit's ground vss is placed vdd/2 below the
 * simulator's ground, so that vref and the input nodes sit near 0 V and

@@ -1,11 +1,17 @@
 * RELEASED OPERATING POINT
 * Included inside a .control section with the channel enabled. The
-* settle-closed state is solved first, and its input nodes, pseudo-resistor
-* gate lines, servo outputs and gain-stage nodes become the nodesets of the
-* released one. Every later analysis solves its own operating point from the
-* same nodesets, so all of them start alike. The last op leaves the released
-* operating point as the current plot, so a deck reads it without solving again.
+* settle-closed state is solved first, then the released state with the late
+* paths held closed (the release timer's ramp held at vss by Rhold), and then
+* the released state itself. The input nodes, pseudo-resistor gate lines,
+* servo outputs and gain-stage nodes of each state become the nodesets of the
+* next. The held state joins the input nodes to the OTA through the late
+* paths' rhigh, and without it the released state of a wake sample at ss_cold
+* fell back to a transient operating point. Every later analysis solves its
+* own operating point from the same nodesets, so all of them start alike. The
+* last op leaves the released operating point as the current plot, so a deck
+* reads it without solving again.
 alterparam settle_dc = 1
+foreach state closed held
 reset
 op
 let start_gate_n = v(xdut.xpre.vgn)
@@ -31,5 +37,8 @@ alterparam start_gn = $&start_gn
 alterparam start_servo_n = $&start_servo_n
 alterparam start_servo_p = $&start_servo_p
 alterparam settle_dc = 0
+alterparam ramp_hold = 1k
+end
+alterparam ramp_hold = 1e15
 reset
 op

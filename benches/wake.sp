@@ -18,14 +18,9 @@ Cload out vss 1p
 * Charge left on the two input nodes at release, on Cin and Cf, as a voltage on
 * Cin: the inverting side's minus the non-inverting side's. A probe only, it
 * loads nothing. Cf/Cin is the ratio of the preamplifier's unit counts.
-.param cf_over_cin={1/106}
+.param cf_over_cin={2/222}
 Brelease release 0 V=v(xdut.xpre.gn)-v(inp)-v(xdut.xpre.gp)+v(inr)
 + +cf_over_cin*(v(xdut.xpre.gn)-v(xdut.pre)-v(xdut.xpre.gp)+v(vref))
-
-* Holds the release timer's ramp at vss for the release noise, so that the late
-* path stays closed with the settle switches open. 1e15 Ohm otherwise, as rshunt.
-.param ramp_hold=1e15
-Rhold xdut.xpre.ramp vss {ramp_hold}
 
 * 100 uV step, 150 us after the enable edge
 Vsig sig vss dc 0 ac 1 PWL(0 0 151u 0 152u 100u)

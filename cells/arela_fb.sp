@@ -18,7 +18,7 @@ XMDP a s a vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 .subckt arela_late a b s sb vdd vss
 
 * LATE PATH RESISTOR
-XR1 a r1 vss rhigh w=0.5u l=154.3u b=0                $ 48 units, 24 MOhm
+XR1 a r1 vss rhigh w=0.5u l=154.3u b=0                $ 24 units, 12 MOhm
 XR2 r1 r2 vss rhigh w=0.5u l=154.3u b=0
 XR3 r2 r3 vss rhigh w=0.5u l=154.3u b=0
 XR4 r3 r4 vss rhigh w=0.5u l=154.3u b=0
@@ -41,31 +41,7 @@ XR20 r19 r20 vss rhigh w=0.5u l=154.3u b=0
 XR21 r20 r21 vss rhigh w=0.5u l=154.3u b=0
 XR22 r21 r22 vss rhigh w=0.5u l=154.3u b=0
 XR23 r22 r23 vss rhigh w=0.5u l=154.3u b=0
-XR24 r23 r24 vss rhigh w=0.5u l=154.3u b=0
-XR25 r24 r25 vss rhigh w=0.5u l=154.3u b=0
-XR26 r25 r26 vss rhigh w=0.5u l=154.3u b=0
-XR27 r26 r27 vss rhigh w=0.5u l=154.3u b=0
-XR28 r27 r28 vss rhigh w=0.5u l=154.3u b=0
-XR29 r28 r29 vss rhigh w=0.5u l=154.3u b=0
-XR30 r29 r30 vss rhigh w=0.5u l=154.3u b=0
-XR31 r30 r31 vss rhigh w=0.5u l=154.3u b=0
-XR32 r31 r32 vss rhigh w=0.5u l=154.3u b=0
-XR33 r32 r33 vss rhigh w=0.5u l=154.3u b=0
-XR34 r33 r34 vss rhigh w=0.5u l=154.3u b=0
-XR35 r34 r35 vss rhigh w=0.5u l=154.3u b=0
-XR36 r35 r36 vss rhigh w=0.5u l=154.3u b=0
-XR37 r36 r37 vss rhigh w=0.5u l=154.3u b=0
-XR38 r37 r38 vss rhigh w=0.5u l=154.3u b=0
-XR39 r38 r39 vss rhigh w=0.5u l=154.3u b=0
-XR40 r39 r40 vss rhigh w=0.5u l=154.3u b=0
-XR41 r40 r41 vss rhigh w=0.5u l=154.3u b=0
-XR42 r41 r42 vss rhigh w=0.5u l=154.3u b=0
-XR43 r42 r43 vss rhigh w=0.5u l=154.3u b=0
-XR44 r43 r44 vss rhigh w=0.5u l=154.3u b=0
-XR45 r44 r45 vss rhigh w=0.5u l=154.3u b=0
-XR46 r45 r46 vss rhigh w=0.5u l=154.3u b=0
-XR47 r46 r47 vss rhigh w=0.5u l=154.3u b=0
-XR48 r47 c vss rhigh w=0.5u l=154.3u b=0
+XR24 r23 c vss rhigh w=0.5u l=154.3u b=0
 
 * LATE SWITCH
 * At the far end from the input node, so that the share of its charge that does

@@ -9,7 +9,7 @@ XMNBP vcp vbn vss vss sg13_lv_nmos w=1.5u l=30u ng=1     $ sink unit, 0.25 uA in
 XMPCB vcp vcp vdd vdd sg13_lv_pmos w=0.8u l=10u ng=1     $ strong inversion, VSG about VSG(cascode) + 0.25 V
 
 * INPUT PAIR
-XMPT tail ib vdd vdd sg13_lv_pmos w=40u l=5u ng=8        $ 2 uA, eight units
+XMPT tail ib vdd vdd sg13_lv_pmos w=60u l=5u ng=12       $ 3 uA, twelve units, for 40 kHz of closed-loop bandwidth on two Cf units
 XMP1 da inp tail tail sg13_lv_pmos w=72u l=2u ng=8       $ 144 um2 for flicker, gm/ID 29
 XMP2 db inn tail tail sg13_lv_pmos w=72u l=2u ng=8
 
@@ -20,8 +20,8 @@ XMP3 fa vbn da da sg13_lv_pmos w=40u l=1u ng=4
 XMP4 fb vbn db db sg13_lv_pmos w=40u l=1u ng=4
 
 * FOLDING SINKS AND CASCODES
-XMNS1 fa vbn vss vss sg13_lv_nmos w=9u l=30u ng=6        $ 1.5 uA, gm/ID 10, 270 um2 for flicker
-XMNS2 fb vbn vss vss sg13_lv_nmos w=9u l=30u ng=6
+XMNS1 fa vbn vss vss sg13_lv_nmos w=12u l=30u ng=4       $ 2 uA, gm/ID 10, 360 um2 for flicker
+XMNS2 fb vbn vss vss sg13_lv_nmos w=12u l=30u ng=4
 XMNC1 ml vcn fa vss sg13_lv_nmos w=10u l=5u ng=1         $ 0.5 uA, weak inversion, L=5 for gm/gds near 50
 XMNC2 out vcn fb vss sg13_lv_nmos w=10u l=5u ng=1
 

@@ -11,7 +11,7 @@ XNET inp inr gp gn fb vref ipr vgn vgp rdiv ramp late settle en enb servo_n foll
 
 * OUTPUT PARK SWITCH
 * With the settle switches held closed in power-down, pre parked at vref keeps
-* both input nodes at vref, so a wake-up does not slew the 42 pF inputs.
+* both input nodes at vref, so a wake-up does not slew the 89 pF inputs.
 XMPKN out enb vref vss sg13_lv_nmos w=1u l=0.5u ng=1     $ as the gain stage's park switch, off leakage onto the driven pre only
 XMPKP out en vref vdd sg13_lv_pmos w=1u l=0.5u ng=1
 .ends
@@ -20,7 +20,10 @@ XMPKP out en vref vdd sg13_lv_pmos w=1u l=0.5u ng=1
 .subckt arela_preamp_net inp inr gp gn fbk vref ipr vgn vgp rdiv ramp late settle en enb servo_n follow_n servo_p follow_p vdd vss
 
 * INPUT CAPACITORS
-* 106 units, so that the gain is 40 dB with the 1 nF electrode in series.
+* 222 units against two Cf units, so that the gain is 40 dB with the 1 nF electrode in
+* series. Twice the network of one Cf unit halves the gate shot noise and the
+* pseudo-resistors' noise referred to the input, which left no noise margin at fast, hot
+* devices.
 XCINN1 gn inp arela_cap8
 XCINN2 gn inp arela_cap8
 XCINN3 gn inp arela_cap8
@@ -34,8 +37,26 @@ XCINN10 gn inp arela_cap8
 XCINN11 gn inp arela_cap8
 XCINN12 gn inp arela_cap8
 XCINN13 gn inp arela_cap8
-XCINN14 gn inp cap_cmim w=16.3u l=16.3u
-XCINN15 gn inp cap_cmim w=16.3u l=16.3u
+XCINN14 gn inp arela_cap8
+XCINN15 gn inp arela_cap8
+XCINN16 gn inp arela_cap8
+XCINN17 gn inp arela_cap8
+XCINN18 gn inp arela_cap8
+XCINN19 gn inp arela_cap8
+XCINN20 gn inp arela_cap8
+XCINN21 gn inp arela_cap8
+XCINN22 gn inp arela_cap8
+XCINN23 gn inp arela_cap8
+XCINN24 gn inp arela_cap8
+XCINN25 gn inp arela_cap8
+XCINN26 gn inp arela_cap8
+XCINN27 gn inp arela_cap8
+XCINN28 gn inp cap_cmim w=16.3u l=16.3u
+XCINN29 gn inp cap_cmim w=16.3u l=16.3u
+XCINN30 gn inp cap_cmim w=16.3u l=16.3u
+XCINN31 gn inp cap_cmim w=16.3u l=16.3u
+XCINN32 gn inp cap_cmim w=16.3u l=16.3u
+XCINN33 gn inp cap_cmim w=16.3u l=16.3u
 XCINP1 gp inr arela_cap8
 XCINP2 gp inr arela_cap8
 XCINP3 gp inr arela_cap8
@@ -49,14 +70,37 @@ XCINP10 gp inr arela_cap8
 XCINP11 gp inr arela_cap8
 XCINP12 gp inr arela_cap8
 XCINP13 gp inr arela_cap8
-XCINP14 gp inr cap_cmim w=16.3u l=16.3u
-XCINP15 gp inr cap_cmim w=16.3u l=16.3u
+XCINP14 gp inr arela_cap8
+XCINP15 gp inr arela_cap8
+XCINP16 gp inr arela_cap8
+XCINP17 gp inr arela_cap8
+XCINP18 gp inr arela_cap8
+XCINP19 gp inr arela_cap8
+XCINP20 gp inr arela_cap8
+XCINP21 gp inr arela_cap8
+XCINP22 gp inr arela_cap8
+XCINP23 gp inr arela_cap8
+XCINP24 gp inr arela_cap8
+XCINP25 gp inr arela_cap8
+XCINP26 gp inr arela_cap8
+XCINP27 gp inr arela_cap8
+XCINP28 gp inr cap_cmim w=16.3u l=16.3u
+XCINP29 gp inr cap_cmim w=16.3u l=16.3u
+XCINP30 gp inr cap_cmim w=16.3u l=16.3u
+XCINP31 gp inr cap_cmim w=16.3u l=16.3u
+XCINP32 gp inr cap_cmim w=16.3u l=16.3u
+XCINP33 gp inr cap_cmim w=16.3u l=16.3u
 
 * FEEDBACK NETWORKS
-XCFN gn fbk cap_cmim w=16.3u l=16.3u
-XCFP gp vref cap_cmim w=16.3u l=16.3u
-XFBN gn fbk vgn vgp s sb vdd vss arela_fb
-XFBP gp vref vgn vgp s sb vdd vss arela_fb
+* Two units of Cf and two pseudo-resistor networks a side, so that R Cf stays.
+XCFN1 gn fbk cap_cmim w=16.3u l=16.3u
+XCFN2 gn fbk cap_cmim w=16.3u l=16.3u
+XCFP1 gp vref cap_cmim w=16.3u l=16.3u
+XCFP2 gp vref cap_cmim w=16.3u l=16.3u
+XFBN1 gn fbk vgn vgp s sb vdd vss arela_fb
+XFBN2 gn fbk vgn vgp s sb vdd vss arela_fb
+XFBP1 gp vref vgn vgp s sb vdd vss arela_fb
+XFBP2 gp vref vgn vgp s sb vdd vss arela_fb
 
 * SETTLE GATES
 * sb is NOR(settle, enb), so the switches stay closed through power-down.

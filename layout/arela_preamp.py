@@ -10,14 +10,14 @@ from pathlib import Path
 import gdstk
 
 # DEVICE TABLE
-# Names follow cells/arela_preamp.sp flattened: OTA devices keep their own names, the two
-# arela_fb instances get an N or P suffix, and the two arela_late instances also an L after
-# the M. OTA nets fa and fb are fold_a and fold_b here, because fb is also a port of
+# Names follow cells/arela_preamp.sp flattened: OTA devices keep their own names, the four
+# arela_fb instances get an N or P suffix and their number, and the two arela_late instances
+# an L after the M. OTA nets fa and fb are fold_a and fold_b here, because fb is also a port of
 # arela_preamp. The late paths' node c is late_cn or late_cp.
 MOS = [
     # name     kind  drain     gate      source    bulk     w      l      ng  row
-    ("MNS1",   "n", "fold_a", "vbn",    "vss",    "vss",   9.0,   30.0,  6,  "sinks"),
-    ("MNS2",   "n", "fold_b", "vbn",    "vss",    "vss",   9.0,   30.0,  6,  "sinks"),
+    ("MNS1",   "n", "fold_a", "vbn",    "vss",    "vss",   12.0,  30.0,  4,  "sinks"),
+    ("MNS2",   "n", "fold_b", "vbn",    "vss",    "vss",   12.0,  30.0,  4,  "sinks"),
     ("MNC1",   "n", "ml",     "vcn",    "fold_a", "vss",   10.0,  5.0,   1,  "ota_n"),
     ("MNC2",   "n", "out",    "vcn",    "fold_b", "vss",   10.0,  5.0,   1,  "ota_n"),
     ("MNCB",   "n", "vcn",    "vcn",    "vbn",    "vss",   20.0,  5.0,   2,  "ota_n"),
@@ -30,7 +30,7 @@ MOS = [
     ("MP4",    "p", "fold_b", "vbn",    "db",     "db",    40.0,  1.0,   4,  "pair"),
     ("MP1",    "p", "da",     "gp",     "tail",   "tail",  72.0,  2.0,   8,  "pair"),
     ("MP2",    "p", "db",     "gn",     "tail",   "tail",  72.0,  2.0,   8,  "pair"),
-    ("MPT",    "p", "tail",   "ib",     "vdd",    "vdd",   40.0,  5.0,   8,  "ota_p"),
+    ("MPT",    "p", "tail",   "ib",     "vdd",    "vdd",   60.0,  5.0,   12, "ota_p"),
     ("MPB",    "p", "ib",     "ib",     "vdd",    "vdd",   20.0,  5.0,   4,  "ota_p"),
     ("MPBN",   "p", "vcn",    "ib",     "vdd",    "vdd",   5.0,   5.0,   1,  "ota_p"),
     ("MPCB",   "p", "vcp",    "vcp",    "vdd",    "vdd",   0.8,   10.0,  1,  "ota_p"),
@@ -52,16 +52,22 @@ MOS = [
     ("MI1N",   "n", "sb",     "settle", "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
     ("MI1M",   "n", "sb",     "enb",    "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
     ("MI2N",   "n", "s",      "sb",     "vss",    "vss",   0.3,   0.5,   1,  "feedback_n"),
-    ("MNN",    "n", "gn",     "vgn",    "fb",     "vss",   1.0,   46.0,  1,  "feedback_n"),
-    ("MNP",    "n", "gp",     "vgn",    "vref",   "vss",   1.0,   46.0,  1,  "feedback_n"),
+    ("MNN1",   "n", "gn",     "vgn",    "fb",     "vss",   1.0,   46.0,  1,  "feedback_n"),
+    ("MNP1",   "n", "gp",     "vgn",    "vref",   "vss",   1.0,   46.0,  1,  "feedback_n"),
+    ("MNN2",   "n", "gn",     "vgn",    "fb",     "vss",   1.0,   46.0,  1,  "feedback_n"),
+    ("MNP2",   "n", "gp",     "vgn",    "vref",   "vss",   1.0,   46.0,  1,  "feedback_n"),
     # Magic gives the whole Metal1 area of gn or gp to one shorted dummy on that net, chosen by
-    # its own device order. With the late row above the feedback rows it is the NMOS dummy on
-    # both inputs, so that the two leak alike, and the PMOS late dummy on both late_cn and
-    # late_cp. Check the extracted netlist after moving any device or row near these.
-    ("MDNN",   "n", "gn",     "sb",     "gn",     "vss",   0.25,  0.13,  1,  "feedback_n"),
-    ("MDNP",   "n", "gp",     "sb",     "gp",     "vss",   0.25,  0.13,  1,  "feedback_n"),
-    ("MSNN",   "n", "gn",     "s",      "fb",     "vss",   0.5,   0.13,  1,  "feedback_n"),
-    ("MSNP",   "n", "gp",     "s",      "vref",   "vss",   0.5,   0.13,  1,  "feedback_n"),
+    # its own device order. It must be the same kind of dummy on both inputs, so that the two
+    # leak alike, and the same on late_cn and late_cp (the rows' height, below). Check the
+    # extracted netlist after moving any device or row near these.
+    ("MDNN1",  "n", "gn",     "sb",     "gn",     "vss",   0.25,  0.13,  1,  "feedback_n"),
+    ("MDNP1",  "n", "gp",     "sb",     "gp",     "vss",   0.25,  0.13,  1,  "feedback_n"),
+    ("MDNN2",  "n", "gn",     "sb",     "gn",     "vss",   0.25,  0.13,  1,  "feedback_n"),
+    ("MDNP2",  "n", "gp",     "sb",     "gp",     "vss",   0.25,  0.13,  1,  "feedback_n"),
+    ("MSNN1",  "n", "gn",     "s",      "fb",     "vss",   0.5,   0.13,  1,  "feedback_n"),
+    ("MSNP1",  "n", "gp",     "s",      "vref",   "vss",   0.5,   0.13,  1,  "feedback_n"),
+    ("MSNN2",  "n", "gn",     "s",      "fb",     "vss",   0.5,   0.13,  1,  "feedback_n"),
+    ("MSNP2",  "n", "gp",     "s",      "vref",   "vss",   0.5,   0.13,  1,  "feedback_n"),
     ("MT2",    "p", "ramp",   "ipr",    "vdd",    "vdd",   8.0,   10.0,  4,  "feedback_p"),
     ("MT4",    "p", "late",   "ramp",   "vdd",    "vdd",   0.6,   1.0,   1,  "feedback_p"),
     ("MT6",    "p", "lateb",  "late",   "vdd",    "vdd",   0.6,   0.5,   1,  "feedback_p"),
@@ -72,12 +78,18 @@ MOS = [
     ("MI1P",   "p", "sb",     "settle", "nor",    "vdd",   1.2,   0.5,   1,  "feedback_p"),
     ("MI1Q",   "p", "nor",    "enb",    "vdd",    "vdd",   1.2,   0.5,   1,  "feedback_p"),
     ("MI2P",   "p", "s",      "sb",     "vdd",    "vdd",   0.6,   0.5,   1,  "feedback_p"),
-    ("MPN",    "p", "gn",     "vgp",    "fb",     "vdd",   1.0,   46.0,  1,  "feedback_p"),
-    ("MPP",    "p", "gp",     "vgp",    "vref",   "vdd",   1.0,   46.0,  1,  "feedback_p"),
-    ("MDPN",   "p", "gn",     "s",      "gn",     "vdd",   0.5,   0.13,  1,  "feedback_p"),
-    ("MDPP",   "p", "gp",     "s",      "gp",     "vdd",   0.5,   0.13,  1,  "feedback_p"),
-    ("MSPN",   "p", "gn",     "sb",     "fb",     "vdd",   1.0,   0.13,  1,  "feedback_p"),
-    ("MSPP",   "p", "gp",     "sb",     "vref",   "vdd",   1.0,   0.13,  1,  "feedback_p"),
+    ("MPN1",   "p", "gn",     "vgp",    "fb",     "vdd",   1.0,   46.0,  1,  "feedback_p"),
+    ("MPP1",   "p", "gp",     "vgp",    "vref",   "vdd",   1.0,   46.0,  1,  "feedback_p"),
+    ("MPN2",   "p", "gn",     "vgp",    "fb",     "vdd",   1.0,   46.0,  1,  "feedback_p"),
+    ("MPP2",   "p", "gp",     "vgp",    "vref",   "vdd",   1.0,   46.0,  1,  "feedback_p"),
+    ("MDPN1",  "p", "gn",     "s",      "gn",     "vdd",   0.5,   0.13,  1,  "feedback_p"),
+    ("MDPP1",  "p", "gp",     "s",      "gp",     "vdd",   0.5,   0.13,  1,  "feedback_p"),
+    ("MDPN2",  "p", "gn",     "s",      "gn",     "vdd",   0.5,   0.13,  1,  "feedback_p"),
+    ("MDPP2",  "p", "gp",     "s",      "gp",     "vdd",   0.5,   0.13,  1,  "feedback_p"),
+    ("MSPN1",  "p", "gn",     "sb",     "fb",     "vdd",   1.0,   0.13,  1,  "feedback_p"),
+    ("MSPP1",  "p", "gp",     "sb",     "vref",   "vdd",   1.0,   0.13,  1,  "feedback_p"),
+    ("MSPN2",  "p", "gn",     "sb",     "fb",     "vdd",   1.0,   0.13,  1,  "feedback_p"),
+    ("MSPP2",  "p", "gp",     "sb",     "vref",   "vdd",   1.0,   0.13,  1,  "feedback_p"),
     ("MR0",    "p", "ipr",    "ipr",    "vdd",    "vdd",   40.0,  10.0,  20, "mirror"),
     ("MR1",    "p", "tailn",  "ipr",    "vdd",    "vdd",   8.0,   10.0,  4,  "mirror"),
     ("MR2",    "p", "tailp",  "ipr",    "vdd",    "vdd",   8.0,   10.0,  4,  "mirror"),
@@ -145,7 +157,7 @@ SEGMENTS = 3
 # the gp side's about the row's centre line. Both ends of a serpentine sit at its inner edge:
 # the input end on the top unit, the switch end (late_cn, late_cp) on the bottom one.
 LATE_ROW = "late"
-LATE_UNITS = 48          # per side, an even count
+LATE_UNITS = 24          # per side, an even count
 LATE_LENGTH = 154.3
 LATE_WIDTH = 0.5
 LATE_PITCH = 0.9         # the units' SalBlock, EXTBlock and pSD abut and merge
@@ -153,8 +165,8 @@ LATE_GAP = 2.0           # between the two blocks
 LATE_SIDES = (("gn", "late_cn"), ("gp", "late_cp"))
 
 # CAPACITOR ARRAY
-CIN_UNITS = 106          # per side
-CF_UNITS = 1             # per side
+CIN_UNITS = 222          # per side
+CF_UNITS = 2             # per side, stacked at the top of the innermost column
 UNIT = 16.3
 ARRAY_COLUMNS = 16       # ABBA BAAB by column, so a multiple of eight
 PAIR_DUMMIES = 1         # dummy fingers at each end of the input pair
@@ -196,7 +208,7 @@ UNIT_PITCH = 19.0
 SENSITIVE = {"srn", "srp"}
 GUARD_TRACKS = 2
 # Wherever gn or gp runs, both run side by side between two vss shields, so that every other
-# net sees the two inputs alike. The late paths' switch ends follow gn and gp through 24 MOhm
+# net sees the two inputs alike. The late paths' switch ends follow gn and gp through 12 MOhm
 # at 1 kHz, so any wiring capacitance on them counts as input capacitance, and they are
 # paired the same way.
 PAIRS = [
@@ -361,13 +373,16 @@ def draw(output, png):
     for side in "np":
         columns = sorted((c for c in range(ARRAY_COLUMNS) if side_of[c] == side),
                          key=lambda c: (abs(c - centre), c))
-        top_row = ["cf"] * CF_UNITS + ["cin"] * (columns_per_side - CF_UNITS - spare) + ["dummy"] * spare
+        top_row = ["cin"] * (columns_per_side - spare) + ["dummy"] * spare
         for column in range(ARRAY_COLUMNS):
             if side_of[column] != side:
                 continue
             for row in range(1, rows):
                 roles[(column + 1, row)] = "cin"
             roles[(column + 1, rows)] = top_row[columns.index(column)]
+        # Cf units stacked at the top of the innermost column, their bottom plates joined
+        for row in range(rows - CF_UNITS + 1, rows + 1):
+            roles[(columns[0] + 1, row)] = "cf"
     grid_columns, grid_rows = ARRAY_COLUMNS + 2, rows + 2
     for column in range(grid_columns):
         for row in range(grid_rows):
@@ -389,7 +404,7 @@ def draw(output, png):
         quiet = ("ring", "dummy")
         if ra in quiet and rb in quiet:
             return True
-        return ra == rb == "cin" and a[0] == b[0]
+        return ra == rb and ra in ("cin", "cf") and a[0] == b[0]
 
     for (column, row), role in roles.items():
         x, y = origin(column, row)
@@ -469,9 +484,10 @@ def draw(output, png):
     ring_y = origin(0, grid_rows - 1)[1] + UNIT / 2
 
     # TRANSISTOR ROWS
-    # At 7 um above the shield, Magic picks the NMOS dummy on both inputs for the junction
-    # area (design notes, offset at 70 C). At 6.75 um it picked one of each.
-    rows_base = shield_y + 7.0
+    # At 7.75 um above the shield, Magic picks the NMOS dummy on both inputs and on both late
+    # path ends for the junction area (design notes, offset at 70 C). At 7.5 um and 8 um it
+    # picked one of each on the late path ends.
+    rows_base = shield_y + 7.75
     instances = mos_instances()
     cursor_y = rows_base
     row_records = []

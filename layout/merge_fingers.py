@@ -80,9 +80,8 @@ def tie_loose(lines):
     # which the extraction ties to ground through 1e15 Ohm (Rfloat). Each such net's largest
     # capacitance to a driven net is to vss, with its others together at most 2.6 % of it
     # (over 10 % fails here). Its capacitors to driven nets move onto that net, those to
-    # other loose nets and to that net itself go, and the net goes. The 96 bodies of the
-    # late paths filled the channel benches' matrix (15,700 fill-ins against 450 without
-    # them; design notes, late paths' run time).
+    # other loose nets and to that net itself go, and the net goes. The late paths' bodies
+    # fill the channel benches' matrix otherwise (design notes, late paths' run time).
     loose = {line.split()[1] for line in lines if line.startswith("Rfloat")}
     if not loose:
         return lines, 0
