@@ -85,3 +85,11 @@ def test_table_and_values_must_agree(run, capsys):
     status, _ = make(run)
     assert status == 1
     assert "disagree on row wake_baseline" in capsys.readouterr().err
+
+
+def test_condition_follows_the_row_text():
+    startup = {"name": "startup", "about": "supply ramp with enable high"}
+    assert plots.row_text(startup) == ("supply ramp with enable high, measured with settle held high "
+                                       "for the first 100 us of the ramp")
+    assert plots.row_text({"name": "noise", "about": "input-referred noise"}) == "input-referred noise"
+    assert plots.row_text({"name": "noise"}) == "noise"
