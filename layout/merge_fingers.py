@@ -206,6 +206,32 @@ def merge_series(lines, max_units=SERIES_MAX_UNITS):
     return out, merged, len(replace)
 
 
+# Magic gives a net's whole Metal1 area to one shorted dummy on it as junction area, picked by
+# its own device order. These nets must get it on the same kind of dummy, so that they leak
+# alike (design notes, offset of the extracted preamplifier at 70 C).
+TWINS = [("gn", "gp"), ("xnet_xlaten_c", "xnet_xlatep_c")]
+
+
+def area(words):
+    fields = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+    return sum(value(fields.get(key, "0")) for key in ("as", "ad"))
+
+
+def check_twins(lines, twins=TWINS):
+    for pair in twins:
+        kinds = []
+        for net in pair:
+            shorted = [line.split() for line in lines
+                       if line[:1].upper() == "X" and len(line.split()) > 5
+                       and line.split()[1] == line.split()[3] == net]
+            if not shorted:
+                raise ValueError(f"no shorted dummy on {net}")
+            kinds.append(max(shorted, key=area)[5])
+        if len(set(kinds)) != 1:
+            raise ValueError(f"the junction of {pair[0]} and {pair[1]} sits on unlike dummies "
+                             f"({kinds[0]} and {kinds[1]}); move the transistor rows")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("netlist", type=Path)
@@ -214,6 +240,10 @@ def main():
     text = arguments.netlist.read_text()
     if "+" in [line[:1] for line in text.splitlines()]:
         sys.exit("merge_fingers: continuation lines are not handled")
+    try:
+        check_twins(text.splitlines())
+    except ValueError as error:
+        sys.exit(f"merge_fingers: {error}")
     lines, devices, fingers = merge(text.splitlines())
     lines, loose = tie_loose(lines)
     lines, units, segments = merge_series(lines)

@@ -126,3 +126,30 @@ def test_series_merge_keeps_ports_and_other_widths():
     out, units, segments = merge_fingers.merge_series(lines)
     assert (units, segments) == (0, 0)
     assert out == lines
+
+
+DUMMIES = ["* cell, extracted by Magic",
+           "X1 gn sb gn vss sg13_lv_nmos ad=0.1075p pd=1.34u as=19.38p ps=238u w=0.25u l=0.13u",
+           "X2 gn s gn vdd sg13_lv_pmos ad=0.17p pd=1.68u as=0 ps=0 w=0.5u l=0.13u",
+           "X3 gp s gp vdd sg13_lv_pmos ad=0.17p pd=1.68u as=0 ps=0 w=0.5u l=0.13u",
+           "X4 gp sb gp vss sg13_lv_nmos ad=0.1075p pd=1.34u as=19.38p ps=238u w=0.25u l=0.13u"]
+
+
+def test_twins_with_alike_dummies_pass():
+    merge_fingers.check_twins(DUMMIES, [("gn", "gp")])
+
+
+@pytest.mark.parametrize("net", ["gn", "gp"])
+def test_twins_with_unlike_dummies_fail(net):
+    # the net's area moves from its NMOS dummy to its PMOS one
+    lines = [line.replace("as=19.38p", "as=0") if line.split()[1] == net and "nmos" in line
+             else line.replace("as=0 ", "as=19.38p ") if line.split()[1] == net else line
+             for line in DUMMIES]
+    assert sum("as=19.38p" in line for line in lines) == 2
+    with pytest.raises(ValueError, match="unlike dummies"):
+        merge_fingers.check_twins(lines, [("gn", "gp")])
+
+
+def test_twin_without_dummy_fails():
+    with pytest.raises(ValueError, match="no shorted dummy on gp"):
+        merge_fingers.check_twins(DUMMIES[:3], [("gn", "gp")])
