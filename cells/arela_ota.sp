@@ -20,8 +20,8 @@ XMP3 fa vbn da da sg13_lv_pmos w=40u l=1u ng=4
 XMP4 fb vbn db db sg13_lv_pmos w=40u l=1u ng=4
 
 * FOLDING SINKS AND CASCODES
-XMNS1 fa vbn vss vss sg13_lv_nmos w=12u l=30u ng=8       $ 2 uA, gm/ID 10, 360 um2 for flicker
-XMNS2 fb vbn vss vss sg13_lv_nmos w=12u l=30u ng=8
+XMNS1 fa vbn vss vss sg13_lv_nmos w=12u l=30u ng=4       $ 2.16 uA at tt, gm/ID 10, 360 um2 for flicker
+XMNS2 fb vbn vss vss sg13_lv_nmos w=12u l=30u ng=4
 XMNC1 ml vcn fa vss sg13_lv_nmos w=10u l=5u ng=1         $ 0.5 uA, weak inversion, L=5 for gm/gds near 50
 XMNC2 out vcn fb vss sg13_lv_nmos w=10u l=5u ng=1
 

@@ -16,12 +16,8 @@ import gdstk
 # arela_preamp. The late paths' node c is late_cn or late_cp.
 MOS = [
     # name     kind  drain     gate      source    bulk     w      l      ng  row
-    # Each folding sink is two halves of four 1.5 um fingers, crossed over two rows, so that a
-    # finger is the bias diode's unit and a row no wider than the replicas
-    ("MNS1A",  "n", "fold_a", "vbn",    "vss",    "vss",   6.0,   30.0,  4,  "sinks"),
-    ("MNS2A",  "n", "fold_b", "vbn",    "vss",    "vss",   6.0,   30.0,  4,  "sinks"),
-    ("MNS2B",  "n", "fold_b", "vbn",    "vss",    "vss",   6.0,   30.0,  4,  "sinks_b"),
-    ("MNS1B",  "n", "fold_a", "vbn",    "vss",    "vss",   6.0,   30.0,  4,  "sinks_b"),
+    ("MNS1",   "n", "fold_a", "vbn",    "vss",    "vss",   12.0,  30.0,  4,  "sinks"),
+    ("MNS2",   "n", "fold_b", "vbn",    "vss",    "vss",   12.0,  30.0,  4,  "sinks"),
     ("MNC1",   "n", "ml",     "vcn",    "fold_a", "vss",   10.0,  5.0,   1,  "ota_n"),
     ("MNC2",   "n", "out",    "vcn",    "fold_b", "vss",   10.0,  5.0,   1,  "ota_n"),
     ("MNCB",   "n", "vcn",    "vcn",    "vbn",    "vss",   20.0,  5.0,   2,  "ota_n"),
@@ -144,7 +140,7 @@ CAPS = [
 
 # Rows from the capacitor array upwards. Below the feedback rows, the late row made Magic give
 # the area of gn to its PMOS dummy and that of gp to its NMOS one.
-ROWS = ["pair", "ota_p", "sinks", "sinks_b", "ota_n", "feedback_n", "feedback_p", "late", "replica_n",
+ROWS = ["pair", "ota_p", "sinks", "ota_n", "feedback_n", "feedback_p", "late", "replica_n",
         "stack_n", "servo_p", "stack_p", "replica_p", "servo_n", "mirror", "bias_p"]
 
 # REPLICA BLOCKS
@@ -487,10 +483,10 @@ def draw(output, png):
     ring_y = origin(0, grid_rows - 1)[1] + UNIT / 2
 
     # TRANSISTOR ROWS
-    # At 8 um above the shield, Magic picks the NMOS dummy on both inputs and on both late
-    # path ends for the junction area (design notes, offset at 70 C). At 7.75 um it picked
-    # one of each. layout/merge_fingers.py stops on an unlike pick.
-    rows_base = shield_y + 8.0
+    # At 7.75 um above the shield, Magic picks the NMOS dummy on both inputs and on both late
+    # path ends for the junction area (design notes, offset at 70 C). At 7.5 um and 8 um it
+    # picked one of each on the late path ends. layout/merge_fingers.py stops on an unlike pick.
+    rows_base = shield_y + 7.75
     instances = mos_instances()
     cursor_y = rows_base
     row_records = []
