@@ -58,7 +58,7 @@ The bench configuration also runs ``benches/post.py check`` after each run, whic
 Results
 -------
 
-Every figure below is a schematic figure (cells/\*.sp, with the junction areas that the PDK's MOS subcircuit computes). The block benches use the preamplifier's schematic, not its extracted layout, which only the channel benches use. The tables come from one run of ``make crossings`` on 2026-12-24 on the cells of the bias redesign (replicas of 480 pseudo-resistor units at 0.72 nA, commit b78c073, whose cells differ from the landed ones in comments only), which took 34 s of wall time for the 27 runs. The bias and gain-stage figures are identical to those of the first run at f2ef46b; the preamplifier's changed with its replicas.
+Every figure below is a schematic figure (cells/\*.sp, with the junction areas that the PDK's MOS subcircuit computes). The block benches use the preamplifier's schematic, not its extracted layout, which only the channel benches use. The tables come from one run of ``make crossings`` on 2026-12-25 on the tree of commit ef92585 with gmin at 1e-14 S in preamp_ac (as in the channel benches), which took 39 s of wall time for the 27 runs. The bias and gain-stage figures are identical to those of the run before, on b78c073. The preamplifier's changed with its input network at twice its size and its 3 uA tail. With preamp_ac at ngspice's default gmin, its operating point fell back to a transient one at ss_cold_hv and ff_cold_hv, and it read 63.2 Hz for the high-pass corner at ff_hot, against 57.9 Hz with gmin at 1e-14 S and 58.4 Hz from the channel's ac bench.
 
 No run failed. Every operating point converged, each with dynamic gmin stepping, and no log shows the transient fallback. A figure given as two values joined by ``..`` is the least and greatest of a measure that the bench prints once per trim current.
 
@@ -134,10 +134,10 @@ Preamplifier (preamp_ac)
 ==========  ======  =======  ======  ==========  =========  =========  ==========  ======  ======
 figure      tt      ss_cold  ff_hot  ss_cold_hv  ss_hot_lv  ff_hot_lv  ff_cold_hv  ss_bcs  ff_wcs
 ==========  ======  =======  ======  ==========  =========  =========  ==========  ======  ======
-gain_1k_db  39.938  39.901   39.957  39.931      39.852     39.92      40.007      39.967  39.892
-hpf_hz      42.683  43.881   58.327  42.655      44.799     56.959     49.853      53.487  47.829
-lpf         76845   74873    76004   76158       63294      75528      90819       87939   64721
-lpf_khz     76.845  74.873   76.004  76.158      63.294     75.528     90.819      87.939  64.721
+gain_1k_db  39.944  39.842   40.008  39.888      39.812     39.969     40.055      39.976  39.874
+hpf_hz      42.826  42.649   57.906  43.301      44.803     54.07      49.51       52.13   48.468
+lpf         53934   52029    54362   52704       44912      54109      63370       61704   45811
+lpf_khz     53.934  52.029   54.362  52.704      44.912     54.109     63.37       61.704  45.811
 ==========  ======  =======  ======  ==========  =========  =========  ==========  ======  ======
 
 Observations
@@ -147,7 +147,8 @@ No block stopped working at a crossing, so no case was mended and none was added
 
 - The gain stage's untrimmed low-pass corner at 1 uA spans 7.18 to 7.61 kHz at the corners but 5.93 kHz (ss_hot_lv) to 9.32 kHz (ff_cold_hv) at the crossings. The first stage runs in weak inversion, so its gm falls with temperature, and the Miller capacitor follows the cap corner. The corners pair cold with wcs and hot with bcs, and the two effects cancel there.
 - From the line fit of each run, 7.5 kHz needs about 0.81 uA at ff_cold_hv and 1.26 uA at ss_hot_lv. With the bias_dc LSB at the same corner that is near code 10 and code 24, against 16 to 17 at the corners, so the 5-bit trim still reaches with at least 6 codes to spare. This is an estimate from the two benches. The trim bench itself was not run at the crossings.
-- The preamplifier's high-pass corner spans 42.7 to 58.3 Hz at the corners and 42.7 Hz (ss_cold_hv) to 57.0 Hz (ff_hot_lv) at the crossings, inside the 40 to 60 Hz that the wake step's droop allows. With the 48-unit replicas of the previous landing it spanned 43 to 62 Hz at the corners and 41 to 59 Hz at the crossings. The ratio of Cf between the cap corners (about 1.2) shows as the 43.9 Hz at ss_cold against 53.5 Hz at ss_bcs, and the corner rises with temperature (49.9 Hz at ff_cold_hv against 58.3 Hz at ff_hot). ff_hot is the highest at 58.3 Hz on this block bench, with ideal bias currents. The corner is far above the stretch row's 1 Hz everywhere.
+- The preamplifier's high-pass corner spans 42.6 to 57.9 Hz at the corners and 43.3 Hz (ss_cold_hv) to 54.1 Hz (ff_hot_lv) at the crossings, inside the 40 to 60 Hz that the wake step's droop allows. The ratio of Cf between the cap corners (about 1.2) shows as the 42.6 Hz at ss_cold against 52.1 Hz at ss_bcs, and the corner rises with temperature (49.5 Hz at ff_cold_hv against 57.9 Hz at ff_hot). ff_hot is the highest at 57.9 Hz on this block bench, with ideal bias currents. The corner is far above the stretch row's 1 Hz everywhere.
+- The preamplifier's closed-loop bandwidth is 44.9 kHz at its lowest (ss_hot_lv), above the 40 kHz that leaves the low-pass corner to the gain stage.
 - The DAC's INL rises to 0.39 LSB and the pin sensitivity of code 31 to 0.44 % at ff_hot_lv, against 0.31 LSB and 0.29 % at ff_hot. We think that the output cascodes have the least headroom with fast, hot devices at 1.08 V. Both stay well inside one LSB (a 3.1 % step).
 - bias_dc gives the same figures at ss_bcs as at ss_cold, and at ff_wcs as at ff_hot, because the bias block contains no resistor or capacitor of the PDK.
 - At ss_cold_hv the gain_ac log holds ten OSDI warnings that an internal voltage of two rhigh units exceeds the model's vmax. They are printed during gmin stepping, before the operating point converges, and we read them as warnings on intermediate iterates.
@@ -156,5 +157,5 @@ Not run
 -------
 
 - The other block benches (the loop benches for stability, preamp_op, noise, power-down and wake benches) at the crossings.
-- The channel benches and the trim bench at the crossings, so whether a row of the specification is missed there is not shown here. Because the block benches use ideal bias currents, interaction between the blocks at a crossing is not covered either.
+- The channel benches and the trim bench at the crossings, so whether a row of the specification is missed there is not shown here. The exception is the noise bench at ff_hot with the supply at 1.08 V, which the sign-off runs as the project's own row noise_low_supply (8.30 uVrms, clean-clone sign-off run of ef92585). Because the block benches use ideal bias currents, interaction between the blocks at a crossing is not covered either.
 - Mismatch samples. Every run is the nominal device.

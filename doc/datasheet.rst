@@ -10,7 +10,7 @@ Block diagram
 
 ::
 
-               Re 10k     Ce 1n               Cin 42p         Cf 400f, pseudo-R, settle switch
+               Re 10k     Ce 1n               Cin 89p         Cf 2 x 400f, pseudo-R, settle switch
    recording ──/\/\──┬──────||──────┬── inp ──||── gn ──┬──────────||──────────┐
    electrode         └──── 10G ─────┘                   └──(−)┐                │
                                                               OTA ─────────────┴── pre ──(+)┐
@@ -48,7 +48,7 @@ The pins are those of arela_channel (cells/arela_channel.sp).
      - vref plus the amplified signal, drives 1 pF
    * - vref
      - in
-     - mid-supply reference, vdd/2 through the source's impedance
+     - mid-supply reference, vdd/2 through 1 kOhm (see Electrode)
    * - iref
      - in
      - 1.0 uA reference current sunk into the channel, switched off together with en
@@ -99,7 +99,7 @@ The wake rows are also run over 40 fixed-seed mismatch samples at each corner, a
 Electrical characteristics
 --------------------------
 
-The table and the plots below were made by ``make datasheet`` from the clean-clone sign-off run of commit 2ffe736 (2026-12-24), whose folder the table and the plots call build/signoff/arela.
+The table and the plots below were made by ``make datasheet`` from the clean-clone sign-off run of commit ef92585 (2026-12-25), whose folder the table and the plots call build/signoff/arela. The noise row holds at the corners and also at ff_hot with the supply at 1.08 V, a crossing of the operating ranges that the project's own row noise_low_supply runs.
 
 .. include:: electrical.rst
 
@@ -119,7 +119,7 @@ The plots below are made by ``make datasheet`` from the same run folder as the t
 
 .. figure:: datasheet_wake.png
 
-   Output through a wake-up at 0 us and a 100 uV input step at 150 us, one mismatch sample at each corner (wake bench). The settle switches open at 100 us and the late paths about 20 us later, each with a small step at out. The lines at 150 us and 250 us are the two instants that the wake rows compare.
+   Output through a wake-up at 0 us and a 100 uV input step at 150 us, one mismatch sample at each corner (wake bench). The settle switches open at 100 us and the late paths about 24 us later, each with a small step at out. The lines at 150 us and 250 us are the two instants that the wake rows compare.
 
 .. figure:: datasheet_window.png
 
@@ -128,7 +128,7 @@ The plots below are made by ``make datasheet`` from the same run folder as the t
 Input impedance
 ---------------
 
-Each input sees its own Cin, 106 cap_cmim units of 16.3 um square, about 42 pF, which is about 3.8 MOhm at 1 kHz. Both figures are worked from the drawn unit count at the kit's 1.5 fF/um2 and not simulated. The extracted wiring adds about 0.7 pF on each plate (design notes, layout). Cin varies with the kit's capacitor corners (plus or minus 10 % between cap_bcs and cap_wcs). Cf is a unit of the same array, so the gain does not. The two-step release keeps the input network at its size (k = 1 in the wake-up revision's terms, design notes, attempts on the two-step release), so Cin and its impedance are unchanged by it. After the release each input node also carries its late path, 24 MOhm of rhigh behind an open switch pair. Whether the late paths changed the 0.7 pF of wiring above was not read off the present extraction.
+Each input sees its own Cin, 222 cap_cmim units of 16.3 um square, about 89 pF, which is about 1.8 MOhm at 1 kHz. Both figures are worked from the drawn unit count at the kit's 1.5 fF/um2 and not simulated. The extracted wiring adds about 1.4 pF on each plate (the sum of Magic's wiring capacitors on gn and on inp in the extraction of ef92585). Cin varies with the kit's capacitor corners (plus or minus 10 % between cap_bcs and cap_wcs). Cf is two units of the same array, so the gain does not. After the release each input node also carries its late path, 12 MOhm of rhigh behind an open switch pair.
 
 Electrode
 ---------
@@ -137,9 +137,12 @@ Every figure assumes the electrode of the channel testbench, on each input:
 
 - 10 kOhm in series with 1 nF,
 - 10 GOhm of charge-transfer resistance across the 1 nF, which gives the input pin its DC path,
-- the reference electrode returned to vss, and 1 pF of load at out.
+- the reference electrode returned to vss, and 1 pF of load at out,
+- vref from vdd/2 through 1 kOhm.
 
-The 1 nF against 42 pF costs about 0.35 dB of gain, and the Cin unit count is chosen with it in place. An electrode of much smaller capacitance lowers the gain further.
+The 1 nF against 89 pF costs about 0.7 dB of gain, and the Cin unit count is chosen with it in place. An electrode of much smaller capacitance lowers the gain further.
+
+The wake-up depends on the vref source. With 10 kOhm in place of 1 kOhm the output is still settling 150 us after the enable edge, and the 100 uV step read from one recording moves with it. In eleven mismatch samples over the three corners its error was 0.03 to 0.63 dB against the .ac gain, and up to 0.45 dB away from the same sample's error with 1 kOhm (wake bench with the source changed, on the circuit of ef92585, outside the sign-off). A twelfth sample, at ss_cold, lost its operating point.
 
 Wake-up
 -------
@@ -159,28 +162,30 @@ The sequence is that of the wake bench:
    * - 0 to 100 us
      - settle high, the OTA follows through the closed switches, and the replica servos bring the pseudo-resistors' gate lines to their operating point
    * - 100 us
-     - settle falls and the settle switches open. A late path across each side's feedback network (24 MOhm of rhigh behind a complementary switch pair with dummies) stays closed, so the OTA's loop stays closed at DC and the first step's charge leaves through it in about 10 us. A ramp inside the preamplifier starts to climb at 20 nA.
-   * - 118 to 121 us
+     - settle falls and the settle switches open. A late path across each side's feedback network (12 MOhm of rhigh behind a complementary switch pair with dummies) stays closed, so the OTA's loop stays closed at DC and the first step's charge leaves through it in about 10 us. A ramp inside the preamplifier starts to climb at 20 nA.
+   * - 122.6 to 126.1 us
      - the ramp crosses an inverter's threshold and the late paths open: the last release. The pseudo-resistors alone hold the input nodes from here (row wake_release, at most 140 us).
    * - 150 us
      - first valid sample: the baseline must be within 50 mV of the enabled operating point
    * - 150 to 250 us
      - a 100 uV input step at 150 us must give, 100 us later, an output step within 1 dB of the .ac gain
 
-Each pseudo-resistor's gate line (vgn, vgp) is set by a replica of 480 of the pseudo-resistor's own 1u/46u units at 0.72 nA, whose source a servo holds at vref, and a follower at about 0.5 uA drives the line's 29 to 39 pF. The lines settle inside the settle phase. Over the 40 mismatch samples at each corner of the clean-clone sign-off run of 2ffe736 (extracted preamplifier):
+The settle input must be pulsed after a power-up, as at every wake-up. With settle held low through a power-up the input nodes keep what the supply ramp left on them, only the pseudo-resistors restore them, and out was still at 1.06 to 1.19 V, against its operating point of 0.54 to 0.66 V, 390 us after the ramp at the three corners (start bench with settle held low, on the circuit of ef92585, outside the sign-off). The start-up row is measured with settle held high for the first 100 us of the ramp.
 
-- 150 us after the enable edge the gate lines are within 0.05 to 0.61 mV of their enabled operating point (wake.gate_err_mv, the project's own row wake_bias, at most 5 mV).
-- The last release comes 118.1 to 121.1 us after the enable edge (wake.late_release_us, the project's own row wake_release, at most 140 us).
-- The 100 uV step at 150 us reaches out within 0.002 to 0.58 dB of the .ac gain (row wake_step).
-- One nominal wake-up at each corner with steps of alternating sign at 150, 400, 700 and 1000 us keeps every step within 0.24 to 0.38 dB of the .ac gain (wake_window bench, the project's own row wake_window). The step at 150 us is the worst, by the droop of the 44 to 58 Hz high-pass corner over its 100 us.
-- Each replica servo loop crosses over at 10.9 to 12.4 kHz with 59.8 to 70.6 degrees of phase margin (loop bench, the project's own row stability_servo).
+Each pseudo-resistor's gate line (vgn, vgp) is set by a replica of 480 of the pseudo-resistor's own 1u/46u units at 0.72 nA, whose source a servo holds at vref, and a follower at about 0.5 uA drives the line's 29 to 39 pF. The lines settle inside the settle phase. Over the 40 mismatch samples at each corner of the clean-clone sign-off run of ef92585 (extracted preamplifier):
 
-What the last release freezes is the charge on each input node, on Cin and Cf together, and the channel's gain of 1000 carries it to out. Because the late path holds the inverting node to the OTA's output through 24 MOhm until then, only the OTA's noise below the path's corner (about 16.5 kHz with Cf) is frozen, where the abrupt release of the earlier landing froze the follower's wide-band noise. ngspice's devices are silent in transient, so the wake bench estimates this term from a .noise run in the state just before the last release (settle switches open, late paths held closed) and adds three sigma of it to the measured baseline error. It is an estimate from .noise and not a transient result. The bench prints it as wake.release_sigma_mv, and the measured part as wake.baseline_det_mv:
+- 150 us after the enable edge the gate lines are within 0.12 to 0.74 mV of their enabled operating point (wake.gate_err_mv, the project's own row wake_bias, at most 5 mV).
+- The last release comes 122.6 to 126.1 us after the enable edge (wake.late_release_us, the project's own row wake_release, at most 140 us).
+- The 100 uV step at 150 us reaches out within 0.005 to 0.55 dB of the .ac gain (row wake_step).
+- One nominal wake-up at each corner with steps of alternating sign at 150, 400, 700 and 1000 us keeps every step within 0.17 to 0.26 dB of the .ac gain (wake_window bench, the project's own row wake_window).
+- Each replica servo loop crosses over at 10.9 to 12.4 kHz with 59.7 to 70.5 degrees of phase margin (loop bench, the project's own row stability_servo).
 
-- Release term: 10.62 to 10.93 mVrms at out at tt, 9.03 to 9.29 mVrms at ss_cold and 13.48 to 13.86 mVrms at ff_hot, 40 mismatch samples each (wake bench, the clean-clone sign-off run of 2ffe736, extracted preamplifier). The abrupt release gave 19.0 to 25.8 mVrms (clean-clone sign-off run of 1de5942).
-- Measured part: 1.0 to 44.8 mV at tt, 0.4 to 17.1 mV at ss_cold and 1.5 to 63.5 mV at ff_hot (same run). It comes from the spread of the inverting node's level from the OTA's offset, the pseudo-resistors' thresholds and the dummies' gate current, times the slope of the pseudo-resistors' drops against that level (design notes, breakdown of the measured part).
+What the last release freezes is the charge on each input node, on Cin and Cf together, and the channel's gain of 1000 carries it to out. Because the late path holds the inverting node to the OTA's output through 12 MOhm until then, only the OTA's noise below the path's corner (about 16.5 kHz with Cf) is frozen, where the abrupt release of the earlier landing froze the follower's wide-band noise. ngspice's devices are silent in transient, so the wake bench estimates this term from a .noise run in the state just before the last release (settle switches open, late paths held closed) and adds three sigma of it to the measured baseline error. It is an estimate from .noise and not a transient result. The bench prints it as wake.release_sigma_mv, and the measured part as wake.baseline_det_mv:
 
-The row wake_baseline (the measured part plus three times the release term, at most 50 mV) is missed: 27.7 to 104.7 mV over the 120 samples. See Rows not met.
+- Release term: 8.40 to 8.60 mVrms at out at tt, 7.34 to 7.51 mVrms at ss_cold and 10.20 to 10.44 mVrms at ff_hot, 40 mismatch samples each (wake bench, the clean-clone sign-off run of ef92585, extracted preamplifier).
+- Measured part: 0.14 to 36.4 mV at tt, 0.04 to 14.9 mV at ss_cold and 0.84 to 51.0 mV at ff_hot (same run). It comes from the spread of the inverting node's level from the OTA's offset, the pseudo-resistors' thresholds and the dummies' gate current, times the slope of the pseudo-resistors' drops against that level (design notes, breakdown of the measured part).
+
+The row wake_baseline (the measured part plus three times the release term, at most 50 mV) is missed: 22.2 to 82.0 mV over the 120 samples, 9 of them over. See Rows not met.
 
 Production trim
 ---------------
@@ -202,17 +207,17 @@ model/arela_channel.va is a continuous-time Verilog-A model of the whole channel
 Layout
 ------
 
-The preamplifier (arela_preamp) is drawn with the kit's PCells and its bounding box is 420 um by 826 um, 346,929 um2 in signoff's figure (design notes, layout). The Cin and Cf arrays take the lower part, a common-centroid grid of cap_cmim units with a ring of dummies, and the transistor rows sit above them with the common-centroid input pair at the bottom. Each pseudo-resistor replica is a dense block of 60 stacked 8-finger pieces of the pseudo-resistor's 1u/46u unit. A row above the feedback rows holds the two late paths, each a serpentine of 48 straight rhigh units (24 MOhm), the gp one the mirror image of the gn one. gn and gp are routed alike, each beside the other between vss shields, and so are the late paths' switch ends, so that the common-mode rejection at 1 kHz is 80.1 to 82.9 dB with the extracted layout (row cmrr, clean-clone sign-off run of 2ffe736). The gain stage and the bias block are not drawn yet, and are simulated as schematics with estimated wire loads.
+The preamplifier (arela_preamp) is drawn with the kit's PCells and its bounding box is 420 um by 1072 um, 450,580 um2 in signoff's figure. The Cin and Cf arrays take the lower part, a common-centroid grid of cap_cmim units with a ring of dummies, and the transistor rows sit above them with the common-centroid input pair at the bottom. Each side's two Cf units are stacked at the top of its innermost column of the array, with their bottom plates joined. Each pseudo-resistor replica is a dense block of 60 stacked 8-finger pieces of the pseudo-resistor's 1u/46u unit. A row above the feedback rows holds the two late paths, each a serpentine of 24 straight rhigh units (12 MOhm), the gp one the mirror image of the gn one. gn and gp are routed alike, each beside the other between vss shields, and so are the late paths' switch ends, so that the common-mode rejection at 1 kHz is 77.8 to 80.0 dB with the extracted layout (row cmrr, clean-clone sign-off run of ef92585). The gain stage and the bias block are not drawn yet, and are simulated as schematics with estimated wire loads.
 
 .. figure:: arela_preamp_layout.png
    :width: 60 %
 
-   arela_preamp as drawn by ``make layout`` (layout/arela_preamp.py, unchanged from commit c25b7ba to 2ffe736).
+   arela_preamp as drawn by ``make layout`` (layout/arela_preamp.py of commit ef92585).
 
 Rows not met
 ------------
 
-These rows are not met. Their figures are those of the clean-clone sign-off run of 2ffe736 (2026-12-24) on the extracted preamplifier, as recorded in signoff/pending.
+These rows are not met. Their figures are those of the clean-clone sign-off run of ef92585 (2026-12-25) on the extracted preamplifier, as recorded in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -222,8 +227,8 @@ These rows are not met. Their figures are those of the clean-clone sign-off run 
      - Figure
      - Run
    * - wake_baseline
-     - 33.0 to 77.2 mV at tt, 27.7 to 44.6 mV at ss_cold and 42.0 to 104.7 mV at ff_hot, 40 samples each (40 of 120 over), against 50 mV. Three times 9.0 to 13.9 mVrms of release noise with the two-step release (an estimate from .noise), plus 0.4 to 63.5 mV measured. Out of reach in this architecture after the attempts recorded on the two-step release (design notes, attempts on the two-step release), with its floor in the design notes (floor of the wake baseline).
-     - wake bench, the clean-clone sign-off run of 2ffe736, extracted
+     - 25.6 to 61.9 mV at tt, 22.2 to 36.9 mV at ss_cold and 31.6 to 82.0 mV at ff_hot, 40 samples each (9 of 120 over), against 50 mV. Three times 7.3 to 10.4 mVrms of release noise with the two-step release (an estimate from .noise), plus 0.04 to 51.0 mV measured. Out of reach in this architecture after the attempts recorded on the two-step release (design notes, attempts on the two-step release), with its floor in the design notes (floor of the wake baseline).
+     - wake bench, the clean-clone sign-off run of ef92585, extracted
    * - hpf_70c (stretch)
-     - 44.1 to 58.5 Hz at 70 C against 1 Hz. Out of reach with thin-oxide input devices and the wake baseline row (design review, R3).
-     - ac bench, the clean-clone sign-off run of 2ffe736, extracted
+     - 43.8 to 58.4 Hz at 70 C against 1 Hz. Out of reach with thin-oxide input devices and the wake baseline row (design review, R3).
+     - ac bench, the clean-clone sign-off run of ef92585, extracted

@@ -779,7 +779,7 @@ Each attempt was run on the schematic at tt over 8 mismatch samples (``signoff s
 - G shows that the pseudo-resistors' area is not the lever: their share is only part of the spread.
 - H puts more of each side's current into the NMOS pseudo-resistor, whose source is pre on the inverting side, and cuts the spread of the drops to about a quarter of E's. It also moves the high-pass corner from 42 Hz to 114 Hz at tt. With the PMOS replica offset by a 2 to 1 servo input pair so that the corner returned to 55 to 58 Hz, the drops grew to 80 mV and the measured part to 26.0 mV sd at tt and 64.0 mV at worst in 8 samples at ff_hot.
 
-The smallest network that meets the budget (three sigma of release at most 30 mV and a measured part of at most 10 mV in the worst sample) does not exist among these. F meets the release part and none meets the measured part, so k stays 1 and the pseudo-resistor stays the 1u/46u unit, and the product keeps D.
+The smallest network that meets the budget (three sigma of release at most 30 mV and a measured part of at most 10 mV in the worst sample) does not exist among these. F meets the release part and none meets the measured part, so k stays 1 and the pseudo-resistor stays the 1u/46u unit, and the product keeps D. The input network has since been doubled for the noise row (noise at fast, hot devices with the low supply).
 
 Floor of the wake baseline
 --------------------------
@@ -812,3 +812,90 @@ Noise margin with the late paths
 --------------------------------
 
 The noise row at ff_hot reads 9.996 uVrms against 10 in the clean-clone sign-off run of 2ffe736 (extracted preamplifier), against 9.67 uVrms in that of 1de5942, before the late paths. In that run's per-generator totals (noise bench, ff_hot, 10 Hz to 10 kHz at out), the devices on the late paths' nets and the timer (the eight rhigh segments, the late switches, their dummies and the timer's transistors) give 1.41 of the 9.90 mVrms at out, which is about 0.10 mVrms of the total in quadrature; the eight rhigh segments alone give 1.07 mVrms. After release each rhigh chain hangs on its input node behind an open switch, so its thermal noise can reach the node only through the chain's own capacitance; that path was not checked on its own. The rest of the rise was not traced. A late switch at the input end of each path would take the chain off the node after release, at the price of a switch on gn and gp that opens after the settle switches (design review, X5); it was not built.
+
+Noise at fast, hot devices with the low supply
+----------------------------------------------
+
+The noise row read 9.996 uVrms at ff_hot and 10.12 uVrms at ff_hot with the supply at 1.08 V, against 10 (``signoff sim signoff/arela.toml noise --corner ff_hot --at vdd=1.08``, extracted preamplifier, design of 0f8caf3). That crossing lies inside the specification's ranges and outside the three corners, so the project's own row noise_low_supply now runs the noise bench there.
+
+Per-generator totals at out at the crossing, in mVrms (noise bench, extracted, 10 Hz to 10 kHz; before on 0f8caf3, after on the clean-clone sign-off run of ef92585):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Generators
+     - Before
+     - After
+   * - input pair (flicker, channel, gate shot)
+     - 8.09
+     - 7.17
+   * - PMOS pseudo-resistors
+     - 3.78
+     - 2.34
+   * - folding sinks
+     - 2.82
+     - 2.27
+   * - cascode mirror
+     - 2.22
+     - 1.61
+   * - settle switches, late switches and their dummies
+     - 1.63
+     - 1.00
+   * - late paths' rhigh
+     - 1.06
+     - 0.32
+   * - NMOS pseudo-resistors
+     - 0.65
+     - 0.47
+   * - electrodes (taken out of the row)
+     - 1.57
+     - 1.58
+   * - total at out
+     - 9.97
+     - 8.28
+
+The input pair's gate current and the pseudo-resistors that carry it are current noise at the input nodes. Before the change they gave about a quarter of the output noise power (the pair's igs and igd terms, 3.39 mVrms, and the pseudo-resistors). From 1.32 to 1.08 V each PMOS pseudo-resistor rose from 2.23 to 2.67 mVrms at out, its channel noise from 2.00 to 2.34 and its correlated induced-gate term from 0.87 to 1.21 (same bench, ff_hot at both supplies), while the input pair fell slightly. Current noise refers to the input through Cin, so the lever is the size of the input network.
+
+Attempts, on the schematic at ff_hot with 1.08 V (``--schematic``), each an edit of the working tree, with the preamplifier's closed-loop bandwidth from its block bench (``signoff sim benches/blocks/preamp.toml preamp_ac``) at tt, ss_cold and ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Noise (uVrms)
+     - Bandwidth (kHz)
+   * - as landed
+     - 10.39
+     - 76.2, 74.3, 75.1
+   * - input pair 36u/4u, the same area
+     - 11.60
+     - not run
+   * - input pair 108u/1.33u in 12 fingers, the same area
+     - 10.39
+     - not run
+   * - 222 Cin units, two Cf units and two feedback networks a side, OTA as landed
+     - 8.73
+     - 40.7, 39.7, 40.5
+   * - the same with the tail at 3 uA and the folding sinks at 2 uA (kept)
+     - 8.31
+     - 53.9, 52.0, 54.4
+
+The longer pair raised its gate current and lost gm, and the wider one changed nothing, so the pair's area and shape are not the lever. Twice the network halves the current noise referred to the input, and the tail current keeps the preamplifier's bandwidth above the 40 kHz that leaves the low-pass corner to the gain stage, because two Cf units load pre with about 0.8 pF. The late paths are 24 units (12 MOhm), so that r_late Cf stays.
+
+On the extracted preamplifier (clean-clone sign-off run of ef92585) the noise is 7.44 to 8.23 uVrms over the corners and 8.30 uVrms at ff_hot with 1.08 V. The other rows moved as follows against the clean-clone sign-off run of 2ffe736:
+
+- wake_baseline 22.2 to 82.0 mV, 9 of 120 samples over (was 27.7 to 104.7 mV, 40 over). Release term 8.40 to 8.60 mVrms at tt, 7.34 to 7.51 at ss_cold and 10.20 to 10.44 at ff_hot (was 10.62 to 13.86 at tt and ff_hot). Measured part 0.14 to 36.4 mV at tt, 0.04 to 14.9 at ss_cold and 0.84 to 51.0 at ff_hot.
+- start-up 79.1 to 116.3 us (was 69.2 to 93.8 us). The OTA slews the inverting input's 89 pF through the settle switches at the folding sinks' current, and the gain stage settles after pre reaches vref.
+- active power 12.08 uW (10.51), power-down 62.4 nA at ff_hot (60.5), cmrr 77.8 to 80.0 dB (80.1 to 82.9), the last release 122.6 to 126.1 us after the enable edge (118.1 to 121.1), gain 59.73 to 59.86 dB.
+- The preamplifier is 420 um by 1072 um (was 420 um by 826 um).
+
+The sinks are drawn in four 3 um fingers. As eight 1.5 um fingers, the bias diode's unit, their row was 491 um wide, and drawn as two halves crossed over two rows (fdd7d03) they lost three runs of the clean-clone sign-off at ss_cold (next paragraph). The 3 um fingers carry 2.16 uA at tt, so the cascodes run at 0.67 uA instead of 0.5 uA (operating point of the noise deck, schematic).
+
+Operating points and transients became harder to reach:
+
+- The first full run of the change lost wake sample 4 at ss_cold to a transient operating point in the released state. The released state is now reached from a held state, with the late paths closed by a 1 kOhm bench resistor from the timer's ramp to vss (benches/released_op.inc). The next run lost samples 22, 32 and 33 at ss_cold, each in a different operating point.
+- With gmin at 1e-14 S instead of ngspice's 1e-12 S, hand copies of those four decks converged with the held state, and the full run converged in every bench and sample. The same gmin on the design of 0f8caf3 gave a wake_baseline of 27.1 to 103.8 mV (42 over) against 27.7 to 104.7 mV with the default, so it moves the figures little.
+- On the layout of fdd7d03, func and thd at ss_cold stopped with 'timestep too small' at the timer's ramp as the late paths opened, and wake sample 25 at ss_cold fell back in the held state, where ngspice's debug output showed the ramp node going to nan during Newton. The operating points alone, run over the 40 samples of ss_cold on that layout, failed in 1 (gmin 1e-14 with the held state), 2 (without it), 3 (default gmin with it) and 2 (default gmin without it) samples. rshunt at 1e13 Ohm converged the five hardest decks but moved the drops by 0.8 mV, and was not kept.
+- The ramp couples 115 fF to lateb and 117 fF to s in the present extraction (67 fF and 68 fF before). It was not changed.
+
+The released state and the timer's ramp remain the weak points of the benches' numerics: a change of the layout or of a bench can lose a few runs of the sign-off, which then stop it rather than pass.

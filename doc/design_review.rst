@@ -183,7 +183,7 @@ The first landing was read by a reviewer who had not built it, with one full sig
    * - V7
      - Input impedance is not stated. 42 pF is 3.8 MOhm at 1 kHz.
      - minor
-     - The datasheet states it: about 42 pF from each input to the preamplifier's virtual ground, 3.8 MOhm at 1 kHz, and the electrode that every figure assumes.
+     - The datasheet states Cin from each input to the preamplifier's virtual ground, its impedance at 1 kHz, and the electrode that every figure assumes.
      - The datasheet's input section.
    * - V8
      - Device comments in the netlists told what had been tried before.
@@ -244,12 +244,12 @@ The revision of the plan that follows W1 (the pseudo-resistor bias settled insid
      - At the kT/C floor the release term needs more than k = 2 to fit 30 mV at three sigma (31.4 mV at 27 C and 33.6 mV at 70 C at k = 2), and the abrupt follower reset would need k above 6.3.
      - serious
      - The two-step release, whose term is set by the OTA's input noise below the release path's corner. k is set from the ff_hot figure of the release that is kept.
-     - wake.release_sigma_mv at every corner and sample (clean-clone sign-off run of 2ffe736), and the block bench preamp_release at ff_hot for each candidate (design notes, attempts on the two-step release). The two-step release gives 13.5 to 13.9 mVrms at ff_hot at k = 1 (extracted, 40 samples) and 9.3 mVrms at k = 2 (schematic, nominal), so the release part fits its 30 mV only at k = 2.
+     - wake.release_sigma_mv at every corner and sample, and the block bench preamp_release at ff_hot for each candidate (design notes, attempts on the two-step release). With the input network at k = 2 the two-step release gives 10.2 to 10.4 mVrms at ff_hot (clean-clone sign-off run of ef92585, extracted, 40 samples), 31 mV at three sigma.
    * - X3
      - Scaling the input network by k costs gain through the electrode's 1 nF (0.71 dB at k = 2, 1.04 dB at k = 3) and cuts the preamplifier's bandwidth by a third at k = 2.
      - serious from k = 3
      - The Cin unit count is recentred on 60 dB at the chosen k and the OTA's current follows its load.
-     - k stays 1, because no k meets the measured part (design notes, attempts on the two-step release), so the gain and bandwidth are unchanged: row gain_1k and the loop bench (clean-clone sign-off run of 2ffe736). The recentred network of attempt F (222 units a side) was run on the schematic only.
+     - k is 2, for the noise row (design notes, noise at fast, hot devices with the low supply): 222 Cin units a side and a 3 uA tail give gain_1k of 59.73 to 59.86 dB and a preamplifier loop crossover of 51.3 to 55.0 kHz (loop bench), clean-clone sign-off run of ef92585, extracted.
    * - X4
      - A short replica at 5 to 10 nA moves the resistance by about 20 % between the supply corners through DIBL, and a bias kept alive in power-down needs a local reference within 16 % of ipr.
      - serious
@@ -265,3 +265,23 @@ The revision of the plan that follows W1 (the pseudo-resistor bias settled insid
      - moderate
      - The layout gives gn and gp the same parasitic capacitance to every other net: the array columns run ABBA BAAB, both inputs run side by side between vss shields in every channel and trunk, and their buses are of equal length. The difference fell from 41.8 fF to about 1 fF (design notes, common-mode rejection of the extracted preamplifier).
      - Row cmrr (the project's own, at least 70 dB at every corner): 80.0 to 83.3 dB in the clean-clone sign-off run of 1de5942, extracted preamplifier.
+
+Review of the third landing
+---------------------------
+
+The third landing's review found Y1 in the landed design. Its other findings concern the revision that moves the last release to the gain stage, which is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Y1
+     - Noise is 10.12 uVrms at ff, 1.08 V, 70 C against 10 (extracted).
+     - moderate
+     - Input network at twice its size, OTA tail at 3 uA.
+     - Rows noise and noise_low_supply, clean-clone sign-off run of ef92585.

@@ -47,7 +47,7 @@ The noise terms are fitted only by the model sweep, from a .noise run of the pre
 Model row
 ---------
 
-The figures are those of the model bench in the clean-clone sign-off run of commit f44245f (2026-12-24). The transistor figures are from the extracted preamplifier with the gain stage and bias block as schematics.
+The figures are those of the model bench in the clean-clone sign-off run of commit ef92585 (2026-12-25). The transistor figures are from the extracted preamplifier with the gain stage and bias block as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -60,26 +60,26 @@ The figures are those of the model bench in the clean-clone sign-off run of comm
      - Model's own code
      - Model's trimmed corner (kHz)
    * - tt
-     - 14
-     - 7.275
-     - 7.1821
-     - 1.276
      - 15
-     - 7.4172
+     - 7.3984
+     - 7.3564
+     - 0.5672
+     - 15
+     - 7.3564
    * - ss_cold
-     - 14
-     - 7.2692
-     - 7.1839
-     - 1.174
      - 15
-     - 7.4166
+     - 7.3824
+     - 7.3489
+     - 0.4533
+     - 15
+     - 7.3489
    * - ff_hot
      - 16
-     - 7.4557
-     - 7.3325
-     - 1.652
-     - 16
-     - 7.3325
+     - 7.3462
+     - 7.275
+     - 0.9692
+     - 17
+     - 7.4977
 
 Fitted parameters of the same runs:
 
@@ -91,29 +91,29 @@ Fitted parameters of the same runs:
      - ss_cold
      - ff_hot
    * - cin_pf
-     - 42.46
-     - 46.564
-     - 38.291
+     - 88.331
+     - 96.535
+     - 79.739
    * - cf_ff
-     - 418.67
-     - 458.47
-     - 378.9
+     - 817.52
+     - 897.28
+     - 737.9
    * - gain_preamp
-     - 101.42
-     - 101.56
-     - 101.06
+     - 108.05
+     - 107.59
+     - 108.06
    * - r_pseudo_gohm
-     - 8.4362
-     - 7.3079
-     - 7.3872
+     - 4.281
+     - 4.1319
+     - 3.7143
    * - f_high_pass_hz
-     - 45.061
-     - 47.502
-     - 56.861
+     - 45.476
+     - 42.928
+     - 58.069
    * - f_preamp_khz
-     - 70.183
-     - 70.453
-     - 67.047
+     - 53.882
+     - 53.478
+     - 52.137
    * - r2_over_r1
      - 8.9815
      - 8.9862
@@ -147,13 +147,13 @@ Fitted parameters of the same runs:
      - 0.0092809
      - 0.027941
    * - i_preamp_ua
-     - 4.6727
-     - 4.6192
-     - 4.6936
+     - 7.4597
+     - 7.4967
+     - 7.5258
    * - i_gain_fixed_ua
      - 0.0011137
      - 0.0012497
-     - 0.00099614
+     - 0.00099613
    * - i_gain_ratio
      - 1.6009
      - 1.598
@@ -168,7 +168,7 @@ Model sweep
 - the gain and the input-referred noise from 0.1 Hz to 100 kHz at code 16, with noiseless electrodes as in the channel's noise figure (written to response.csv);
 - a 1 s transient from power-down at code 16, with a 100 uV step 150 us after the enable edge.
 
-The figures below come from the model, fitted to schematic block runs, in one run of ``make model-sweep`` on commit 9734a5d (2026-12-23). Every corner ran to the end with no failed simulation. It took 5 min 47 s in all, on cores shared with a sign-off run.
+The figures below come from the model, fitted to schematic block runs, in one run of ``make model-sweep`` on the tree of commit ef92585 (2026-12-25). Every corner ran to the end with no failed simulation. It took about 3 min in all.
 
 .. list-table::
    :header-rows: 1
@@ -178,173 +178,173 @@ The figures below come from the model, fitted to schematic block runs, in one ru
      - ss_cold
      - ff_hot
    * - lpf_khz_c00
-     - 3.9392
-     - 3.9635
-     - 3.7473
+     - 3.9333
+     - 3.9552
+     - 3.7422
    * - lpf_khz_c08
-     - 5.7914
-     - 5.8058
-     - 5.5298
+     - 5.7717
+     - 5.7813
+     - 5.513
    * - lpf_khz_c16
-     - 7.6868
-     - 7.6835
-     - 7.3723
+     - 7.6398
+     - 7.6283
+     - 7.3321
    * - lpf_khz_c24
-     - 9.5911
-     - 9.5645
-     - 9.2351
+     - 9.4999
+     - 9.46
+     - 9.1573
    * - lpf_khz_c31
-     - 11.252
-     - 11.201
-     - 10.867
+     - 11.105
+     - 11.037
+     - 10.742
    * - model_code
      - 15
      - 15
      - 16
    * - lpf_step_min_pct
-     - 2.149
-     - 2.122
-     - 2.189
+     - 2.093
+     - 2.067
+     - 2.143
    * - lpf_step_max_pct
-     - 5.763
-     - 5.706
-     - 5.789
+     - 5.74
+     - 5.685
+     - 5.769
    * - gain_0p1hz_db
-     - 7.2674
-     - 6.193
-     - 4.409
+     - 7.3071
+     - 7.1393
+     - 4.6338
    * - noise_0p1hz_nv
-     - 4.5425e+05
-     - 2.3063e+05
-     - 6.8944e+05
+     - 2.3455e+05
+     - 1.2638e+05
+     - 4.298e+05
    * - gain_1hz_db
-     - 27.257
-     - 26.182
-     - 24.4
+     - 27.288
+     - 27.119
+     - 24.618
    * - noise_1hz_nv
-     - 25484
-     - 15894
-     - 41526
+     - 14232
+     - 9302.7
+     - 25253
    * - gain_10hz_db
-     - 47.029
-     - 46.003
-     - 44.281
+     - 47.06
+     - 46.895
+     - 44.493
    * - noise_10hz_nv
-     - 2418
-     - 1732.7
-     - 3878.8
+     - 1561.5
+     - 1243.2
+     - 2443.3
    * - gain_100hz_db
-     - 59.178
-     - 58.971
-     - 58.582
+     - 59.188
+     - 59.085
+     - 58.677
    * - noise_100hz_nv
-     - 369.96
-     - 328.4
-     - 484.48
+     - 319.86
+     - 304.31
+     - 376.51
    * - gain_1khz_db
-     - 59.83
-     - 59.802
-     - 59.804
+     - 59.835
+     - 59.745
+     - 59.857
    * - noise_1khz_nv
-     - 106.86
-     - 103.06
-     - 117.29
+     - 100.61
+     - 98.629
+     - 106.73
    * - gain_10khz_db
-     - 55.495
-     - 55.463
-     - 55.227
+     - 55.453
+     - 55.351
+     - 55.235
    * - noise_10khz_nv
-     - 56.479
-     - 52.857
-     - 62.942
+     - 47.844
+     - 45.409
+     - 52.566
    * - gain_100khz_db
-     - 33.875
-     - 33.719
-     - 33.403
+     - 31.644
+     - 31.223
+     - 31.399
    * - noise_100khz_nv
-     - 50.586
-     - 46.693
-     - 57.111
+     - 43.514
+     - 40.978
+     - 48.373
    * - vn_uvrms
-     - 8.656
-     - 7.824
-     - 9.879
+     - 7.602
+     - 7.278
+     - 8.199
    * - noise_white
-     - 2.099e-15
-     - 1.743e-15
-     - 2.743e-15
+     - 1.187e-15
+     - 9.911e-16
+     - 1.56e-15
    * - noise_flicker
-     - 7.79e-12
-     - 7.595e-12
-     - 8.542e-12
+     - 7.1e-12
+     - 6.917e-12
+     - 7.644e-12
    * - pseudo_white
-     - 2.587e-09
-     - 8.86e-10
-     - 3.855e-09
+     - 8.335e-10
+     - 3.578e-10
+     - 1.451e-09
    * - pseudo_flicker
-     - 8.416e-10
-     - 1.26e-10
-     - 9.391e-10
+     - 2.074e-10
+     - 3.998e-11
+     - 3.928e-10
    * - noise_fit_err_pct
-     - 1.7
-     - 2.58
-     - 1.04
+     - 5.52
+     - 6.1
+     - 4.25
    * - wake_150us_mv
-     - 4.6085e-10
-     - 3.4368e-09
-     - 7.6994e-10
+     - -2.1224e-09
+     - -1.6915e-09
+     - 4.744e-10
    * - wake_250us_mv
-     - -97.562
-     - -97.054
-     - -96.522
+     - -97.673
+     - -96.602
+     - -97.204
    * - wake_1ms_mv
-     - -79.218
-     - -76.753
-     - -72.587
+     - -79.342
+     - -78.364
+     - -73.475
    * - wake_10ms_mv
-     - -6.9931
-     - -4.9617
-     - -2.5004
+     - -7.057
+     - -6.8185
+     - -2.6977
    * - wake_100ms_mv
-     - -0.0014503
-     - -0.0014027
-     - -0.00094271
+     - -0.0029142
+     - -0.0031055
+     - -0.0019455
    * - wake_1s_mv
-     - -0.0013303
-     - -0.001287
-     - -0.00086437
+     - -0.0026826
+     - -0.0028604
+     - -0.0017897
    * - peak_mv
-     - 97.572
-     - 97.055
-     - 96.532
+     - 97.82
+     - 96.617
+     - 97.366
    * - step_err_db
-     - -0.04483
-     - -0.06172
-     - -0.1119
+     - -0.03985
+     - -0.04479
+     - -0.1032
    * - cin_pf
-     - 41.532
-     - 45.638
-     - 37.367
+     - 86.721
+     - 94.938
+     - 78.136
    * - cf_ff
-     - 401.15
-     - 440.95
-     - 361.34
+     - 802.3
+     - 881.94
+     - 722.65
    * - gain_preamp
-     - 103.53
-     - 103.5
-     - 103.41
+     - 108.09
+     - 107.65
+     - 108.13
    * - r_pseudo_gohm
-     - 9.2424
-     - 7.4516
-     - 7.3939
+     - 4.6352
+     - 4.1786
+     - 3.7681
    * - f_high_pass_hz
-     - 42.927
-     - 48.437
-     - 59.57
+     - 42.797
+     - 43.186
+     - 58.448
    * - f_preamp_khz
-     - 92.499
-     - 91.058
-     - 90.259
+     - 69.301
+     - 67.33
+     - 68.772
    * - r2_over_r1
      - 8.9815
      - 8.9862
@@ -378,9 +378,9 @@ The figures below come from the model, fitted to schematic block runs, in one ru
      - 0.0092809
      - 0.027941
    * - i_preamp_ua
-     - 4.6727
-     - 4.6192
-     - 4.6939
+     - 7.4602
+     - 7.4968
+     - 7.528
    * - i_gain_fixed_ua
      - 0.0011137
      - 0.0012497

@@ -1,5 +1,7 @@
 preamp ac response, enabled, settle released
-.option method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-18
+* gmin as in the channel benches. With the default 1e-12 S the operating point fell back to a
+* transient one at ss_cold_hv and ff_cold_hv (make crossings).
+.option method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-18 gmin=1e-14
 
 * SUPPLIES AND CONTROLS
 Vdd vdd 0 {vdd}
