@@ -170,7 +170,7 @@ The sequence is that of the wake bench:
    * - 150 to 250 us
      - a 100 uV input step at 150 us must give, 100 us later, an output step within 1 dB of the .ac gain
 
-The settle input must be pulsed after a power-up, as at every wake-up. With settle held low through a power-up the input nodes keep what the supply ramp left on them, only the pseudo-resistors restore them, and out was still at 1.06 to 1.19 V, against its operating point of 0.54 to 0.66 V, 390 us after the ramp at the three corners (start bench with settle held low, on the circuit of ef92585, outside the sign-off). The start-up row is measured with settle held high for the first 100 us of the ramp.
+The settle input must be pulsed after a power-up, as at every wake-up, because without it the output does not reach its operating point within 150 us. With settle held low through a power-up the input nodes keep what the supply ramp left on them, only the pseudo-resistors restore them, and out was still at 1.06 to 1.19 V, against its operating point of 0.54 to 0.66 V, 390 us after the ramp at the three corners (start bench with settle held low, on the circuit of ef92585, outside the sign-off). The start-up row is measured with settle held high for the first 100 us of the ramp.
 
 Each pseudo-resistor's gate line (vgn, vgp) is set by a replica of 480 of the pseudo-resistor's own 1u/46u units at 0.72 nA, whose source a servo holds at vref, and a follower at about 0.5 uA drives the line's 29 to 39 pF. The lines settle inside the settle phase. Over the 40 mismatch samples at each corner of the clean-clone sign-off run of ef92585 (extracted preamplifier):
 
