@@ -5,8 +5,9 @@
 * the released state itself. The input nodes, pseudo-resistor gate lines,
 * servo outputs and gain-stage nodes of each state become the nodesets of the
 * next. The held state joins the input nodes to the OTA through the late
-* paths' rhigh, and without it the released state of a wake sample at ss_cold
-* fell back to a transient operating point. Every later analysis solves its
+* paths' rhigh. With it alone three of the 40 wake samples at ss_cold still
+* fell back to a transient operating point, and with gmin at 1e-14 S as well
+* (signoff/arela.toml) every sample converged. Every later analysis solves its
 * own operating point from the same nodesets, so all of them start alike. The
 * last op leaves the released operating point as the current plot, so a deck
 * reads it without solving again.

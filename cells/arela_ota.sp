@@ -9,8 +9,8 @@ XMNBP vcp vbn vss vss sg13_lv_nmos w=1.5u l=30u ng=1     $ sink unit, 0.25 uA in
 XMPCB vcp vcp vdd vdd sg13_lv_pmos w=0.8u l=10u ng=1     $ strong inversion, VSG about VSG(cascode) + 0.25 V
 
 * INPUT PAIR
-XMPT tail ib vdd vdd sg13_lv_pmos w=60u l=5u ng=12       $ 3 uA, twelve units, for 40 kHz of closed-loop bandwidth on two Cf units
-XMP1 da inp tail tail sg13_lv_pmos w=72u l=2u ng=8       $ 144 um2 for flicker, gm/ID 29
+XMPT tail ib vdd vdd sg13_lv_pmos w=60u l=5u ng=12       $ 3 uA, twelve units, keeps the closed-loop bandwidth above 40 kHz on two Cf units
+XMP1 da inp tail tail sg13_lv_pmos w=72u l=2u ng=8       $ 144 um2 for flicker, gm/ID 27 at 1.5 uA
 XMP2 db inn tail tail sg13_lv_pmos w=72u l=2u ng=8
 
 * INPUT CASCODES

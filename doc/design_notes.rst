@@ -789,6 +789,8 @@ With the two-step release the row is the release term plus the measured part.
 - The release term is the OTA's input noise below the late path's corner (about 16.5 kHz), three times, times the channel's gain: 3 x 13.7 uVrms x 1000 = 41 mV at ff_hot (13.5 to 13.9 mVrms at out over 40 samples, wake bench, clean-clone sign-off run of 2ffe736), of which the input pair's flicker noise alone is 21 mV. It falls only slowly with a lower corner, because that noise is mainly flicker, and a lower corner needs a longer late phase than the 40 us between the fall of settle and the 140 us bound. A larger input network with the OTA's current scaled (F) brings it to 28 mV.
 - The measured part is the slope of the drops against the inverting node's level, about 35 to 40 mV at out for each mV, times the spread of that level from the OTA's offset, the pseudo-resistors' thresholds and the dummies' gate current, about 33 mV sd at ff_hot (make breakdown, schematic, 40 samples; 1.5 to 63.5 mV in the wake bench at ff_hot on the extracted preamplifier, run of 2ffe736). The slope is of the order of I_g/(g n UT), set by the input pair's gate current and the 40 to 60 Hz corner. Meeting 10 mV in the worst of 40 samples needs the spread below about 4 mV sd.
 
+With the input network at twice its size (noise at fast, hot devices with the low supply) the release term is 10.20 to 10.44 mVrms at ff_hot, about 31 mV at three sigma, and the measured part up to 51.0 mV there (clean-clone sign-off run of ef92585).
+
 Remedies outside this architecture: gate lines referred to each side's own input node, so that a level shift does not change the pseudo-resistors' conduction; a smaller gate current (a smaller or thick-oxide input pair, at a cost in noise or headroom); or a higher high-pass corner.
 
 Run time of the late paths' extraction

@@ -12,8 +12,8 @@ import gdstk
 # DEVICE TABLE
 # Names follow cells/arela_preamp.sp flattened: OTA devices keep their own names, the four
 # arela_fb instances get an N or P suffix and their number, and the two arela_late instances
-# an L after the M. OTA nets fa and fb are fold_a and fold_b here, because fb is also a port of
-# arela_preamp. The late paths' node c is late_cn or late_cp.
+# an L after the M. OTA nets fa and fb are fold_a and fold_b here, because fb is also a
+# port of arela_preamp. The late paths' node c is late_cn or late_cp.
 MOS = [
     # name     kind  drain     gate      source    bulk     w      l      ng  row
     ("MNS1",   "n", "fold_a", "vbn",    "vss",    "vss",   12.0,  30.0,  4,  "sinks"),
