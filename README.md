@@ -78,7 +78,7 @@ While designing, one bench at one corner runs with `signoff sim signoff/arela.to
 
 ## Sign-off run
 
-The run in the results table is the one that `.ci/run` made on a clean clone of commit ef92585 on 2026-12-25, on this project's 8-core machine. signoff/arela.toml ended SIGNOFF OPEN, with its spec check at 863 s for 160 simulation runs, each a corner or a mismatch sample of one bench, 120 of them the wake rows' samples. Every run gave its figures, and both planted circuit faults (gain_r2_unit_short and dac_bit3_half_weight) were caught in another 133 s. Its arela_preamp run was voided: a sign-off process of the earlier clone of fdd7d03, still running when that clone's folder was replaced, wrote into build/signoff/arela_preamp, and signoff refused the folder (SIGNOFF ERROR, .ci/run exit 1). Other simulations shared the cores during that run, so its 17 min 21 s of wall time is not the project's. A further clean-clone `.ci/run` of commit ae98ed6 (documents and the crossings' block bench since ef92585) exited 0 in 20 min 38 s, with no other simulation sharing the cores. Its specification table is identical. signoff/arela.toml ended SIGNOFF OPEN with only wake_baseline open, its spec check at 839 s and both planted circuit faults (gain_r2_unit_short and dac_bit3_half_weight) caught in another 122 s, and signoff/arela_preamp.toml ended SIGNOFF PASS, with drc, lvs and pex passed and the planted layout fault (cin_unit_open) caught. The last commit records that run here and rewords one sentence of the datasheet's wake-up section. The channel benches simulate Magic's extraction of the preamplifier reduced by `make extracted`: the fingers of each device merged, because the 960 replica fingers as separate instances stalled the power-down transients, and the rhigh bodies' loose nets tied to vss and the late paths' rhigh units joined into segments of 12, because they made the run take 68 minutes and cost operating points (design notes, power-down transients on the extracted replicas, and run time of the late paths' extraction). The drawn block's own configuration simulates Magic's netlist as it is. The released operating points and the release timer's ramp are the benches' weak points: on the layout of fdd7d03 three runs at ss_cold lost their figures, and the layout was taken back (design notes, noise at fast, hot devices with the low supply).
+The run in the results table is the one that `.ci/run` made on a clean clone of commit ef92585 on 2026-12-25, on this project's 8-core machine. signoff/arela.toml ended SIGNOFF OPEN, with its spec check at 863 s for 160 simulation runs, each a corner or a mismatch sample of one bench, 120 of them the wake rows' samples. Every run gave its figures, and both planted circuit faults (gain_r2_unit_short and dac_bit3_half_weight) were caught in another 133 s. Its arela_preamp run was voided: a sign-off process of the earlier clone of fdd7d03, still running when that clone's folder was replaced, wrote into build/signoff/arela_preamp, and signoff refused the folder (SIGNOFF ERROR, .ci/run exit 1). Other simulations shared the cores during that run, so its 17 min 21 s of wall time is not the project's. A further clean-clone `.ci/run` of commit ae98ed6 (documents and the crossings' block bench since ef92585) exited 0 in 20 min 38 s, with no other simulation sharing the cores. Its specification table is identical. signoff/arela.toml ended SIGNOFF OPEN with only wake_baseline open, its spec check at 839 s and both planted circuit faults (gain_r2_unit_short and dac_bit3_half_weight) caught in another 122 s, and signoff/arela_preamp.toml ended SIGNOFF PASS, with drc, lvs and pex passed and the planted layout fault (cin_unit_open) caught. Commit 6dea842 records that run here and rewords one sentence of the datasheet's wake-up section. The review commit 7d091bd (comments and documents only) was run the same way: exit 0 in 20 min 20 s, identical specification table, arela SIGNOFF OPEN and arela_preamp SIGNOFF PASS. The last commit only records that run here. The channel benches simulate Magic's extraction of the preamplifier reduced by `make extracted`: the fingers of each device merged, because the 960 replica fingers as separate instances stalled the power-down transients, and the rhigh bodies' loose nets tied to vss and the late paths' rhigh units joined into segments of 12, because they made the run take 68 minutes and cost operating points (design notes, power-down transients on the extracted replicas, and run time of the late paths' extraction). The drawn block's own configuration simulates Magic's netlist as it is. The released operating points and the release timer's ramp are the benches' weak points: on the layout of fdd7d03 three runs at ss_cold lost their figures, and the layout was taken back (design notes, noise at fast, hot devices with the low supply).
 
 ## Layout of the repository
 
